@@ -1,0 +1,69 @@
+div8 count, ld window and lclk delay
+.include header.sp
+.include cells.sp
+
+.param freq=1.0e9
+Vdd vdd 0 {vdd}
+Vss vss 0 0
+
+* ref through the receiver output stage
+Vsrc src 0 pulse(0 {vdd} 0.2n 40p 40p {0.5/freq-40p} {1/freq})
+Rsrc src src_r 50
+Np1 refd src_r vdd vdd pmos_rvt l=20n nfin=2
+Nn1 refd src_r vss vss nmos_rvt l=20n nfin=2
+Np2 ref refd vdd vdd pmos_rvt l=20n nfin=5
+Nn2 ref refd vss vss nmos_rvt l=20n nfin=5
+Cw_refd refd vss {0.15f*wire}
+Cw_ref ref vss {1f*wire}
+
+* pd and gate inputs on ref
+Np3 refload ref vdd vdd pmos_rvt l=20n nfin=6
+Nn3 refload ref vss vss nmos_rvt l=20n nfin=6
+
+Xdut ref lclk ld vdd vss div8
+
+* logic clock input and pd load mux
+Np4 lclkload lclk vdd vdd pmos_rvt l=20n nfin=3
+Nn4 lclkload lclk vss vss nmos_rvt l=20n nfin=3
+Np5 ldload ld vdd vdd pmos_rvt l=20n nfin=2
+Nn5 ldload ld vss vss nmos_rvt l=20n nfin=2
+
+.options method=trap
+.control
+set wr_vecnames
+let half = 0.35
+foreach f 1.0e9 1.8e9
+  alterparam freq = $f
+  reset
+  let period = 1/$f
+  let tstop = 26*period
+  tran 1p $&tstop uic
+  let half = v(vdd)[0]/2
+  meas tran t_ref1 when v(ref)=$&half rise=2
+  meas tran t_lclk2 when v(lclk)=$&half rise=2
+  meas tran t_lclk3 when v(lclk)=$&half rise=3
+  meas tran t_ldr when v(ld)=$&half rise=1 td=$&t_lclk2
+  meas tran t_ldf when v(ld)=$&half fall=1 td=$&t_ldr
+  meas tran t_load when v(ref)=$&half rise=1 td=$&t_ldr
+  let glitch_from = t_load + 0.5*period
+  let glitch_to = t_load + 1.5*period
+  meas tran ld_glitch max v(ld) from=$&glitch_from to=$&glitch_to
+  let ratio = (t_lclk3 - t_lclk2)/period
+  let edges = floor((t_lclk2 - t_ref1)/period)
+  let lclk_delay = (t_lclk2 - t_ref1 - edges*period)*1e12
+  let wrap = t_lclk2 - lclk_delay*1e-12
+  let load_edge = floor((t_load - wrap)/period + 0.5)
+  let setup = (t_load - t_ldr)*1e12
+  let hold = (t_ldf - t_load)*1e12
+  let ghz = $f/1e9
+  echo "freq_ghz = $&ghz"
+  echo "div8_ratio = $&ratio"
+  echo "lclk_delay_ps = $&lclk_delay"
+  echo "ld_load_edge = $&load_edge"
+  echo "ld_setup_ps = $&setup"
+  echo "ld_hold_ps = $&hold"
+  let glitch_mv = ld_glitch*1e3
+  echo "ld_glitch_mv = $&glitch_mv"
+end
+.endc
+.end

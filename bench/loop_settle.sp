@@ -1,0 +1,39 @@
+loop settling run, behavioural line and divider
+.include header.sp
+.include cells.sp
+.include levels.sp
+.include loop_params.sp
+.options method=trap
+
+Vdd vdd 0 {vdd}
+
+* pins, 50 ohm source, 40 ps edges
+Vckp ckp_src 0 pulse({vcm-vsw/2} {vcm+vsw/2} {tstart} 40p 40p {0.5/fin-40p} {1/fin})
+Vckn ckn_src 0 pulse({vcm+vsw/2} {vcm-vsw/2} {tstart} 40p 40p {0.5/fin-40p} {1/fin})
+Rckp ckp_src ckp 50
+Rckn ckn_src ckn 50
+
+xcore ckp ckn dqs ref ld line_in line_out inv gate_en pump_eq
++ dac0 dac1 dac2 dac3 dac4 dac5 cmp_clk pd_late cmp_high vdd vss dll_core
+Vss vss 0 0
+
+* line and divider stand-ins and the logic, co-simulated
+aread [ref line_in pd_late cmp_high] [d_ref d_line_in d_pd_late d_cmp_high] to_logic
+actl [d_ref d_line_in d_pd_late d_cmp_high]
++ [d_line_out d_ld d_inv d_gate_en d_pump_eq d_dac5 d_dac4 d_dac3 d_dac2 d_dac1 d_dac0 d_cmp_clk] ctl
+aline [d_line_out] [line_out] from_line
+adrive [d_ld d_inv d_gate_en d_pump_eq d_dac5 d_dac4 d_dac3 d_dac2 d_dac1 d_dac0 d_cmp_clk]
++ [ld inv gate_en pump_eq dac5 dac4 dac3 dac2 dac1 dac0 cmp_clk] from_logic
+.model ctl d_cosim simulation="ivlng" sim_args=["ctl"] delay=1e-15
+.include bridges.sp
+
+.save v(ckp) v(ckn) v(dqs) v(ref) v(xcore.fb) v(xcore.vp) v(xcore.vn) v(line_out) v(pd_late) v(cmp_clk)
+.tran 1p {tstop}
+.control
+run
+set wr_singlescale
+set wr_vecnames
+wrdata settle.dat v(ckp) v(ckn) v(dqs) v(ref) v(xcore.fb) v(xcore.vp) v(xcore.vn) v(line_out) v(pd_late)
+print tstop_reached = time[length(time)-1]
+.endc
+.end

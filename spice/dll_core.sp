@@ -1,0 +1,38 @@
+.subckt dll_core ckp ckn dqs ref ld line_in line_out inv gate_en pump_eq
++ dac0 dac1 dac2 dac3 dac4 dac5 cmp_clk pd_late cmp_high vdd vss
+xbias nbias pbias vdd vss bias
+
+* receiver and line input
+xrx ckp ckn ref refb nbias vdd vss rx
+xgate ref refb inv gate_en line_in vdd vss gate
+
+* duty corrector
+xadj line_out adj_out vp vn idac nbias pbias vdd vss dcc_adj
+xdac dac0 dac1 dac2 dac3 dac4 dac5 idac nbias vdd vss dcc_dac
+xpump dqs pump_eq vp vn nbias pbias vdd vss dcc_pump
+xcmp vp vn cmp_clk cmp_high vdd vss dcc_cmp
+
+* output and replica
+xobuf adj_out dqs vdd vss obuf
+Cload dqs vss 50f
+xrep_obuf adj_out rep_dqs vdd vss obuf
+Cdummy rep_dqs vss 50f
+xpad rep_dqs padp padn vdd vss padnet
+xrep_rx padp padn fb fbb nbias vdd vss rx
+xpd ref refb fb ld pd_late vdd vss pd
+
+* ref and refb run beside the line to the detector and divider
+Cw_ref ref vss {1f*wire}
+Cw_refb refb vss {1f*wire}
+Cw_fb fb vss {1f*wire}
+Cw_fbb fbb vss {0.15f*wire}
+Cw_adj_out adj_out vss {0.15f*wire}
+Cw_rep_dqs rep_dqs vss {0.15f*wire}
+Cw_padp padp vss {0.15f*wire}
+Cw_padn padn vss {0.15f*wire}
+Cw_vp vp vss {0.15f*wire}
+Cw_vn vn vss {0.15f*wire}
+Cw_idac idac vss {0.15f*wire}
+Cw_nbias nbias vss {1f*wire}
+Cw_pbias pbias vss {1f*wire}
+.ends dll_core
