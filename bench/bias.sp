@@ -27,6 +27,10 @@ En_stuck dn_stuck 0 nb_stuck 0 1
 Vin_stuck dn_stuck dns_mirror 0
 Nprobe_ns dns_mirror nb_stuck 0 0 nmos_lvt l=20n nfin=2
 
+* bias runs to the other blocks
+Cw_nb_ramp nb_ramp 0 {1f*wire}
+Cw_pb_ramp pb_ramp 0 {1f*wire}
+
 * twenty mirror gates on each output, drains switched to couple kicks in
 Vkick kick 0 pulse(0 {vdd} 0.2n 20p 20p {0.5/fkick-20p} {1/fkick})
 Nload_n1 kick nb_ramp 0 0 nmos_lvt l=20n nfin=2
@@ -71,7 +75,7 @@ Nload_p19 kick pb_ramp vramp vramp pmos_lvt l=20n nfin=2
 Nload_p20 kick pb_ramp vramp vramp pmos_lvt l=20n nfin=2
 
 * the third copy starts in the zero-current state
-.ic v(nb_stuck)=0 v(pb_stuck)={vdd} v(xstuck.source)=0 v(xstuck.sense)=0
+.ic v(nb_stuck)=0 v(pb_stuck)={vdd} v(xstuck.ptat_n)=0 v(xstuck.ptat_p)={vdd} v(xstuck.vgs_b)=0 v(xstuck.vgs_a)=0 v(xstuck.vgs_p)={vdd}
 
 .options method=trap
 .tran 1p 25n uic
@@ -80,8 +84,8 @@ Nload_p20 kick pb_ramp vramp vramp pmos_lvt l=20n nfin=2
 .meas tran bias_ip_ua avg par('i(Vip_probe)*1e6') from=22n to=25n
 .meas tran bias_in_zero_ua avg par('i(Vin_zero)*1e6') from=22n to=25n
 .meas tran bias_in_stuck_ua avg par('i(Vin_stuck)*1e6') from=22n to=25n
-.meas tran bias_start_ramp when par('i(Vin_probe)*1e6')=4 rise=1
-.meas tran bias_start_stuck when par('i(Vin_stuck)*1e6')=4 rise=1
+.meas tran bias_start_ramp when par('i(Vin_probe)*1e6')=2.5 rise=1
+.meas tran bias_start_stuck when par('i(Vin_stuck)*1e6')=2.5 rise=1
 .meas tran nb_max max v(nb_ramp) from=22n to=25n
 .meas tran nb_min min v(nb_ramp) from=22n to=25n
 .meas tran pb_max max v(pb_ramp) from=22n to=25n

@@ -1,9 +1,12 @@
 dcc_adj pulse width against pump voltage and dac code
+* defaults, overridden by values given to the header
+.param fin=1.6e9 duty=0.5
 .include header.sp
 .include cells.sp
-.param fin=1.6e9 duty=0.5 per={1/fin} edge=20p
+.param per={1/fin} edge=20p
 
 Vdd vdd 0 {vdd}
+Vdd_adj vdd_adj 0 {vdd}
 
 * bias emulation, 5 ua into each diode
 Ibn vdd nbias 5u
@@ -12,7 +15,8 @@ Ibp pbias 0 5u
 Nbp pbias pbias vdd vdd pmos_lvt l=20n nfin=2
 
 * clock through 50 ohm and the interpolator output inverter
-Vclk src 0 pulse(0 {vdd} 100p {edge} {edge} {duty*per-edge} {per})
+* starts high, because the operating point at ff fails with the input low
+Vclk src 0 pulse({vdd} 0 100p {edge} {edge} {(1-duty)*per-edge} {per})
 Rsrc src clk 50
 Ndrv1p clkb clk vdd vdd pmos_rvt l=20n nfin=2
 Ndrv1n clkb clk 0 0 nmos_rvt l=20n nfin=2
@@ -29,7 +33,7 @@ Vd3 d3 0 0
 Vd4 d4 0 0
 Vd5 d5 0 {vdd}
 
-xdut in out vp vn idac nbias pbias vdd 0 dcc_adj
+xdut in out vp vn idac nbias pbias vdd_adj 0 dcc_adj
 xdac d0 d1 d2 d3 d4 d5 idac nbias vdd 0 dcc_dac
 xobuf out dqs vdd 0 obuf
 Cload dqs 0 50f
@@ -54,14 +58,20 @@ while k < 7
   alter vvn dc = 0.35 - vdiff[k]/2
   tran 1p 3.2n
   meas tran t_r when v(out)=$half rise=3
-  meas tran t_f when v(out)=$half fall=3
+  meas tran t_f when v(out)=$half fall=4
   meas tran t_in when v(in)=$half rise=3
+  meas tran i_adj avg i(vdd_adj) from=1.25n to=3.125n
   let w = (t_f - t_r)*1e12
   let r = (t_r - t_in)*1e12
+  let ia = -i_adj*1e6
   set w = "$&w"
   set r = "$&r"
+  set ia = "$&ia"
   destroy all
   setplot const
+  if k eq 3
+    let adj_idd_ua = $ia
+  end
   let width_a[k] = $w
   let rise_a[k] = $r
   let k = k + 1
@@ -105,9 +115,9 @@ while k < 9
   end
   tran 1p 3.2n
   meas tran t_r when v(out)=$half rise=3
-  meas tran t_f when v(out)=$half fall=3
+  meas tran t_f when v(out)=$half fall=4
   meas tran t_in when v(in)=$half rise=3
-  meas tran t_inf when v(in)=$half fall=3
+  meas tran t_inf when v(in)=$half fall=4
   let w = (t_f - t_r)*1e12
   let r = (t_r - t_in)*1e12
   let wi = (t_inf - t_in)*1e12
@@ -138,5 +148,6 @@ echo "adj_dac_range_ps = $&adj_dac_range_ps"
 echo "adj_lsb_ps = $&adj_lsb_ps"
 echo "adj_mid_error_ps = $&adj_mid_error_ps"
 echo "adj_rise_shift_ps = $&adj_rise_shift_ps"
+echo "adj_idd_ua = $&adj_idd_ua"
 .endc
 .end

@@ -53,11 +53,20 @@ Vsn src_n 0 pwl(
 + 261.50n 0.35060 261.55n 0.35070 267.50n 0.35070 267.55n 0.35080
 + 273.50n 0.35080 273.55n 0.35090 279.50n 0.35090 279.55n 0.35100)
 
-* integrating capacitors behind a high source resistance
-Rp src_p vp 10k
-Rn src_n vn 10k
+* integrating capacitors, with a source resistance low enough to settle each step
+Rp src_p vp 5k
+Rn src_n vn 5k
 Cp vp vss 100f
 Cn vn vss 100f
+
+* kickback copy, fed through 1 megohm so the injected charge stays on the capacitors
+Vkp src_kp 0 0.3505
+Vkn src_kn 0 0.3495
+Rkp src_kp vkp 1meg
+Rkn src_kn vkn 1meg
+Ckp vkp vss 100f
+Ckn vkn vss 100f
+Xkick vkp vkn clk dec_kick vdd vss dcc_cmp
 
 * strobe from a logic gate
 Vclk clk_src 0 pulse(0 {vdd} 1.0n 40p 40p 1.5n 6.0n)
@@ -73,6 +82,8 @@ Xdut vp vn clk dec vdd vss dcc_cmp
 * counter input on dec
 Np3 dec_load dec vdd vdd pmos_rvt l=20n nfin=2
 Nn3 dec_load dec vss vss nmos_rvt l=20n nfin=2
+Np4 dec_kick_load dec_kick vdd vdd pmos_rvt l=20n nfin=2
+Nn4 dec_kick_load dec_kick vss vss nmos_rvt l=20n nfin=2
 
 .options method=trap
 .control
@@ -86,36 +97,22 @@ let diff = v(vp) - v(vn)
 let k = 0
 let vd = vector(decisions)
 let decision = vector(decisions)
-let kick = 0
-let kick_diff = 0
 let delay = 0
-while k < decisions
+while k lt decisions
   let n = k + 1
   meas tran t_clk when v(clk)=$&half rise=$&n
   let t_before = t_clk - 50p
-  let t_after = t_clk + 300p
   let t_read = t_clk + 1n
   meas tran vd_now find diff at=$&t_before
-  meas tran vp_before find v(vp) at=$&t_before
-  meas tran vp_min min v(vp) from=$&t_before to=$&t_after
-  meas tran vp_max max v(vp) from=$&t_before to=$&t_after
-  meas tran diff_min min diff from=$&t_before to=$&t_after
-  meas tran diff_max max diff from=$&t_before to=$&t_after
   meas tran dec_now find v(dec) at=$&t_read
   let vd[k] = vd_now*1e3
   let decision[k] = dec_now gt half
-  let kick_now = 1e3*max(abs(vp_max - vp_before), abs(vp_min - vp_before))
-  let kick_diff_now = 1e3*max(abs(diff_max - vd_now), abs(diff_min - vd_now))
-  if kick_now gt kick
-    let kick = kick_now
-  end
-  if kick_diff_now gt kick_diff
-    let kick_diff = kick_diff_now
-  end
   if k gt 2
     if k lt 6
       meas tran t_dec when v(dec)=$&half cross=1 td=$&t_clk
       let delay_now = (t_dec - t_clk)*1e12
+      let vd_mv = vd_now*1e3
+      echo "decision at $&vd_mv mV took $&delay_now ps"
       if delay_now gt delay
         let delay = delay_now
       end
@@ -125,12 +122,26 @@ while k < decisions
 end
 print vd decision > cmp_decisions.txt
 
+* kickback at the first strobe, peak and the step left on the capacitors
+meas tran t_first when v(clk)=$&half rise=1
+let t_before = t_first - 50p
+let t_after = t_first + 300p
+let kick_diff_wave = v(vkp) - v(vkn)
+meas tran kp_before find v(vkp) at=$&t_before
+meas tran kp_after find v(vkp) at=$&t_after
+meas tran kp_min min v(vkp) from=$&t_before to=$&t_after
+meas tran kd_before find kick_diff_wave at=$&t_before
+meas tran kd_after find kick_diff_wave at=$&t_after
+let kick = 1e3*abs(kp_after - kp_before)
+let kick_peak = 1e3*(kp_before - kp_min)
+let kick_diff = 1e3*(kd_after - kd_before)
+
 * sign errors over the large steps, flips on each ramp
-let errors = 0
+let wrong = 0
 let k = 0
-while k < 6
+while k lt 6
   if decision[k] ne (vd[k] gt 0)
-    let errors = errors + 1
+    let wrong = wrong + 1
   end
   let k = k + 1
 end
@@ -138,7 +149,7 @@ let flip_up = 0
 let flip_down = 0
 let flips = 0
 let k = 7
-while k < decisions
+while k lt decisions
   if decision[k] ne decision[k-1]
     let flips = flips + 1
     if k lt 27
@@ -151,7 +162,7 @@ while k < decisions
 end
 let offset = (flip_up + flip_down)/2
 let hysteresis = flip_up - flip_down
-echo "cmp_sign_errors = $&errors"
+echo "cmp_sign_wrong = $&wrong"
 echo "cmp_flips = $&flips"
 echo "cmp_flip_up_mv = $&flip_up"
 echo "cmp_flip_down_mv = $&flip_down"
@@ -159,6 +170,7 @@ echo "cmp_offset_mv = $&offset"
 echo "cmp_hysteresis_mv = $&hysteresis"
 echo "cmp_delay_ps = $&delay"
 echo "kickback_mv = $&kick"
+echo "kickback_peak_mv = $&kick_peak"
 echo "kickback_diff_mv = $&kick_diff"
 .endc
 .end

@@ -30,28 +30,38 @@ Nn5 ldload ld vss vss nmos_rvt l=20n nfin=2
 
 .options method=trap
 .control
-set wr_vecnames
-let half = 0.35
 foreach f 1.0e9 1.8e9
   alterparam freq = $f
   reset
   let period = 1/$f
-  let tstop = 26*period
+  let tstop = 34*period
   tran 1p $&tstop uic
   let half = v(vdd)[0]/2
   meas tran t_ref1 when v(ref)=$&half rise=2
-  meas tran t_lclk2 when v(lclk)=$&half rise=2
-  meas tran t_lclk3 when v(lclk)=$&half rise=3
-  meas tran t_ldr when v(ld)=$&half rise=1 td=$&t_lclk2
+
+* a stage can start at mid-rail after power-up, so skip the first cycles
+  let settle = 10*period
+  meas tran t_wrap_first when v(lclk)=$&half rise=1 td=$&settle
+  meas tran t_wrap_next when v(lclk)=$&half rise=2 td=$&settle
+  meas tran t_ldr when v(ld)=$&half rise=1 td=$&t_wrap_first
   meas tran t_ldf when v(ld)=$&half fall=1 td=$&t_ldr
   meas tran t_load when v(ref)=$&half rise=1 td=$&t_ldr
+
+* ripple states pass through count 4 just after the edges that start counts 6 and 0
   let glitch_from = t_load + 0.5*period
   let glitch_to = t_load + 1.5*period
-  meas tran ld_glitch max v(ld) from=$&glitch_from to=$&glitch_to
-  let ratio = (t_lclk3 - t_lclk2)/period
-  let edges = floor((t_lclk2 - t_ref1)/period)
-  let lclk_delay = (t_lclk2 - t_ref1 - edges*period)*1e12
-  let wrap = t_lclk2 - lclk_delay*1e-12
+  meas tran glitch_six max v(ld) from=$&glitch_from to=$&glitch_to
+  let glitch_from = t_load + 2.5*period
+  let glitch_to = t_load + 3.5*period
+  meas tran glitch_zero max v(ld) from=$&glitch_from to=$&glitch_to
+  let ld_glitch = glitch_six
+  if glitch_zero gt ld_glitch
+    let ld_glitch = glitch_zero
+  end
+  let ratio = (t_wrap_next - t_wrap_first)/period
+  let edges = floor((t_wrap_first - t_ref1)/period)
+  let lclk_delay = (t_wrap_first - t_ref1 - edges*period)*1e12
+  let wrap = t_wrap_first - lclk_delay*1e-12
   let load_edge = floor((t_load - wrap)/period + 0.5)
   let setup = (t_load - t_ldr)*1e12
   let hold = (t_ldf - t_load)*1e12

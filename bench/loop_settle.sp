@@ -3,7 +3,7 @@ loop settling run, behavioural line and divider
 .include cells.sp
 .include levels.sp
 .include loop_params.sp
-.options method=trap
+.options method=trap abstol=1e-10
 
 Vdd vdd 0 {vdd}
 
@@ -24,16 +24,17 @@ actl [d_ref d_line_in d_pd_late d_cmp_high]
 aline [d_line_out] [line_out] from_line
 adrive [d_ld d_inv d_gate_en d_pump_eq d_dac5 d_dac4 d_dac3 d_dac2 d_dac1 d_dac0 d_cmp_clk]
 + [ld inv gate_en pump_eq dac5 dac4 dac3 dac2 dac1 dac0 cmp_clk] from_logic
-.model ctl d_cosim simulation="ivlng" sim_args=["ctl"] delay=1e-15
+.model ctl d_cosim simulation="ivlng" sim_args=["ctl"] delay=1e-12
 .include bridges.sp
 
 .save v(ckp) v(ckn) v(dqs) v(ref) v(xcore.fb) v(xcore.vp) v(xcore.vn) v(line_out) v(pd_late) v(cmp_clk)
-.tran 1p {tstop}
+.tran 1p {tstop} uic
 .control
 run
 set wr_singlescale
 set wr_vecnames
 wrdata settle.dat v(ckp) v(ckn) v(dqs) v(ref) v(xcore.fb) v(xcore.vp) v(xcore.vn) v(line_out) v(pd_late)
-print tstop_reached = time[length(time)-1]
+let tstop_reached = time[length(time)-1]
+print tstop_reached
 .endc
 .end

@@ -1,7 +1,9 @@
 obuf edges and delay into 50 ff
+* default clock, overridden by a fin given to the header
+.param fin=1.6e9
 .include header.sp
 .include cells.sp
-.param fin=1.6e9 per={1/fin}
+.param per={1/fin}
 
 Vdd vdd 0 {vdd}
 

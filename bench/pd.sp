@@ -53,7 +53,7 @@ Nn10 lclk_load lclk vss vss nmos_rvt l=20n nfin=3
 let cycles = 82
 let flip_sum = 0
 foreach dir 1 -1
-  if $dir > 0
+  if $dir gt 0
     alterparam step = 0.2p
     alterparam start = -8p
   else
@@ -74,8 +74,9 @@ foreach dir 1 -1
   let k = 0
   let flip = 0
   let flips = 0
+  let wrong = 0
   let resolve_max = 0
-  while k < cycles
+  while k lt cycles
     let n = k + 1
     meas tran t_ref when v(ref)=$&half rise=$&n
     meas tran t_fb when v(fb)=$&half rise=$&n
@@ -85,7 +86,12 @@ foreach dir 1 -1
     let offset[k] = (t_fb - t_ref)*1e12
     let decision[k] = held_now gt half
     let resolve[k] = (t_sa - t_fb)*1e12
-    if k > 1
+    if abs(offset[k]) gt 1.5
+      if decision[k] ne (offset[k] gt 0)
+        let wrong = wrong + 1
+      end
+    end
+    if k gt 1
       if resolve[k] gt resolve_max
         let resolve_max = resolve[k]
       end
@@ -111,12 +117,13 @@ foreach dir 1 -1
   meas tran dec_final find v(dec) at=$&t_end
   let dec_last = dec_final gt half
 
-  if $dir > 0
+  if $dir gt 0
     echo "pd_flip_rising_ps = $&flip"
   else
     echo "pd_flip_falling_ps = $&flip"
   end
   echo "pd_flips = $&flips"
+  echo "pd_wrong_outside_1p5_ps = $&wrong"
   echo "pd_resolve_max_ps = $&resolve_max"
   echo "pd_dec_final = $&dec_last"
   echo "pd_load_tcq_ps = $&tcq"

@@ -8,9 +8,10 @@ input receiver delay and duty from the clock pins
 .param edge=40p
 
 Vdd vdd 0 {vdd}
+Vload vload 0 {vdd}
 
 * bias emulation
-Ibias vdd nbias 5u
+Ibias vload nbias 5u
 Nbias nbias nbias 0 0 nmos_lvt l=20n nfin=2
 
 * clock pins through 50 ohm
@@ -21,26 +22,26 @@ Rckn srcn ckn 50
 
 Xrx ckp ckn outp outn nbias vdd 0 rx
 
-* outp: gate select input, detector data input, divider clock, wire
-Nlg_p1 lg1 outp vdd vdd pmos_rvt l=20n nfin=3
+* ref: gate select input, detector data input, divider clock, wire beside the line
+Nlg_p1 lg1 outp vload vload pmos_rvt l=20n nfin=3
 Nlg_n1 lg1 outp 0 0 nmos_rvt l=20n nfin=3
-Nlpd_1 lpd1 outp tail1 0 nmos_rvt l=20n nfin=4
-Nldv_p ldv outp vdd vdd pmos_rvt l=20n nfin=3
-Nldv_n ldv outp 0 0 nmos_rvt l=20n nfin=3
-Cl_outp outp 0 1f
+Nlpd_p1 lpd1 outp vload vload pmos_rvt l=20n nfin=3
+Nlpd_n1 lpd1 outp 0 0 nmos_rvt l=20n nfin=3
+Nldv_p ldv outp vload vload pmos_rvt l=20n nfin=3
+Nldv_n ldv outp 0 0 nmos_rvt l=20n nfin=4
 Cl_lg1 lg1 0 0.5f
+Cl_lpd1 lpd1 0 0.5f
 Cl_ldv ldv 0 0.5f
-Rlpd1 vdd lpd1 10k
-Rltail1 tail1 0 10k
+Cw_outp outp 0 {1f*wire}
 
-* outn: gate select input, detector complementary input, wire
-Nlg_p2 lg2 outn vdd vdd pmos_rvt l=20n nfin=3
+* refb: gate select input, detector complementary input, wire beside the line
+Nlg_p2 lg2 outn vload vload pmos_rvt l=20n nfin=3
 Nlg_n2 lg2 outn 0 0 nmos_rvt l=20n nfin=3
-Nlpd_2 lpd2 outn tail2 0 nmos_rvt l=20n nfin=4
-Cl_outn outn 0 1f
+Nlpd_p2 lpd2 outn vload vload pmos_rvt l=20n nfin=3
+Nlpd_n2 lpd2 outn 0 0 nmos_rvt l=20n nfin=3
 Cl_lg2 lg2 0 0.5f
-Rlpd2 vdd lpd2 10k
-Rltail2 tail2 0 10k
+Cl_lpd2 lpd2 0 0.5f
+Cw_outn outn 0 {1f*wire}
 
 .options method=trap
 .tran 1p {period*7}

@@ -186,14 +186,17 @@ Plan plan_start(const LineFit& fit, int probe_position, int probe_inv, double pr
         --position;
     plan.lock_position = position;
 
-    int boundary = (position / legs + 1) * legs;
-    plan.start_position = std::max(position + min_steps, boundary + 1);
-    if (plan.start_position > taps * legs) {
-        boundary = (position / legs) * legs;
-        plan.start_position = std::min(position + 1 - min_steps, boundary - 1);
-    }
-    if (plan.start_position < 0)
+    // the nearer start at least min_steps away with a coarse boundary on the way
+    int above = std::max(position + min_steps, (position / legs + 1) * legs);
+    int below = std::min(position - min_steps, (position / legs) * legs - 1);
+    bool above_ok = above <= taps * legs;
+    bool below_ok = below >= 0;
+    if (!above_ok && !below_ok)
         throw Error("no start position beyond a coarse boundary");
+    if (above_ok && (!below_ok || above - position <= position - below))
+        plan.start_position = above;
+    else
+        plan.start_position = below;
     return plan;
 }
 

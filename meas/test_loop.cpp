@@ -124,8 +124,8 @@ void test_wrap_and_plan()
     double at_lock = meas::detector_offset(fit, plan.lock_position, plan.inv, 512, 0, 40 * ps, period);
     double above = meas::detector_offset(fit, plan.lock_position + 1, plan.inv, 512, 0, 40 * ps, period);
     check(at_lock <= 0 && above > 0, "plan: lock code early, next code late");
-    check(plan.start_position - plan.lock_position >= 5, "plan: start at least five steps off");
-    check(plan.start_position / 16 != plan.lock_position / 16, "plan: start across a coarse boundary");
+    check(plan.start_position == 443, "plan: nearer start, below across tap 28",
+          std::to_string(plan.start_position));
 
     check(plan.lock_position == 448, "plan: lock 64 steps below the probe", std::to_string(plan.lock_position));
 
@@ -133,6 +133,8 @@ void test_wrap_and_plan()
     meas::Plan early = meas::plan_start(fit, 512, 0, -40 * ps, period, 5);
     check(early.inv == 1 && early.lock_position == 76, "plan: sign of the probe offset",
           "inv " + std::to_string(early.inv) + " lock " + std::to_string(early.lock_position));
+    check(early.start_position == 81, "plan: nearer start, above across tap 5",
+          std::to_string(early.start_position));
 
     // a line too short for the period
     meas::LineFit short_line = meas::fit_line(taps_figures(1 * ps, 1 * ps), steps_figures(1 * ps), 32, 0);

@@ -1,7 +1,7 @@
 .subckt pd_dff d ck ckb q vdd vss
 
 * master, open while ck is low
-Nm1 d ckb m vss nmos_rvt l=20n nfin=1
+Nm1 d ckb m vss nmos_rvt l=20n nfin=1 $ minimum, half a cycle to settle
 Nm2 d ck m vdd pmos_rvt l=20n nfin=1
 Nm3 mb m vdd vdd pmos_rvt l=20n nfin=1
 Nm4 mb m vss vss nmos_rvt l=20n nfin=1
@@ -32,9 +32,9 @@ Cw_skeep_n skeep_n vss {0.15f*wire}
 .subckt pd ref refb fb ld dec vdd vss
 
 * data delay, cancels the sampling lag after the fb edge
-Nb1 ref_mid ref vdd vdd pmos_rvt l=20n nfin=3
+Nb1 ref_mid ref vdd vdd pmos_rvt l=20n nfin=3 $ first stage sets most of the delay
 Nb2 ref_mid ref vss vss nmos_rvt l=20n nfin=3
-Nb3 ref_late ref_mid vdd vdd pmos_rvt l=20n nfin=1
+Nb3 ref_late ref_mid vdd vdd pmos_rvt l=20n nfin=1 $ small, light load on ref_mid
 Nb4 ref_late ref_mid vss vss nmos_rvt l=20n nfin=1
 Nb5 refb_mid refb vdd vdd pmos_rvt l=20n nfin=3
 Nb6 refb_mid refb vss vss nmos_rvt l=20n nfin=3
@@ -42,7 +42,7 @@ Nb7 ref_early refb_mid vdd vdd pmos_rvt l=20n nfin=1
 Nb8 ref_early refb_mid vss vss nmos_rvt l=20n nfin=1
 
 * sense amplifier, evaluates while fb is high
-Nsa1 tail fb vss vss nmos_rvt l=20n nfin=4
+Nsa1 tail fb vss vss nmos_rvt l=20n nfin=4 $ short sampling window
 Nsa2 diff_late ref_late tail vss nmos_rvt l=20n nfin=3
 Nsa3 diff_early ref_early tail vss nmos_rvt l=20n nfin=3
 Nsa4 set_n reset_n diff_late vss nmos_rvt l=20n nfin=2
@@ -56,21 +56,27 @@ Nsa9 reset_n fb vdd vdd pmos_rvt l=20n nfin=1
 Nsa10 diff_late fb vdd vdd pmos_rvt l=20n nfin=1
 Nsa11 diff_early fb vdd vdd pmos_rvt l=20n nfin=1
 
+* buffers keep the latch state off the sense nodes
+Ni1 set set_n vdd vdd pmos_rvt l=20n nfin=1
+Ni2 set set_n vss vss nmos_rvt l=20n nfin=1
+Ni3 reset reset_n vdd vdd pmos_rvt l=20n nfin=1
+Ni4 reset reset_n vss vss nmos_rvt l=20n nfin=1
+
 * hold latch
-Nh1 held set_n vdd vdd pmos_rvt l=20n nfin=1
-Nh2 held held_n vdd vdd pmos_rvt l=20n nfin=1
-Nh3 held set_n hmid vss nmos_rvt l=20n nfin=2
-Nh4 hmid held_n vss vss nmos_rvt l=20n nfin=2
-Nh5 held_n reset_n vdd vdd pmos_rvt l=20n nfin=1
-Nh6 held_n held vdd vdd pmos_rvt l=20n nfin=1
-Nh7 held_n reset_n hmid_n vss nmos_rvt l=20n nfin=2
-Nh8 hmid_n held vss vss nmos_rvt l=20n nfin=2
+Nh1 hmid reset vdd vdd pmos_rvt l=20n nfin=2 $ series pmos
+Nh2 held held_n hmid vdd pmos_rvt l=20n nfin=2
+Nh3 held reset vss vss nmos_rvt l=20n nfin=1
+Nh4 held held_n vss vss nmos_rvt l=20n nfin=1
+Nh5 hmid_n set vdd vdd pmos_rvt l=20n nfin=2
+Nh6 held_n held hmid_n vdd pmos_rvt l=20n nfin=2
+Nh7 held_n set vss vss nmos_rvt l=20n nfin=1
+Nh8 held_n held vss vss nmos_rvt l=20n nfin=1
 
 * retime on the falling edge of ref
 Xretime held refb ref retimed vdd vss pd_dff
 
 * load while ld is high, else hold dec
-Nl1 ld_n ld vdd vdd pmos_rvt l=20n nfin=1
+Nl1 ld_n ld vdd vdd pmos_rvt l=20n nfin=1 $ minimum, ld settles a cycle ahead
 Nl2 ld_n ld vss vss nmos_rvt l=20n nfin=1
 Nl3 retimed ld next vss nmos_rvt l=20n nfin=1
 Nl4 retimed ld_n next vdd pmos_rvt l=20n nfin=1
@@ -87,6 +93,8 @@ Cw_diff_late diff_late vss {0.15f*wire}
 Cw_diff_early diff_early vss {0.15f*wire}
 Cw_set_n set_n vss {0.15f*wire}
 Cw_reset_n reset_n vss {0.15f*wire}
+Cw_set set vss {0.15f*wire}
+Cw_reset reset vss {0.15f*wire}
 Cw_held held vss {0.15f*wire}
 Cw_held_n held_n vss {0.15f*wire}
 Cw_hmid hmid vss {0.15f*wire}

@@ -1,10 +1,11 @@
 .subckt pi_leg ev od th mix vdd vss
-* select complement
+* select complement, static
 Np1 thb th vdd vdd pmos_rvt l=20n nfin=1
 Nn1 thb th vss vss nmos_rvt l=20n nfin=1
 Cw_thb thb vss {0.15f*wire}
 
 * even branch, on while th is low
+* one fin a device, sixteen legs share the mixing node
 Np2 evp ev vdd vdd pmos_rvt l=20n nfin=1
 Np3 mix th evp vdd pmos_rvt l=20n nfin=1
 Nn2 mix thb evn vss nmos_rvt l=20n nfin=1
@@ -21,8 +22,8 @@ Cw_odp odp vss {0.15f*wire}
 Cw_odn odn vss {0.15f*wire}
 .ends
 
-.subckt pi ev od th0 th1 th2 th3 th4 th5 th6 th7 th8 th9 th10 th11 th12 th13 th14 th15 out vdd
-+ vss
+.subckt pi ev od th0 th1 th2 th3 th4 th5 th6 th7 th8 th9 th10 th11
++ th12 th13 th14 th15 out vdd vss
 
 * sixteen legs on the mixing node
 Xleg0 ev od th0 mix vdd vss pi_leg
@@ -44,7 +45,7 @@ Xleg15 ev od th15 mix vdd vss pi_leg
 Cw_mix mix vss {0.15f*wire}
 
 * output inverter
-Np1 out mix vdd vdd pmos_rvt l=20n nfin=3 $ duty adjuster input
-Nn1 out mix vss vss nmos_rvt l=20n nfin=3 $ duty adjuster input
+Np1 out mix vdd vdd pmos_rvt l=20n nfin=3 $ duty adjuster input, 4 fins
+Nn1 out mix vss vss nmos_rvt l=20n nfin=3 $ equal edges with np1
 Cw_out out vss {0.15f*wire}
 .ends

@@ -29,22 +29,26 @@ module line_beh (
             weight += int'(bits[i]);
     endfunction
 
-    // a select that is not one-hot has no delay in the model, so the run stops
+    // a select that is not one-hot has no delay in the model, so the run stops; before the
+    // logic is preset no select is set and edges pass untimed. The function has no early
+    // return, because under d_cosim every call after one that returned early came back at once
     function automatic real delay(input bit rising);
         int e, o, w;
         e = onehot(sel_even);
         o = onehot({1'b0, sel_odd});
         w = weight(therm);
-        if (e < 0 || o < 0) begin
+        delay = 0.0;
+        if (e == -2 || o == -2) begin
             $display("line_beh: select not one-hot at %0t", $realtime);
             $finish;
+        end else if (e >= 0 && o >= 0) begin
+            e = 2 * e;
+            o = 2 * o + 1;
+            if (rising)
+                delay = base_rise + tap_rise[e] + (tap_rise[o] - tap_rise[e]) * frac_rise[w];
+            else
+                delay = base_fall + tap_fall[e] + (tap_fall[o] - tap_fall[e]) * frac_fall[w];
         end
-        e = 2 * e;
-        o = 2 * o + 1;
-        if (rising)
-            delay = base_rise + tap_rise[e] + (tap_rise[o] - tap_rise[e]) * frac_rise[w];
-        else
-            delay = base_fall + tap_fall[e] + (tap_fall[o] - tap_fall[e]) * frac_fall[w];
     endfunction
 
     initial out = 1'b0;

@@ -10,4 +10,5 @@
         #1 $fdisplay(log_file, "%0.1f %0d %0d %0d %0d %0d %0d %0d %0d %0d",
                      $realtime - 1.0, dut.state, position_before, dut.position, decision,
                      dut.lock_lclk, lock, dut.dac, dut.inv, dut.last_up);
+        $fflush(log_file);
     end

@@ -1,0 +1,56 @@
+# natstrobedll
+
+natstrobedll is the DQS clock DLL of a DRAM interface: a digital DLL for 1.2 to 1.6 GHz input clocks, pre-layout on the ASAP7 predictive kit at 0.7 V. The output edge at its 50 fF load is aligned to the input clock at the pins, and its duty is held at 50% by a duty corrector on the hybrid second-order charge-pump scheme of "A 1.4 Gb/s DLL Using 2nd Order Charge-Pump Scheme with Low Phase/Duty Error for High-Speed DRAM Application" (ISSCC, paper 11.7, Fig. 11.7.2). A differential pump integrates the duty error, and a clocked comparator and a 6-bit counter drive a current DAC that pulls the pump's output back to zero.
+
+```
+ ckp/ckn --> rx --> gate/inv --> dline (64 NAND-pair cells, taps t0..t64)
+                |                     | even taps           | odd taps
+                |                tapsel_even (33:1)   tapsel_odd (32:1)
+                |                     +----> pi (16 legs) <----+
+                |                              |
+                |                          dcc_adj <-- dcc_dac <-- duty counter (logic)
+                |                              |   <-- dcc_pump (vp - vn) --> dcc_cmp --> logic
+                |                     +--------+---------+
+                |                   obuf --> dqs       obuf --> padnet --> rx (replica) --> fb
+                |                   (50 fF)            (50 fF dummy)                         |
+                +--> ref ---------------------------------------> pd (fb samples ref) <------+
+                +--> div8 (TSPC) --> lclk --> dll_ctrl (sequencer, search, tracking, duty counter, registers)
+ bias (beta multiplier) --> rx, dcc_adj, dcc_pump, dcc_dac
+```
+
+Every analog block is a hand-written SPICE subcircuit on the kit's BSIM-CMG devices (spice/, one block a file). The control logic is SystemVerilog (rtl/dll_ctrl.sv), run in ngspice through d_cosim and Icarus.
+
+## Results
+
+RESULTS_TABLE
+
+Only a `signoff run` whose last line is SIGNOFF PASS is signed off. Rows not met yet are listed in signoff/pending, which CI prints.
+
+## Use
+
+Two commands do all the set-up and checking on a fresh machine:
+
+| Command | What it does |
+|---|---|
+| `make lock` | builds the tools and runs the loop bench at tt, 1.2 and 1.6 GHz, printing its figures |
+| `make test` | builds everything, runs the unit tests, then `signoff run signoff/strobe_dll.toml` whole |
+
+`make loop-full` runs the whole loop on transistors at tt (about 45 minutes), and `bench/run DECK CORNER DIR` runs one block bench outside signoff.
+
+The tools the project needs, which CI expects on the machine: `signoff` (the project's sign-off command), ngspice 45 with its d_cosim and Icarus bridge, Icarus Verilog, Verilator, g++ and make, and the ASAP7 kit under `$PDK_ROOT`.
+
+## The loop bench
+
+The closed loop is judged in two runs at each corner and frequency, because the whole IP (about 1,450 devices) takes over 30 minutes a corner to settle on transistors. The script bench/loop first measures the line, selectors and interpolator on transistors (bench/line_taps.sp and bench/pi_steps.sp) and fits their behavioural stand-in (bench/verilog/line_beh.sv). A probe run with the codes held measures where the feedback edge sits at the detector, and the lock point that the coarse search would find is computed from it. The settling run then starts 5 or more fine steps above that point, across a coarse boundary, with the line, selectors, interpolator and divider behavioural and every other block on transistors, and runs 128 cycles. Last, the whole IP on transistors runs ten reference cycles at each of the two codes of the settled dither, started in lock. The figure `locked` is 1 only when the settling run sets and holds the lock flag, and both ten-cycle runs show a divider count of 8 and a correction of the right sign. `phase_error_ps` is the mean of the output-to-pin error of the two ten-cycle runs, so it averages one whole dither period.
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| spice/ | block subcircuits, and the levels above them (dline, dll_line, dll_core, dll_top) |
+| bench/ | block testbenches, the loop bench and its decks, Verilog stand-ins and wrappers |
+| rtl/ | the control logic |
+| meas/ | waveform measurement code and its tests |
+| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| doc/ | design review, sizing tables, run records and design notes |
+| tests/ | waveform cases for the measurement tests |
