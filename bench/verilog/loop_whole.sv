@@ -2,7 +2,7 @@
 
 module loop_whole (
     input  logic [2:0]  pins,
-    output logic [91:0] drive
+    output logic [90:0] drive
 );
 
     logic lclk, pd_late, cmp_high;
