@@ -22,7 +22,15 @@ Every analog block is a hand-written SPICE subcircuit on the kit's BSIM-CMG devi
 
 ## Results
 
-RESULTS_TABLE
+Figures from the loop bench at the typical corner (tt, 0.70 V, 25 C), recorded in doc/runs/loop_tt.rst. The settling run has the line, selectors, interpolator and divider behavioural and fitted at the corner, every other block on transistors. The ten-cycle runs are the whole IP on transistors. All are schematic figures with wire loads at their stated values.
+
+| Row | Limit | 1.2 GHz | 1.6 GHz | Run |
+|---|---|---|---|---|
+| lock_tt (loop.locked) | 1 | 1 | 1 | settling run and two ten-cycle runs, transistors |
+| phase_error (loop.phase_error_ps) | 6 ps | 1.15 ps | 0.86 ps | two ten-cycle runs, transistors, mean over the dither |
+| settling run CPU | | 493 s | 390 s | settling run |
+
+The ss and ff corners, the event model, the block, duty, standby, tap-change and power benches, the logic bench and the flow are not built or not met yet. signoff/pending lists each of them with its reason. Block figures from the first cut are in doc/blocks.rst.
 
 Only a `signoff run` whose last line is SIGNOFF PASS is signed off. Rows not met yet are listed in signoff/pending, which CI prints.
 
