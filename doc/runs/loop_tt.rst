@@ -23,7 +23,7 @@ locked                                1                  1
 phase_error_ps                        0.86               1.15
 ====================================  =================  =================
 
-At 1.6 GHz the lock point sits on a coarse boundary (tap 14 to 15 at position 224 to 240 is crossed at 224), so the dither takes three updates, with one update spent moving the free selector. The duty counter walked from 32 to 30 during the 128 cycles and the pump differential settled near -45 mV at 1.6 GHz and -54 mV at 1.2 GHz, so the duty loop had not finished its walk by the end of the settling run. Both ten-cycle runs at 1.6 GHz read early, because the whole-IP line is about one fine step faster than the fitted stand-in at that code.
+At 1.6 GHz the dither spans three codes, 227 to 229, and moved up by one code while the duty counter stepped from 31 to 30. That step moves the rising edge of the duty adjuster slightly, but the run does not separate it from the movement of the pump, so the cause is not established. At 1.2 GHz the lock point sits on the coarse boundary at 480, so each reversal there costs one update to move the free selector. The duty counter walked from 32 to 30 during the 128 cycles and the pump differential settled near -45 mV at 1.6 GHz and -54 mV at 1.2 GHz, so the duty loop had not finished its walk by the end of the settling run. Both ten-cycle runs at 1.6 GHz read early, because the whole-IP line is about one fine step faster than the fitted stand-in at that code.
 
 CPU
 ---
