@@ -1,3 +1,4 @@
+#include "check.hpp"
 #include "loop.hpp"
 
 #include <cmath>
@@ -13,41 +14,10 @@ namespace {
 
 const double ps = 1e-12;
 
-int passed = 0;
-int failed = 0;
 std::string scratch;
 
-void check(bool condition, const std::string& name, const std::string& detail = "")
-{
-    if (condition) {
-        ++passed;
-        return;
-    }
-    ++failed;
-    std::cout << "FAIL " << name << (detail.empty() ? "" : ": " + detail) << '\n';
-}
-
-void near(double value, double expected, double tolerance, const std::string& name)
-{
-    std::ostringstream detail;
-    detail.precision(9);
-    detail << "got " << value << ", expected " << expected << " within " << tolerance;
-    check(std::fabs(value - expected) <= tolerance, name, detail.str());
-}
-
-void fails(const std::function<void()>& body, const std::string& name)
-{
-    try {
-        body();
-    } catch (const meas::Error&) {
-        ++passed;
-        return;
-    } catch (const std::exception& error) {
-        check(false, name, std::string("wrong exception: ") + error.what());
-        return;
-    }
-    check(false, name, "no error");
-}
+using check::fails;
+using check::near;
 
 std::string write(const std::string& name, const std::string& text)
 {
@@ -105,7 +75,7 @@ void test_fit()
     fails([&] { meas::fit_line(taps_figures(11 * ps, 10 * ps), reversed, 32, 10 * ps); }, "fit: od before ev");
 
     std::string text = meas::verilog_include(fit);
-    check(text.find("tap_rise[64] = 704.000000;") != std::string::npos, "include holds ps");
+    check::that(text.find("tap_rise[64] = 704.000000;") != std::string::npos, "include holds ps");
 }
 
 void test_wrap_and_plan()
@@ -119,21 +89,21 @@ void test_wrap_and_plan()
 
     // probe at 512 reads 40 ps late: the lock sits 40 ps (64 steps) lower, at 448
     meas::Plan plan = meas::plan_start(fit, 512, 0, 40 * ps, period, 5);
-    check(plan.inv == 0, "plan: inv 0 when inv 0 reads early and inv 1 late",
+    check::that(plan.inv == 0, "plan: inv 0 when inv 0 reads early and inv 1 late",
           "inv " + std::to_string(plan.inv));
     double at_lock = meas::detector_offset(fit, plan.lock_position, plan.inv, 512, 0, 40 * ps, period);
     double above = meas::detector_offset(fit, plan.lock_position + 1, plan.inv, 512, 0, 40 * ps, period);
-    check(at_lock <= 0 && above > 0, "plan: lock code early, next code late");
-    check(plan.start_position == 443, "plan: nearer start, below across tap 28",
+    check::that(at_lock <= 0 && above > 0, "plan: lock code early, next code late");
+    check::that(plan.start_position == 443, "plan: nearer start, below across tap 28",
           std::to_string(plan.start_position));
 
-    check(plan.lock_position == 448, "plan: lock 64 steps below the probe", std::to_string(plan.lock_position));
+    check::that(plan.lock_position == 448, "plan: lock 64 steps below the probe", std::to_string(plan.lock_position));
 
     // read early by 40 ps instead: inv 0 reads late at tap 0, so inv 1, first lock at 76
     meas::Plan early = meas::plan_start(fit, 512, 0, -40 * ps, period, 5);
-    check(early.inv == 1 && early.lock_position == 76, "plan: sign of the probe offset",
+    check::that(early.inv == 1 && early.lock_position == 76, "plan: sign of the probe offset",
           "inv " + std::to_string(early.inv) + " lock " + std::to_string(early.lock_position));
-    check(early.start_position == 81, "plan: nearer start, above across tap 5",
+    check::that(early.start_position == 81, "plan: nearer start, above across tap 5",
           std::to_string(early.start_position));
 
     // a line too short for the period
@@ -160,14 +130,14 @@ void test_settling()
         position = next;
     }
     meas::Settling result = meas::judge_settling(meas::read_log(write("settle.txt", text)), 8);
-    check(result.lock_held, "settle: flag set and held");
-    check(result.lock_update == 9, "settle: first locked update", std::to_string(result.lock_update));
-    check(result.dither_low == 464 && result.dither_high == 465, "settle: dither codes",
+    check::that(result.lock_held, "settle: flag set and held");
+    check::that(result.lock_update == 9, "settle: first locked update", std::to_string(result.lock_update));
+    check::that(result.dither_low == 464 && result.dither_high == 465, "settle: dither codes",
           std::to_string(result.dither_low) + " " + std::to_string(result.dither_high));
-    check(result.final_dac == 33 && result.final_inv == 1, "settle: final codes");
+    check::that(result.final_dac == 33 && result.final_inv == 1, "settle: final codes");
 
     std::string dropped = text + log_line(80000, 465, 464, 1, 0, 0) + log_line(85000, 464, 465, 0, 1, 1);
-    check(!meas::judge_settling(meas::read_log(write("dropped.txt", dropped)), 8).lock_held,
+    check::that(!meas::judge_settling(meas::read_log(write("dropped.txt", dropped)), 8).lock_held,
           "settle: a dropped flag is not held");
 
     fails([&] { meas::read_log(write("empty.txt", "")); }, "log: empty");
@@ -209,11 +179,11 @@ void test_ten_cycles()
     near(result.count_ratio, 8.0, 1e-9, "ten: divider count");
     near(result.phase_ps, 3.0, 0.6, "ten: output against the pins");
     near(result.detector_offset_ps, 4.0, 0.6, "ten: fb against ref");
-    check(result.right_sign, "ten: late read, step down");
+    check::that(result.right_sign, "ten: late read, step down");
 
     // late at the detector but the logic stepped up
     std::string wrong = log_line(700, 466, 466, 0, 1, 0) + log_line(700 + 8 * 625, 466, 467, 0, 1, 1);
-    check(!meas::judge_ten_cycles(meas::read_log(write("wrong.txt", wrong)), late_wave, period, 0.7, 3 * period,
+    check::that(!meas::judge_ten_cycles(meas::read_log(write("wrong.txt", wrong)), late_wave, period, 0.7, 3 * period,
                                   1.5 * ps)
                .right_sign,
           "ten: an early read of a late fb is the wrong sign");
@@ -223,7 +193,7 @@ void test_ten_cycles()
     std::string up = log_line(700, 466, 466, 1, 1, 1) + log_line(700 + 8 * 625, 466, 467, 0, 1, 1);
     meas::TenCycles early =
         meas::judge_ten_cycles(meas::read_log(write("up.txt", up)), early_wave, period, 0.7, 3 * period, 1.5 * ps);
-    check(early.right_sign, "ten: early read, step up");
+    check::that(early.right_sign, "ten: early read, step up");
     near(early.phase_ps, -3.0, 0.6, "ten: sign of the output offset");
 
     // a seven-cycle logic clock
@@ -265,6 +235,5 @@ int main(int argc, char** argv)
     test_settling();
     test_ten_cycles();
     test_figures();
-    std::cout << passed << " passed, " << failed << " failed\n";
-    return failed == 0 ? 0 : 1;
+    return check::summary();
 }

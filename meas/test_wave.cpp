@@ -1,3 +1,4 @@
+#include "check.hpp"
 #include "wave.hpp"
 
 #include <cmath>
@@ -15,51 +16,12 @@ namespace {
 const double ps = 1e-12;
 const double ns = 1e-9;
 
-int passed = 0;
-int failed = 0;
 std::string dllmeas;
 std::string cases;
 
-void check(bool condition, const std::string& name, const std::string& detail = "")
-{
-    if (condition) {
-        ++passed;
-        return;
-    }
-    ++failed;
-    std::cout << "FAIL " << name << (detail.empty() ? "" : ": " + detail) << '\n';
-}
+using check::fails;
+using check::near;
 
-void near(double value, double expected, double tolerance, const std::string& name)
-{
-    std::ostringstream detail;
-    detail.precision(9);
-    detail << "got " << value << ", expected " << expected << " within " << tolerance;
-    check(std::fabs(value - expected) <= tolerance, name, detail.str());
-}
-
-void fails(const std::function<void()>& body, const std::string& name)
-{
-    try {
-        body();
-    } catch (const meas::Error&) {
-        ++passed;
-        return;
-    } catch (const std::exception& error) {
-        check(false, name, std::string("wrong exception: ") + error.what());
-        return;
-    }
-    check(false, name, "no error");
-}
-
-void run(const std::function<void()>& body, const std::string& name)
-{
-    try {
-        body();
-    } catch (const std::exception& error) {
-        check(false, name, std::string("unexpected error: ") + error.what());
-    }
-}
 
 // piecewise-linear logic waveform from mid-level transition times, sampled on a uniform grid
 struct Transition {
@@ -163,13 +125,13 @@ void test_edges()
     meas::Signal signal = logic_clock("clk", 800 * ps, 320 * ps, 100 * ps, 4 * ns);
     std::vector<double> rises = meas::crossings(signal, 0.35, meas::Edge::Rise, 0, 4 * ns);
     std::vector<double> falls = meas::crossings(signal, 0.35, meas::Edge::Fall, 0, 4 * ns);
-    check(rises.size() == 5 && falls.size() == 5, "edge count");
+    check::that(rises.size() == 5 && falls.size() == 5, "edge count");
     near(rises.at(0) / ps, 100, 1e-6, "first rise");
     near(falls.at(0) / ps, 420, 1e-6, "first fall");
     near(rises.at(4) / ps, 3300, 1e-6, "last rise");
 
     std::vector<double> windowed = meas::crossings(signal, 0.35, meas::Edge::Rise, 0.5 * ns, 2.5 * ns);
-    check(windowed.size() == 3, "edges inside window");
+    check::that(windowed.size() == 3, "edges inside window");
 
     meas::Signal offset = logic_clock("clk", 800 * ps, 320 * ps, 100 * ps, 4 * ns);
     for (double& v : offset.value)
@@ -182,7 +144,7 @@ void test_duty()
 {
     meas::Signal signal = logic_clock("clk", 800 * ps, 320 * ps, 100 * ps, 8 * ns);
     std::vector<double> duties = meas::duty(signal, 0.35, 0, 8 * ns);
-    check(duties.size() == 9, "duty periods");
+    check::that(duties.size() == 9, "duty periods");
     near(100 * meas::mean(duties), 40.0, 0.1, "duty mean 40");
     near(100 * meas::minimum(duties), 40.0, 0.1, "duty min 40");
     near(100 * meas::maximum(duties), 40.0, 0.1, "duty max 40");
@@ -202,8 +164,8 @@ void test_duty()
     near(100 * meas::maximum(falling), 55, 1e-6, "duty max, 55 then 45");
     near(100 * meas::mean(falling), 50, 1e-6, "duty mean, 55 then 45");
 
-    check(meas::minimum({3, 1, 2}) == 1 && meas::minimum({1, 3}) == 1 && meas::minimum({3, 1}) == 1, "minimum");
-    check(meas::maximum({1, 3, 2}) == 3 && meas::maximum({1, 3}) == 3 && meas::maximum({3, 1}) == 3, "maximum");
+    check::that(meas::minimum({3, 1, 2}) == 1 && meas::minimum({1, 3}) == 1 && meas::minimum({3, 1}) == 1, "minimum");
+    check::that(meas::maximum({1, 3, 2}) == 3 && meas::maximum({1, 3}) == 3 && meas::maximum({3, 1}) == 3, "maximum");
     fails([] { meas::mean({}); }, "mean of nothing");
     fails([&] { meas::duty(signal, 0.35, 0.2 * ns, 0.8 * ns); }, "duty without a whole period");
 }
@@ -250,7 +212,7 @@ void test_phase()
     meas::Signal ref_long = logic_clock("ref", period, 400 * ps, 100 * ps, 12.5 * ns);
     meas::PhaseError error =
         meas::phase_error(ref_long, 0.35, dither, 0.35, {{0.5 * ns, 3.3 * ns}, {4.95 * ns, 12 * ns}});
-    check(error.windows.size() == 2, "two window means");
+    check::that(error.windows.size() == 2, "two window means");
     near(error.windows.at(0) / ps, 4, 1e-6, "first window +4 ps");
     near(error.windows.at(1) / ps, -2, 1e-6, "second window -2 ps");
     near(error.mean / ps, 1, 1e-6, "mean over windows +1 ps");
@@ -270,13 +232,13 @@ void test_bus()
                                  "1e-9 0.7 0 0.7 0 0 0.7\n"
                                  "1.01e-9 0 0.7 0 0.7 0.7 0\n"
                                  "2e-9 0 0.7 0 0.7 0.7 0\n");
-    check(meas::bus_value(bus, "code", 6, 0.5 * ns, 0.35, 0.7) == 37, "bus holds 37");
-    check(meas::bus_value(bus, "code", 6, 1.5 * ns, 0.35, 0.7) == 26, "bus holds 26");
+    check::that(meas::bus_value(bus, "code", 6, 0.5 * ns, 0.35, 0.7) == 37, "bus holds 37");
+    check::that(meas::bus_value(bus, "code", 6, 1.5 * ns, 0.35, 0.7) == 26, "bus holds 26");
     fails([&] { meas::bus_value(bus, "code", 6, 1.005 * ns, 0.35, 0.7); }, "undecided bus bit");
     fails([&] { meas::bus_value(bus, "code", 7, 0.5 * ns, 0.35, 0.7); }, "bus bit missing");
 
     meas::Table marginal = table_from("time v(b0)\n0 0.43\n1e-9 0.41\n");
-    check(meas::bus_value(marginal, "b", 1, 0, 0.35, 0.7) == 1, "bit 80 mV over threshold");
+    check::that(meas::bus_value(marginal, "b", 1, 0, 0.35, 0.7) == 1, "bit 80 mV over threshold");
     fails([&] { meas::bus_value(marginal, "b", 1, 1 * ns, 0.35, 0.7); }, "bit 60 mV over threshold");
 }
 
@@ -320,13 +282,13 @@ void test_table()
 void test_cli()
 {
     if (dllmeas.empty() || cases.empty()) {
-        check(false, "cli", "run as test_wave DLLMEAS CASES_DIR");
+        check::that(false, "cli", "run as test_wave DLLMEAS CASES_DIR");
         return;
     }
 
     Result phase = cli("phase " + path("loop.dat") +
                        " --ref ckp,ckn --out dqs --level 0.35 --window 0.1e-9:3.3e-9 --window 3.3e-9:7.2e-9");
-    check(phase.status == 0, "cli phase status");
+    check::that(phase.status == 0, "cli phase status");
     near(value_of(phase, "window_0_ps"), 4, 1e-3, "cli window_0_ps");
     near(value_of(phase, "window_1_ps"), -2, 1e-3, "cli window_1_ps");
     near(value_of(phase, "phase_error_ps"), 1, 1e-3, "cli phase_error_ps");
@@ -349,7 +311,7 @@ void test_cli()
     near(value_of(bus, "value"), 26, 0, "cli bus value");
 
     Result ratio = cli("ratio " + path("loop.dat") + " dqs ckp --level 0.35 --from 0 --to 7.2e-9");
-    check(ratio.status == 0 && ratio.values.count("ratio") == 1, "cli ratio printed");
+    check::that(ratio.status == 0 && ratio.values.count("ratio") == 1, "cli ratio printed");
 
     // every failure must exit non-zero with a message and no figure
     const std::vector<std::pair<std::string, std::string>> bad = {
@@ -369,7 +331,7 @@ void test_cli()
     };
     for (const auto& [name, arguments] : bad) {
         Result result = cli(arguments, true);
-        check(result.status > 0 && result.output.find("dllmeas: ") != std::string::npos && result.values.empty(),
+        check::that(result.status > 0 && result.output.find("dllmeas: ") != std::string::npos && result.values.empty(),
               "cli fails on " + name, "status " + std::to_string(result.status) + ", output " + result.output);
     }
 }
@@ -383,15 +345,14 @@ int main(int argc, char** argv)
     if (argc > 2)
         cases = argv[2];
 
-    run(test_edges, "edges");
-    run(test_duty, "duty");
-    run(test_ratio, "ratio");
-    run(test_phase, "phase");
-    run(test_bus, "bus");
-    run(test_settle, "settle");
-    run(test_table, "table");
-    run(test_cli, "cli");
+    check::runs(test_edges, "edges");
+    check::runs(test_duty, "duty");
+    check::runs(test_ratio, "ratio");
+    check::runs(test_phase, "phase");
+    check::runs(test_bus, "bus");
+    check::runs(test_settle, "settle");
+    check::runs(test_table, "table");
+    check::runs(test_cli, "cli");
 
-    std::cout << passed << " passed, " << failed << " failed" << std::endl;
-    return failed > 0 ? 1 : 0;
+    return check::summary();
 }

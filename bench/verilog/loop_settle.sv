@@ -7,29 +7,11 @@ module loop_settle (
 
     logic ref_clk, line_in, pd_late, cmp_high;
     logic line_out, ld, lclk;
-    logic rst_n, reg_clk, lock;
-    logic [32:0] sel_even;
-    logic [31:0] sel_odd;
-    logic [15:0] therm;
-    logic inv, gate_en, pump_eq, cmp_clk;
-    logic [5:0] dac;
-    logic [15:0] reg_rdata;
+
+    `include "loop_ctl.svh"
 
     assign {ref_clk, line_in, pd_late, cmp_high} = pins;
     assign drive = {line_out, ld, inv, gate_en, pump_eq, dac, cmp_clk};
-
-    initial begin
-        reg_clk = 1'b0;
-        rst_n   = 1'b0;
-    end
-    always #2500 reg_clk = ~reg_clk;
-
-    dll_ctrl dut (
-        .lclk, .rst_n, .pd_late, .cmp_high, .reg_clk,
-        .reg_addr(4'd0), .reg_wdata(16'd0), .reg_we(1'b0), .reg_rdata,
-        .stby(1'b0), .lock, .sel_even, .sel_odd, .therm,
-        .inv, .gate_en, .pump_eq, .dac, .cmp_clk
-    );
 
     line_beh line (.in(line_in), .sel_even, .sel_odd, .therm, .out(line_out));
     div8_beh #(.DELAY(`DIV_DELAY)) div (.clk(ref_clk), .lclk, .ld);
