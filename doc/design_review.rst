@@ -46,7 +46,7 @@ The plan was reviewed once, before any design work, by readers who had only the 
      - The retimed decision and the gate enable change at times that some legal frequency, duty and lclk insertion delay make coincide with the capture edge.
      - medium
      - Decision loaded in the reference domain at divider count 4, stable for 8 input cycles around the lclk edge. The SDC bounds the insertion delay.
-     - The pd bench prints the capture window. Flow rows flow_setup and flow_hold: not built yet.
+     - The pd and div8 benches print the load window. As built, ld is high during count 4 and the load flop loads at the reference edge that ends it, so the decision is stable from 3 cycles before to 5 cycles after the lclk edge (at tt, 1.6 GHz, -1,928 to +3,072 ps), not centred on it. The decision still reflects the code of the previous lclk edge at every corner the loop bench ran. Flow rows flow_setup and flow_hold: not built yet.
    * - R8
      - 33 even taps on a 32:1 selector reach only 63 cells, and ff cold may not be the fastest corner at 0.735 V.
      - medium

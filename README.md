@@ -22,15 +22,18 @@ Every analog block is a hand-written SPICE subcircuit on the kit's BSIM-CMG devi
 
 ## Results
 
-Figures from the loop bench at the typical corner (tt, 0.70 V, 25 C), recorded in doc/runs/loop_tt.rst. The settling run has the line, selectors, interpolator and divider behavioural and fitted at the corner, every other block on transistors. The ten-cycle runs are the whole IP on transistors. All are schematic figures with wire loads at their stated values.
+Figures from the loop bench, run by `signoff run` in a fresh clone (doc/runs/loop_corners.rst). The settling run has the line, selectors, interpolator and divider behavioural and fitted at the corner, every other block on transistors. The ten-cycle runs are the whole IP on transistors. All are schematic figures with wire loads at their stated values.
 
-| Row | Limit | 1.2 GHz | 1.6 GHz | Run |
-|---|---|---|---|---|
-| lock_tt (loop.locked) | 1 | 1 | 1 | settling run and two ten-cycle runs, transistors |
-| phase_error (loop.phase_error_ps) | 6 ps | 1.15 ps | 0.86 ps | two ten-cycle runs, transistors, mean over the dither |
-| settling run CPU | | 493 s | 390 s | settling run |
+| Row | Limit | Corner | 1.2 GHz | 1.6 GHz | Run |
+|---|---|---|---|---|---|
+| lock_tt, lock (loop.locked) | 1 | tt | 1 | 1 | settling run and two ten-cycle runs |
+| lock (loop.locked) | 1 | ss | 1 | 1 | settling run and two ten-cycle runs |
+| lock (loop.locked) | 1 | ff | 1 | 1 | settling run and two ten-cycle runs |
+| phase_error (loop.phase_error_ps) | 6 ps | tt | 1.15 | 0.86 | two ten-cycle runs, mean over the dither |
+| phase_error (loop.phase_error_ps) | 6 ps | ss | 2.80 | 2.77 | two ten-cycle runs, mean over the dither |
+| phase_error (loop.phase_error_ps) | 6 ps | ff | 0.04 | 0.02 | two ten-cycle runs, mean over the dither |
 
-The ss and ff corners, the event model, the block, duty, standby, tap-change and power benches, the logic bench and the flow are not built or not met yet. signoff/pending lists each of them with its reason. Block figures from the first cut are in doc/blocks.rst.
+The event model, the block, duty, standby, tap-change and power benches, the logic bench and the flow are not built yet, and the rows that need them are not met. signoff/pending lists each of them with its reason. Block figures from the first cut are in doc/blocks.rst, and the lock transient at tt, 1.6 GHz is doc/plots/lock_transient_tt_1g6.png.
 
 Only a `signoff run` whose last line is SIGNOFF PASS is signed off. Rows not met yet are listed in signoff/pending, which CI prints.
 
@@ -49,7 +52,7 @@ The tools the project needs, which CI expects on the machine: `signoff` (the pro
 
 ## The loop bench
 
-The closed loop is judged in two runs at each corner and frequency, because the whole IP (about 1,450 devices) takes over 30 minutes a corner to settle on transistors. The script bench/loop first measures the line, selectors and interpolator on transistors (bench/line_taps.sp and bench/pi_steps.sp) and fits their behavioural stand-in (bench/verilog/line_beh.sv). A probe run with the codes held measures where the feedback edge sits at the detector, and the lock point that the coarse search would find is computed from it. The settling run then starts 5 or more fine steps above that point, across a coarse boundary, with the line, selectors, interpolator and divider behavioural and every other block on transistors, and runs 128 cycles. Last, the whole IP on transistors runs ten reference cycles at each of the two codes of the settled dither, started in lock. The figure `locked` is 1 only when the settling run sets and holds the lock flag, and both ten-cycle runs show a divider count of 8 and a correction of the right sign. `phase_error_ps` is the mean of the output-to-pin error of the two ten-cycle runs, so it averages one whole dither period.
+The closed loop is judged in two runs at each corner and frequency, because the whole IP (1,811 transistors, of which the line, selectors and interpolator are 1,352) takes over 30 minutes a corner to settle on transistors. The script bench/loop first measures the line, selectors and interpolator on transistors (bench/line_taps.sp and bench/pi_steps.sp) and fits their behavioural stand-in (bench/verilog/line_beh.sv). A probe run with the codes held measures where the feedback edge sits at the detector, and the lock point that the coarse search would find is computed from it. The settling run then starts 5 or more fine steps from that point, on whichever side is nearer with a coarse boundary on the way, with the line, selectors, interpolator and divider behavioural and every other block on transistors, and runs 128 cycles (dll_core, 414 transistors). Last, the whole IP on transistors runs ten reference cycles at each of the two codes of the settled dither, started in lock. The figure `locked` is 1 only when the settling run sets and holds the lock flag, and both ten-cycle runs show a divider count of 8 and a correction of the right sign. `phase_error_ps` is the mean of the output-to-pin error of the two ten-cycle runs, so it averages one whole dither period.
 
 ## Layout of the repository
 
