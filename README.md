@@ -46,7 +46,7 @@ Two commands do all the set-up and checking on a fresh machine:
 | `make lock` | builds the tools and runs the loop bench at tt, 1.2 and 1.6 GHz, printing its figures |
 | `make test` | builds everything, runs the unit tests, then `signoff run signoff/strobe_dll.toml` whole |
 
-`make loop-full` runs the whole loop on transistors at tt (about 45 minutes), and `bench/run DECK CORNER DIR` runs one block bench outside signoff.
+`make loop-full` runs the whole loop on transistors at tt, 1.6 GHz (46 minutes of CPU once, doc/runs/loop_full_tt.rst), and `bench/run DECK CORNER DIR` runs one block bench outside signoff.
 
 The tools the project needs, which CI expects on the machine: `signoff` (the project's sign-off command), ngspice 45 with its d_cosim and Icarus bridge, Icarus Verilog, Verilator, g++ and make, and the ASAP7 kit under `$PDK_ROOT`.
 
