@@ -4,7 +4,7 @@ BIN := $(ROOT)/build/bin
 OBJ := $(ROOT)/build/obj/meas
 CASES := $(ROOT)/tests/cases
 
-# never -march=native, because gcc 12 miscompiles under it on some hosts
+# no host-tuned -march flag, because gcc 12 miscompiles under one on some hosts
 CXXFLAGS := -std=c++17 -O2 -Wall -Wextra
 
 .PHONY: all test clean
