@@ -27,7 +27,7 @@ ff       1.6 GHz  659       463, 0     461 to 462  set, held    early,      -0.2
                                                                 early       +0.26
 =======  =======  ========  =========  ==========  ===========  ==========  ===========  ======  ===========
 
-Every ten-cycle run counted 8.01 reference cycles between logic-clock edges and corrected in the direction of its detector decision. In four of the six cases both codes of the dither read the same way on transistors, because the whole-IP line and the fitted stand-in differ by about a fine step at the settled code. The phase error is the mean of the two codes with equal weight. At ss it is positive at both codes, so the output sits about 2.8 ps late of the pins there. That offset has not been traced to a block yet, though the replica bench gave +1.3 ps of replica mismatch at ss.
+Every ten-cycle run counted 8.01 reference cycles between logic-clock edges and corrected in the direction of its detector decision. In four of the six cases both codes of the dither read the same way on transistors, because the whole-IP line and the fitted stand-in differ by about a fine step at the settled code. The phase error is the mean of the two codes with equal weight. Where both codes read the same way, the whole-IP loop would dither up to one code beyond them, so its own phase error can be larger by up to one fine step (0.6 to 1.3 ps by corner), which still leaves every corner under the 6 ps limit. At ss it is positive at both codes, so the output sits about 2.8 ps late of the pins there. That offset has not been traced to a block yet, though the replica bench gave +1.3 ps of replica mismatch at ss.
 
 CPU
 ---
