@@ -12,3 +12,16 @@
                      dut.lock_lclk, lock, dut.dac, dut.inv, dut.last_up);
         $fflush(log_file);
     end
+
+    // registers after each falling edge, where the free selector has moved, so that a later run
+    // can start from them:
+    // time state even_idx odd_idx w_odd last_up inv duty_count dcc_phase dir_hist hist_valid lock_lclk lock
+    integer state_file;
+    initial state_file = $fopen("loop_state.txt");
+    always @(negedge lclk) begin
+        #1 $fdisplay(state_file, "%0.1f %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d",
+                     $realtime - 1.0, dut.state, dut.even_idx, dut.odd_idx, dut.w_odd, dut.last_up,
+                     dut.inv, dut.duty_count, dut.dcc_phase, dut.dir_hist, dut.hist_valid,
+                     dut.lock_lclk, lock);
+        $fflush(state_file);
+    end
