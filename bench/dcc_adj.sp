@@ -1,153 +1,324 @@
-dcc_adj pulse width against pump voltage and dac code
+dcc_adj pulse width over every dac code and the analog range
 * defaults, overridden by values given to the header
 .param fin=1.6e9 duty=0.5
 .include header.sp
 .include cells.sp
-.param per={1/fin} edge=20p
+.param per={1/fin} edge=20p t_first=200p ncyc=74
 
 Vdd vdd 0 {vdd}
 Vdd_adj vdd_adj 0 {vdd}
 
-* bias emulation, 5 ua into each diode
-Ibn vdd nbias 5u
-Nbn nbias nbias 0 0 nmos_lvt l=20n nfin=2
-Ibp pbias 0 5u
-Nbp pbias pbias vdd vdd pmos_lvt l=20n nfin=2
+xbias nbias pbias vdd 0 bias
+Cw_nbias nbias 0 {1f*wire}
+Cw_pbias pbias 0 {1f*wire}
 
-* clock through 50 ohm and the interpolator output inverter
-* starts high, because the operating point at ff fails with the input low
-Vclk src 0 pulse({vdd} 0 100p {edge} {edge} {(1-duty)*per-edge} {per})
+* clock through 50 ohm and two inverters
+Vclk src 0 pulse({vdd} 0 {t_first} {edge} {edge} {(1-duty)*per-edge} {per})
 Rsrc src clk 50
 Ndrv1p clkb clk vdd vdd pmos_rvt l=20n nfin=2
 Ndrv1n clkb clk 0 0 nmos_rvt l=20n nfin=2
 Ndrv2p in clkb vdd vdd pmos_rvt l=20n nfin=4
 Ndrv2n in clkb 0 0 nmos_rvt l=20n nfin=4
+Cw_clkb clkb 0 {0.15f*wire}
 
-* pump voltages and dac code
-Vvp vp 0 0.35
-Vvn vn 0 0.35
-Vd0 d0 0 0
-Vd1 d1 0 0
-Vd2 d2 0 0
-Vd3 d3 0 0
-Vd4 d4 0 0
-Vd5 d5 0 {vdd}
+* pump outputs and dac code, rewritten cycle by cycle below
+Vvp vp 0 pwl(0 {vdd/2})
+Vvn vn 0 pwl(0 {vdd/2})
+Vd0 d0 0 pwl(0 0)
+Vd1 d1 0 pwl(0 0)
+Vd2 d2 0 pwl(0 0)
+Vd3 d3 0 pwl(0 0)
+Vd4 d4 0 pwl(0 0)
+Vd5 d5 0 pwl(0 0)
 
 xdut in out vp vn idac nbias pbias vdd_adj 0 dcc_adj
 xdac d0 d1 d2 d3 d4 d5 idac nbias vdd 0 dcc_dac
+
+* both output buffers, as in the core
 xobuf out dqs vdd 0 obuf
 Cload dqs 0 50f
+xrep out rep_dqs vdd 0 obuf
+Cdummy rep_dqs 0 50f
+Cw_out out 0 {0.15f*wire}
+
+* start from the settled bias of the corner, start-up branch included, instead of an
+* operating point, which does not converge at ff with the latches of both ramps
+* uic holds every node not named here at 0 v, supplies included, and a supply that steps
+* at t = 0 kicks pbias through its decoupling, so the widths drift for about 10 ns
+.func pick(typical, slow, fast) {vdd > 0.72 ? fast : (vdd < 0.68 ? slow : typical)}
+.ic v(vdd)={vdd} v(vdd_adj)={vdd} v(nbias)={pick(0.2952, 0.2835, 0.3056)} v(pbias)={pick(0.3860, 0.3775, 0.3983)}
++ v(xbias.ptat_n)={pick(0.2654, 0.2572, 0.2749)} v(xbias.ptat_p)={pick(0.4298, 0.4198, 0.4419)}
++ v(xbias.ptat_s)={pick(0.0526, 0.0653, 0.0437)} v(xbias.vgs_a)={pick(0.4926, 0.4553, 0.5205)}
++ v(xbias.vgs_b)={pick(0.2719, 0.2544, 0.2852)} v(xbias.vgs_p)={pick(0.4084, 0.4100, 0.4154)}
++ v(xbias.ptat_st1)={pick(0.6636, 0.6237, 0.7012)} v(xbias.ptat_st2)={pick(0.6106, 0.5641, 0.6517)}
++ v(xbias.ptat_sense)={pick(0.0188, 0.0156, 0.0245)} v(xbias.vgs_st1)={pick(0.6647, 0.6233, 0.7031)}
++ v(xbias.vgs_st2)={pick(0.6130, 0.5631, 0.6556)} v(xbias.vgs_sense)={pick(0.0148, 0.0170, 0.0149)}
 
 .options method=trap
+.csparam per={per} t_first={t_first} ncyc={ncyc} vsup={vdd}
 
 .control
-op
-set half = "$&v(vdd)"
-destroy all
-setplot const
-let half = $half/2
+let half = vsup/2
 set half = "$&half"
 
-* analog sweep at mid code
-let vdiff = vector(7)*0.05 - 0.15
-let width_a = vector(7)
-let rise_a = vector(7)
-let k = 0
-while k < 7
-  alter vvp dc = 0.35 + vdiff[k]/2
-  alter vvn dc = 0.35 - vdiff[k]/2
-  tran 1p 3.2n
-  meas tran t_r when v(out)=$half rise=3
-  meas tran t_f when v(out)=$half fall=4
-  meas tran t_in when v(in)=$half rise=3
-  meas tran i_adj avg i(vdd_adj) from=1.25n to=3.125n
-  let w = (t_f - t_r)*1e12
-  let r = (t_r - t_in)*1e12
-  let ia = -i_adj*1e6
-  set w = "$&w"
-  set r = "$&r"
-  set ia = "$&ia"
-  destroy all
-  setplot const
-  if k eq 3
-    let adj_idd_ua = $ia
+* cycle plan: two cycles at code 32, codes 0 to 63, five analog points at code 32,
+* then both corners of the range and one cycle to close the last pulse
+let nc = ncyc
+let code = vector(nc)*0 + 32
+let vdiff = vector(nc)*0
+let j = 0
+while j < 64
+  let code[j+2] = j
+  let j = j + 1
+end
+let j = 0
+while j < 5
+  let vdiff[66+j] = 0.075*j - 0.15
+  let j = j + 1
+end
+let code[71] = 0
+let vdiff[71] = -0.15
+let code[72] = 63
+let vdiff[72] = 0.15
+
+* sources change 0.3 periods after the previous input fall, when the window has closed
+let np = 1 + 2*(nc - 1)
+let w0 = vector(2*np)
+let w1 = vector(2*np)
+let w2 = vector(2*np)
+let w3 = vector(2*np)
+let w4 = vector(2*np)
+let w5 = vector(2*np)
+let wp = vector(2*np)
+let wn = vector(2*np)
+let p = 0
+let j = 0
+while j < nc
+  let c = code[j]
+  let b0 = c - 2*floor(c/2)
+  let b1 = floor(c/2) - 2*floor(c/4)
+  let b2 = floor(c/4) - 2*floor(c/8)
+  let b3 = floor(c/8) - 2*floor(c/16)
+  let b4 = floor(c/16) - 2*floor(c/32)
+  let b5 = floor(c/32) - 2*floor(c/64)
+  let t_new = 0
+  if j > 0
+    let t_new = t_first + (j - 0.7)*per + 20e-12
+    let t_old = t_new - 20e-12
+    let c = code[j-1]
+    let w0[2*p] = t_old
+    let w0[2*p+1] = (c - 2*floor(c/2))*vsup
+    let w1[2*p+1] = (floor(c/2) - 2*floor(c/4))*vsup
+    let w2[2*p+1] = (floor(c/4) - 2*floor(c/8))*vsup
+    let w3[2*p+1] = (floor(c/8) - 2*floor(c/16))*vsup
+    let w4[2*p+1] = (floor(c/16) - 2*floor(c/32))*vsup
+    let w5[2*p+1] = (floor(c/32) - 2*floor(c/64))*vsup
+    let wp[2*p+1] = vsup/2 + vdiff[j-1]/2
+    let wn[2*p+1] = vsup/2 - vdiff[j-1]/2
+    let p = p + 1
   end
-  let width_a[k] = $w
-  let rise_a[k] = $r
+  let w0[2*p] = t_new
+  let w0[2*p+1] = b0*vsup
+  let w1[2*p+1] = b1*vsup
+  let w2[2*p+1] = b2*vsup
+  let w3[2*p+1] = b3*vsup
+  let w4[2*p+1] = b4*vsup
+  let w5[2*p+1] = b5*vsup
+  let wp[2*p+1] = vsup/2 + vdiff[j]/2
+  let wn[2*p+1] = vsup/2 - vdiff[j]/2
+  let p = p + 1
+  let j = j + 1
+end
+let k = 0
+while k < np
+  let w1[2*k] = w0[2*k]
+  let w2[2*k] = w0[2*k]
+  let w3[2*k] = w0[2*k]
+  let w4[2*k] = w0[2*k]
+  let w5[2*k] = w0[2*k]
+  let wp[2*k] = w0[2*k]
+  let wn[2*k] = w0[2*k]
   let k = k + 1
 end
-alter vvp dc = 0.35
-alter vvn dc = 0.35
+alter @vd0[pwl] = w0
+alter @vd1[pwl] = w1
+alter @vd2[pwl] = w2
+alter @vd3[pwl] = w3
+alter @vd4[pwl] = w4
+alter @vd5[pwl] = w5
+alter @vvp[pwl] = wp
+alter @vvn[pwl] = wn
 
-* dac sweep at vp = vn
-let codes = vector(9)*8
-let codes[8] = 63
-let width_d = vector(9)
-let rise_d = vector(9)
-let k = 0
-while k < 9
-  let c = codes[k]
-  let b = 0
-  while b < 6
-    let lsb = c - floor(c/2)*2
-    let c = floor(c/2)
-    let level = lsb*$half*2
-    set level = "$&level"
-    if b eq 0
-      alter vd0 dc = $level
+let t_stop = t_first + (nc - 0.4)*per
+set t_stop = "$&t_stop"
+tran 1p $t_stop 0 1p uic
+
+* edges of every cycle, each searched from the input edge that starts it
+* a failed measure keeps its old value, so each starts at -1 and is counted
+let t_inf = vector(nc)
+let t_inr = vector(nc)
+let t_outf = vector(nc)
+let t_outr = vector(nc)
+let t_dqsf = vector(nc)
+let t_dqsr = vector(nc)
+let t_fall_trip = vector(nc)
+let t_rise_trip = vector(nc)
+* the uic start brings the input up from 0 v, so edges are counted from half the first high time
+let t_skip = t_first/2
+set t_skip = "$&t_skip"
+let failed = 0
+let corner_failed = 0
+let j = 1
+while j < nc - 1
+  let n = j + 1
+  set n = "$&n"
+  let m_inf = -1
+  let m_inr = -1
+  meas tran m_inf when v(in)=$half fall=$n td=$t_skip
+  meas tran m_inr when v(in)=$half rise=$n td=$t_skip
+  set tf = "$&m_inf"
+  set tr = "$&m_inr"
+  let m_outf = -1
+  let m_outr = -1
+  let m_dqsf = -1
+  let m_dqsr = -1
+  let m_ftrip = -1
+  let m_rtrip = -1
+  meas tran m_outf when v(out)=$half fall=1 td=$tf
+  meas tran m_outr when v(out)=$half rise=1 td=$tr
+  meas tran m_dqsf when v(dqs)=$half fall=1 td=$tf
+  meas tran m_dqsr when v(dqs)=$half rise=1 td=$tr
+  meas tran m_ftrip when v(xdut.fall_trip)=$half rise=1 td=$tf
+  meas tran m_rtrip when v(xdut.rise_trip)=$half rise=1 td=$tr
+  let t_inf[j] = m_inf
+  let t_inr[j] = m_inr
+  let t_outf[j] = m_outf
+  let t_outr[j] = m_outr
+  let t_dqsf[j] = m_dqsf
+  let t_dqsr[j] = m_dqsr
+  let t_fall_trip[j] = m_ftrip
+  let t_rise_trip[j] = m_rtrip
+  if m_inf < 0 | m_inr < 0 | m_outf < 0 | m_outr < 0 | m_dqsf < 0 | m_dqsr < 0 | m_ftrip < 0 | m_rtrip < 0
+    if j < 71
+      let failed = failed + 1
+    else
+      let corner_failed = corner_failed + 1
     end
-    if b eq 1
-      alter vd1 dc = $level
-    end
-    if b eq 2
-      alter vd2 dc = $level
-    end
-    if b eq 3
-      alter vd3 dc = $level
-    end
-    if b eq 4
-      alter vd4 dc = $level
-    end
-    if b eq 5
-      alter vd5 dc = $level
-    end
-    let b = b + 1
   end
-  tran 1p 3.2n
-  meas tran t_r when v(out)=$half rise=3
-  meas tran t_f when v(out)=$half fall=4
-  meas tran t_in when v(in)=$half rise=3
-  meas tran t_inf when v(in)=$half fall=4
-  let w = (t_f - t_r)*1e12
-  let r = (t_r - t_in)*1e12
-  let wi = (t_inf - t_in)*1e12
-  set w = "$&w"
-  set r = "$&r"
-  set wi = "$&wi"
-  destroy all
-  setplot const
-  let width_d[k] = $w
-  let rise_d[k] = $r
-  let width_in = $wi
-  let k = k + 1
+  let j = j + 1
 end
 
-print vdiff width_a rise_a
-print codes width_d rise_d
-let adj_range_analog_ps = (width_a[0] - width_a[6])/2
-let adj_dac_range_ps = (width_d[0] - width_d[8])/2
-let adj_lsb_ps = (width_d[0] - width_d[8])/63
-let adj_mid_error_ps = width_a[3] - width_in
-let adj_rise_shift_ps = vecmax(rise_a) - vecmin(rise_a)
-let shift_d = vecmax(rise_d) - vecmin(rise_d)
-if shift_d > adj_rise_shift_ps
-  let adj_rise_shift_ps = shift_d
+* per-cycle figures for cycles 2 to 72, in ps
+let nm = nc - 3
+let width = vector(nm)
+let width_dqs = vector(nm)
+let rise_delay = vector(nm)
+let fall_margin = vector(nm)
+let rise_margin = vector(nm)
+let past_in_rise = vector(nm)
+let in_width = vector(nm)
+let i = 0
+while i < nm
+  let j = i + 2
+  let width[i] = (t_outf[j] - t_outr[j-1])*1e12
+  let width_dqs[i] = (t_dqsf[j] - t_dqsr[j-1])*1e12
+  let rise_delay[i] = (t_outr[j] - t_inr[j])*1e12
+  let fall_margin[i] = (t_rise_trip[j] - t_fall_trip[j])*1e12
+  let rise_margin[i] = (t_fall_trip[j] - t_rise_trip[j-1])*1e12
+  let past_in_rise[i] = (t_fall_trip[j] - t_inr[j])*1e12
+  let in_width[i] = (t_inf[j] - t_inr[j-1])*1e12
+  let i = i + 1
 end
-echo "adj_range_analog_ps = $&adj_range_analog_ps"
-echo "adj_dac_range_ps = $&adj_dac_range_ps"
+
+* dac curve, cycle index is code plus 2
+let w_code = vector(64)
+let d_code = vector(64)
+let i = 0
+while i < 64
+  let w_code[i] = width[i]
+  let d_code[i] = width_dqs[i]/(per*1e12)
+  let i = i + 1
+end
+let adj_dac_up_ps = w_code[0] - w_code[32]
+let adj_dac_down_ps = w_code[63] - w_code[32]
+let adj_dac_asym_ps = adj_dac_up_ps + adj_dac_down_ps
+let adj_lsb_ps = (w_code[0] - w_code[63])/63
+let steps = vector(63)
+let i = 0
+while i < 63
+  let steps[i] = w_code[i] - w_code[i+1]
+  let i = i + 1
+end
+let adj_step_min_ps = vecmin(steps)
+let adj_step_max_ps = vecmax(steps)
+let adj_dnl_lsb = vecmax(abs(steps/adj_lsb_ps - 1))
+let adj_mid_error_ps = w_code[32] - mean(in_width[0,63])
+let adj_in_duty_pct = mean(in_width[0,63])/(per*1e12)*100
+
+* analog range at code 32, vp - vn from -0.15 to +0.15 v
+let w_analog = width[64,68]
+let adj_analog_span_ps = w_analog[0] - w_analog[4]
+let adj_analog_half_ps = adj_analog_span_ps/2
+
+* settled code, where the dqs duty crosses 50% with vp = vn
+let adj_settled_code = -1
+let slope = (d_code[0] - d_code[63])/63
+if d_code[0] < 0.5
+  let adj_settled_code = (d_code[0] - 0.5)/slope
+end
+if d_code[63] > 0.5
+  let adj_settled_code = 63 + (d_code[63] - 0.5)/slope
+end
+let i = 0
+while i < 63
+  if d_code[i] >= 0.5 & d_code[i+1] < 0.5
+    let adj_settled_code = i + (d_code[i] - 0.5)/(d_code[i] - d_code[i+1])
+  end
+  let i = i + 1
+end
+
+* every code at vp = vn and the analog sweep at code 32, cycles 2 to 70
+let rise_range = rise_delay[0,68]
+let adj_rise_shift_ps = vecmax(rise_range) - vecmin(rise_range)
+let adj_rise_delay_ps = mean(rise_range)
+let adj_ramp_margin_ps = vecmin(fall_margin[0,68])
+let adj_rise_ramp_margin_ps = vecmin(rise_margin[0,68])
+let adj_past_in_rise_ps = vecmax(past_in_rise[0,68])
+let adj_meas_failed = failed
+
+* both ends of the range at once, code 0 with the widest and code 63 with the narrowest analog setting
+let adj_corner_ramp_margin_ps = fall_margin[69]
+let adj_corner_rise_ramp_margin_ps = rise_margin[70]
+let adj_corner_failed = corner_failed
+let t_from = t_inf[2]
+let t_to = t_inf[65]
+set t_from = "$&t_from"
+set t_to = "$&t_to"
+meas tran i_adj avg i(vdd_adj) from=$t_from to=$t_to
+let adj_idd_ua = -i_adj*1e6
+
+print code vdiff width width_dqs rise_delay fall_margin rise_margin
+echo "adj_in_duty_pct = $&adj_in_duty_pct"
+echo "adj_dac_up_ps = $&adj_dac_up_ps"
+echo "adj_dac_down_ps = $&adj_dac_down_ps"
+echo "adj_dac_asym_ps = $&adj_dac_asym_ps"
 echo "adj_lsb_ps = $&adj_lsb_ps"
+echo "adj_step_min_ps = $&adj_step_min_ps"
+echo "adj_step_max_ps = $&adj_step_max_ps"
+echo "adj_dnl_lsb = $&adj_dnl_lsb"
 echo "adj_mid_error_ps = $&adj_mid_error_ps"
+echo "adj_analog_span_ps = $&adj_analog_span_ps"
+echo "adj_analog_half_ps = $&adj_analog_half_ps"
+echo "adj_settled_code = $&adj_settled_code"
+echo "adj_rise_delay_ps = $&adj_rise_delay_ps"
 echo "adj_rise_shift_ps = $&adj_rise_shift_ps"
+echo "adj_ramp_margin_ps = $&adj_ramp_margin_ps"
+echo "adj_rise_ramp_margin_ps = $&adj_rise_ramp_margin_ps"
+echo "adj_past_in_rise_ps = $&adj_past_in_rise_ps"
 echo "adj_idd_ua = $&adj_idd_ua"
+echo "adj_meas_failed = $&adj_meas_failed"
+echo "adj_corner_ramp_margin_ps = $&adj_corner_ramp_margin_ps"
+echo "adj_corner_rise_ramp_margin_ps = $&adj_corner_rise_ramp_margin_ps"
+echo "adj_corner_failed = $&adj_corner_failed"
 .endc
 .end

@@ -1,75 +1,26 @@
-dcc_cmp offset, decision time and kickback
+dcc_cmp offset after auto-zero, decision time, kickback and hold
+* defaults, overridden by values given to the header
+.param seed=0 hold=0
 .include header.sp
 .include cells.sp
+.param vcm=0.34 t_az=12n t_release={t_az+5n} tstrobe=5n nstrobe=10
+.param t_first={hold > 0 ? 1 : t_release+1n}
 
 Vdd vdd 0 {vdd}
 Vss vss 0 0
 
-* differential input, one value a decision
-Vsp src_p 0 pwl(
-+ 0.00n 0.45000 3.50n 0.45000 3.55n 0.25000 9.50n 0.25000 9.55n 0.34000
-+ 15.50n 0.34000 15.55n 0.35050 21.50n 0.35050 21.55n 0.34950 27.50n 0.34950
-+ 27.55n 0.35050 33.50n 0.35050 33.55n 0.34900 39.50n 0.34900 39.55n 0.34910
-+ 45.50n 0.34910 45.55n 0.34920 51.50n 0.34920 51.55n 0.34930 57.50n 0.34930
-+ 57.55n 0.34940 63.50n 0.34940 63.55n 0.34950 69.50n 0.34950 69.55n 0.34960
-+ 75.50n 0.34960 75.55n 0.34970 81.50n 0.34970 81.55n 0.34980 87.50n 0.34980
-+ 87.55n 0.34990 93.50n 0.34990 93.55n 0.35000 99.50n 0.35000 99.55n 0.35010
-+ 105.50n 0.35010 105.55n 0.35020 111.50n 0.35020 111.55n 0.35030
-+ 117.50n 0.35030 117.55n 0.35040 123.50n 0.35040 123.55n 0.35050
-+ 129.50n 0.35050 129.55n 0.35060 135.50n 0.35060 135.55n 0.35070
-+ 141.50n 0.35070 141.55n 0.35080 147.50n 0.35080 147.55n 0.35090
-+ 153.50n 0.35090 153.55n 0.35100 159.50n 0.35100 159.55n 0.35100
-+ 165.50n 0.35100 165.55n 0.35090 171.50n 0.35090 171.55n 0.35080
-+ 177.50n 0.35080 177.55n 0.35070 183.50n 0.35070 183.55n 0.35060
-+ 189.50n 0.35060 189.55n 0.35050 195.50n 0.35050 195.55n 0.35040
-+ 201.50n 0.35040 201.55n 0.35030 207.50n 0.35030 207.55n 0.35020
-+ 213.50n 0.35020 213.55n 0.35010 219.50n 0.35010 219.55n 0.35000
-+ 225.50n 0.35000 225.55n 0.34990 231.50n 0.34990 231.55n 0.34980
-+ 237.50n 0.34980 237.55n 0.34970 243.50n 0.34970 243.55n 0.34960
-+ 249.50n 0.34960 249.55n 0.34950 255.50n 0.34950 255.55n 0.34940
-+ 261.50n 0.34940 261.55n 0.34930 267.50n 0.34930 267.55n 0.34920
-+ 273.50n 0.34920 273.55n 0.34910 279.50n 0.34910 279.55n 0.34900)
-Vsn src_n 0 pwl(
-+ 0.00n 0.25000 3.50n 0.25000 3.55n 0.45000 9.50n 0.45000 9.55n 0.36000
-+ 15.50n 0.36000 15.55n 0.34950 21.50n 0.34950 21.55n 0.35050 27.50n 0.35050
-+ 27.55n 0.34950 33.50n 0.34950 33.55n 0.35100 39.50n 0.35100 39.55n 0.35090
-+ 45.50n 0.35090 45.55n 0.35080 51.50n 0.35080 51.55n 0.35070 57.50n 0.35070
-+ 57.55n 0.35060 63.50n 0.35060 63.55n 0.35050 69.50n 0.35050 69.55n 0.35040
-+ 75.50n 0.35040 75.55n 0.35030 81.50n 0.35030 81.55n 0.35020 87.50n 0.35020
-+ 87.55n 0.35010 93.50n 0.35010 93.55n 0.35000 99.50n 0.35000 99.55n 0.34990
-+ 105.50n 0.34990 105.55n 0.34980 111.50n 0.34980 111.55n 0.34970
-+ 117.50n 0.34970 117.55n 0.34960 123.50n 0.34960 123.55n 0.34950
-+ 129.50n 0.34950 129.55n 0.34940 135.50n 0.34940 135.55n 0.34930
-+ 141.50n 0.34930 141.55n 0.34920 147.50n 0.34920 147.55n 0.34910
-+ 153.50n 0.34910 153.55n 0.34900 159.50n 0.34900 159.55n 0.34900
-+ 165.50n 0.34900 165.55n 0.34910 171.50n 0.34910 171.55n 0.34920
-+ 177.50n 0.34920 177.55n 0.34930 183.50n 0.34930 183.55n 0.34940
-+ 189.50n 0.34940 189.55n 0.34950 195.50n 0.34950 195.55n 0.34960
-+ 201.50n 0.34960 201.55n 0.34970 207.50n 0.34970 207.55n 0.34980
-+ 213.50n 0.34980 213.55n 0.34990 219.50n 0.34990 219.55n 0.35000
-+ 225.50n 0.35000 225.55n 0.35010 231.50n 0.35010 231.55n 0.35020
-+ 237.50n 0.35020 237.55n 0.35030 243.50n 0.35030 243.55n 0.35040
-+ 249.50n 0.35040 249.55n 0.35050 255.50n 0.35050 255.55n 0.35060
-+ 261.50n 0.35060 261.55n 0.35070 267.50n 0.35070 267.55n 0.35080
-+ 273.50n 0.35080 273.55n 0.35090 279.50n 0.35090 279.55n 0.35100)
+* auto-zero for the last 10 ns of the sync step, after a 20 mV disturbance
+Vaz az_src 0 pwl(0 {vdd} {t_az} {vdd} {t_az+40p} 0)
+Vdisturb disturb 0 pwl(0 20m 2n 20m 2.05n 0)
+Naz1p az_mid az_src vdd vdd pmos_rvt l=20n nfin=2
+Naz1n az_mid az_src vss vss nmos_rvt l=20n nfin=2
+Naz2p az az_mid vdd vdd pmos_rvt l=20n nfin=2
+Naz2n az az_mid vss vss nmos_rvt l=20n nfin=2
+Cw_az_mid az_mid vss {0.15f*wire}
+Cw_az az vss {1f*wire}
 
-* integrating capacitors, with a source resistance low enough to settle each step
-Rp src_p vp 5k
-Rn src_n vn 5k
-Cp vp vss 100f
-Cn vn vss 100f
-
-* kickback copy, fed through 1 megohm so the injected charge stays on the capacitors
-Vkp src_kp 0 0.3505
-Vkn src_kn 0 0.3495
-Rkp src_kp vkp 1meg
-Rkn src_kn vkn 1meg
-Ckp vkp vss 100f
-Ckn vkn vss 100f
-Xkick vkp vkn clk dec_kick vdd vss dcc_cmp
-
-* strobe from a logic gate
-Vclk clk_src 0 pulse(0 {vdd} 1.0n 40p 40p 1.5n 6.0n)
+* strobe from a logic gate, the first one after the pump is released
+Vclk clk_src 0 pulse(0 {vdd} {t_first} 40p 40p 1.5n {tstrobe})
 Np1 clk_mid clk_src vdd vdd pmos_rvt l=20n nfin=2
 Nn1 clk_mid clk_src vss vss nmos_rvt l=20n nfin=2
 Np2 clk clk_mid vdd vdd pmos_rvt l=20n nfin=2
@@ -77,100 +28,180 @@ Nn2 clk clk_mid vss vss nmos_rvt l=20n nfin=2
 Cw_clk_mid clk_mid vss {0.15f*wire}
 Cw_clk clk vss {1f*wire}
 
-Xdut vp vn clk dec vdd vss dcc_cmp
+* offset by successive approximation: after each decision the differential
+* input moves against it by a step that halves every strobe, from 16 mV
+Csar vtest 0 1p
+Vwin win 0 pulse(0 1 {t_first+0.5n} 50p 50p 0.85n {tstrobe})
+Bsar 0 vtest i=v(win)*(v(dec_sar) > {vdd/2} ? -1 : 1)*1p*16m/0.9n*pow(0.5, max(0, floor((time - {t_first})/{tstrobe})))
+Bsp sp 0 v={vcm} + v(disturb) + v(vtest)/2
+Bsn sn 0 v={vcm} - v(vtest)/2
+Rsp sp vp_sar 5k
+Rsn sn vn_sar 5k
+Cp_sar vp_sar vss {32f*cscale}
+Cn_sar vn_sar vss {32f*cscale}
+Xsar vp_sar vn_sar clk az dec_sar vdd vss dcc_cmp
 
-* counter input on dec
-Np3 dec_load dec vdd vdd pmos_rvt l=20n nfin=2
-Nn3 dec_load dec vss vss nmos_rvt l=20n nfin=2
-Np4 dec_kick_load dec_kick vdd vdd pmos_rvt l=20n nfin=2
-Nn4 dec_kick_load dec_kick vss vss nmos_rvt l=20n nfin=2
+* decision time, the input alternates between -1 and +1 mV after each strobe
+Vstep vstep 0 pulse(-1m 1m {t_first+1n} 50p 50p {tstrobe-0.1n} {2*tstrobe})
+Bdp dp 0 v={vcm} + v(disturb) + v(vstep)/2
+Bdn dn 0 v={vcm} - v(vstep)/2
+Rdp dp vp_del 5k
+Rdn dn vn_del 5k
+Cp_del vp_del vss {32f*cscale}
+Cn_del vn_del vss {32f*cscale}
+Xdel vp_del vn_del clk az dec_del vdd vss dcc_cmp
 
+* kickback, fed through 1 megohm so that the injected charge stays on the capacitors
+Vkp kp 0 {vcm+0.5m}
+Vkn kn 0 {vcm-0.5m}
+Rkp kp vp_kick 1meg
+Rkn kn vn_kick 1meg
+Cp_kick vp_kick vss {32f*cscale}
+Cn_kick vn_kick vss {32f*cscale}
+Xkick vp_kick vn_kick clk az dec_kick vdd vss dcc_cmp
+
+* counter input on each dec
+Np3 dec_sar_load dec_sar vdd vdd pmos_rvt l=20n nfin=2
+Nn3 dec_sar_load dec_sar vss vss nmos_rvt l=20n nfin=2
+Np4 dec_del_load dec_del vdd vdd pmos_rvt l=20n nfin=2
+Nn4 dec_del_load dec_del vss vss nmos_rvt l=20n nfin=2
+Np5 dec_kick_load dec_kick vdd vdd pmos_rvt l=20n nfin=2
+Nn5 dec_kick_load dec_kick vss vss nmos_rvt l=20n nfin=2
+
+.ic v(vtest)=0 v(vp_kick)={vcm+0.5m} v(vn_kick)={vcm-0.5m}
 .options method=trap
+.csparam seed={seed} hold={hold} t_az={t_az} t_first={t_first} tstrobe={tstrobe} nstrobe={nstrobe}
+.csparam cscale={cscale}
+
 .control
-let decisions = 48
-let period = 6.0n
-let tstop = 1.0n + decisions*period
+* threshold mismatch, one draw a device shared by the three comparators
+if seed > 0
+  setseed $&seed
+  let draw = sgauss(vector(100))
+  let k = 0
+  foreach dev npre_p npre_n naz_p naz_n nsa1 nsa2 nsa3 nsa4 nsa5 nsa6 nsa7 nsa8 nsa9 nsa10 nsa11
++   ni1 ni2 ni3 ni4 nh1 nh2 nh3 nh4 nh5 nh6 nh7 nh8
+    foreach inst xsar xdel xkick
+      set dev_name = n.{$inst}.{$dev}
+      let fins = @{$dev_name}[nfin]
+      let shift = 0.03/sqrt(fins)*draw[$&k]
+      alter @{$dev_name}[delvtrand] = $&shift
+    end
+    let k = k + 1
+  end
+  echo "mismatch on $&k devices, seed $&seed"
+end
+
+* hold: no strobe. the stored offset droops only by the leakage into the
+* latch inputs, read at the end of a short run and scaled to 20,000 cycles
+if hold > 0
+  let tstop = t_az + 20n
+  tran 1p $&tstop
+  let leak_p = @n.xsar.naz_p[ideff] + @n.xsar.nsa2[igtot]
+  let leak_n = @n.xsar.naz_n[ideff] + @n.xsar.nsa3[igtot]
+  let c_store = 10f*cscale
+  let cmp_leak_p_pa = leak_p*1e12
+  let cmp_leak_n_pa = leak_n*1e12
+  let cmp_droop_diff_mv = (leak_p - leak_n)*17u/c_store*1e3
+  let cmp_droop_cm_mv = (leak_p + leak_n)/2*17u/c_store*1e3
+  echo "cmp_leak_p_pa = $&cmp_leak_p_pa"
+  echo "cmp_leak_n_pa = $&cmp_leak_n_pa"
+  echo "cmp_droop_diff_mv = $&cmp_droop_diff_mv"
+  echo "cmp_droop_cm_mv = $&cmp_droop_cm_mv"
+  quit
+end
+
+let tstop = t_first + nstrobe*tstrobe
 tran 1p $&tstop
 let half = v(vdd)[0]/2
-let diff = v(vp) - v(vn)
 
-let k = 0
-let vd = vector(decisions)
-let decision = vector(decisions)
+* threshold found by the search, and the last step as its resolution
+let t_end = tstop - 0.1n
+meas tran vtest_end find v(vtest) at=$&t_end
+let cmp_offset_mv = vtest_end*1e3
+let cmp_resolution_mv = 16*(0.5^(nstrobe - 1))
+
+* residual of the 20 mV disturbance on the latch inputs when az falls
+let lat_sar = v(xsar.lat_p) - v(xsar.lat_n)
+meas tran lat_az find lat_sar at=$&t_az
+let cmp_az_settle_mv = lat_az*1e3
+
+* preamplifier gain from the decision-time copy, on the +-1 mV steps
+let pre_del = v(xdel.pre_p) - v(xdel.pre_n)
+let vin_del = v(vp_del) - v(vn_del)
+let t_lo = t_first - 0.1n
+let t_hi = t_first + tstrobe - 0.1n
+meas tran pre_lo find pre_del at=$&t_lo
+meas tran pre_hi find pre_del at=$&t_hi
+meas tran in_lo find vin_del at=$&t_lo
+meas tran in_hi find vin_del at=$&t_hi
+let cmp_pre_gain = (pre_hi - pre_lo)/(in_hi - in_lo)
+
+* decision time at 1 mV, worst over the strobes after the first that
+* changed the output. with mismatch the offset can exceed 1 mV, and then
+* the wrong decisions are only counted
+let k = 1
+let expect = 1
+meas tran t_clk when v(clk)=$&half rise=1
+let t_read = t_clk + 1n
+meas tran dec_now find v(dec_del) at=$&t_read
+let before = dec_now gt half
 let delay = 0
-while k lt decisions
+let wrong = 0
+while k lt nstrobe
   let n = k + 1
   meas tran t_clk when v(clk)=$&half rise=$&n
-  let t_before = t_clk - 50p
   let t_read = t_clk + 1n
-  meas tran vd_now find diff at=$&t_before
-  meas tran dec_now find v(dec) at=$&t_read
-  let vd[k] = vd_now*1e3
-  let decision[k] = dec_now gt half
-  if k gt 2
-    if k lt 6
-      meas tran t_dec when v(dec)=$&half cross=1 td=$&t_clk
+  meas tran dec_now find v(dec_del) at=$&t_read
+  let got = dec_now gt half
+  if got ne expect
+    let wrong = wrong + 1
+  else
+    if got ne before
+      meas tran t_dec when v(dec_del)=$&half cross=1 td=$&t_clk
       let delay_now = (t_dec - t_clk)*1e12
-      let vd_mv = vd_now*1e3
-      echo "decision at $&vd_mv mV took $&delay_now ps"
       if delay_now gt delay
         let delay = delay_now
       end
     end
   end
+  let before = got
+  let expect = 1 - expect
   let k = k + 1
 end
-print vd decision > cmp_decisions.txt
+let cmp_delay_ps = delay
+let cmp_delay_wrong = wrong
 
-* kickback at the first strobe, peak and the step left on the capacitors
-meas tran t_first when v(clk)=$&half rise=1
-let t_before = t_first - 50p
-let t_after = t_first + 300p
-let kick_diff_wave = v(vkp) - v(vkn)
-meas tran kp_before find v(vkp) at=$&t_before
-meas tran kp_after find v(vkp) at=$&t_after
-meas tran kp_min min v(vkp) from=$&t_before to=$&t_after
-meas tran kd_before find kick_diff_wave at=$&t_before
-meas tran kd_after find kick_diff_wave at=$&t_after
-let kick = 1e3*abs(kp_after - kp_before)
-let kick_peak = 1e3*(kp_before - kp_min)
-let kick_diff = 1e3*(kd_after - kd_before)
+* kickback on the 32 fF inputs: at the first strobe, peak and the step left
+* behind, and the step left by the fall of az
+meas tran t_strobe when v(clk)=$&half rise=1
+let t_before = t_strobe - 50p
+let t_after = t_strobe + 1n
+let kick_diff = v(vp_kick) - v(vn_kick)
+meas tran kp_before find v(vp_kick) at=$&t_before
+meas tran kp_after find v(vp_kick) at=$&t_after
+meas tran kp_min min v(vp_kick) from=$&t_before to=$&t_after
+meas tran kp_max max v(vp_kick) from=$&t_before to=$&t_after
+meas tran kd_before find kick_diff at=$&t_before
+meas tran kd_after find kick_diff at=$&t_after
+let t_az_before = t_az - 50p
+let t_az_after = t_az + 1n
+meas tran kaz_before find kick_diff at=$&t_az_before
+meas tran kaz_after find kick_diff at=$&t_az_after
+let cmp_kick_mv = (kp_after - kp_before)*1e3
+let cmp_kick_peak_mv = max(abs(kp_max - kp_before), abs(kp_min - kp_before))*1e3
+let cmp_kick_diff_mv = (kd_after - kd_before)*1e3
+let cmp_kick_az_diff_mv = (kaz_after - kaz_before)*1e3
 
-* sign errors over the large steps, flips on each ramp
-let wrong = 0
-let k = 0
-while k lt 6
-  if decision[k] ne (vd[k] gt 0)
-    let wrong = wrong + 1
-  end
-  let k = k + 1
-end
-let flip_up = 0
-let flip_down = 0
-let flips = 0
-let k = 7
-while k lt decisions
-  if decision[k] ne decision[k-1]
-    let flips = flips + 1
-    if k lt 27
-      let flip_up = (vd[k] + vd[k-1])/2
-    else
-      let flip_down = (vd[k] + vd[k-1])/2
-    end
-  end
-  let k = k + 1
-end
-let offset = (flip_up + flip_down)/2
-let hysteresis = flip_up - flip_down
-echo "cmp_sign_wrong = $&wrong"
-echo "cmp_flips = $&flips"
-echo "cmp_flip_up_mv = $&flip_up"
-echo "cmp_flip_down_mv = $&flip_down"
-echo "cmp_offset_mv = $&offset"
-echo "cmp_hysteresis_mv = $&hysteresis"
-echo "cmp_delay_ps = $&delay"
-echo "kickback_mv = $&kick"
-echo "kickback_peak_mv = $&kick_peak"
-echo "kickback_diff_mv = $&kick_diff"
+echo "cmp_offset_mv = $&cmp_offset_mv"
+echo "cmp_resolution_mv = $&cmp_resolution_mv"
+echo "cmp_az_settle_mv = $&cmp_az_settle_mv"
+echo "cmp_pre_gain = $&cmp_pre_gain"
+echo "cmp_delay_ps = $&cmp_delay_ps"
+echo "cmp_delay_wrong = $&cmp_delay_wrong"
+echo "cmp_kick_mv = $&cmp_kick_mv"
+echo "cmp_kick_peak_mv = $&cmp_kick_peak_mv"
+echo "cmp_kick_diff_mv = $&cmp_kick_diff_mv"
+echo "cmp_kick_az_diff_mv = $&cmp_kick_az_diff_mv"
 .endc
 .end

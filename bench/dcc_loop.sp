@@ -7,11 +7,8 @@ dcc analog duty loop closed around obuf, static dac code
 
 Vdd vdd 0 {vdd}
 
-* bias emulation, 5 ua into each diode
-Ibn vdd nbias 5u
-Nbn nbias nbias 0 0 nmos_lvt l=20n nfin=2
-Ibp pbias 0 5u
-Nbp pbias pbias vdd vdd pmos_lvt l=20n nfin=2
+* transistor bias block
+xbias nbias pbias vdd 0 bias
 
 * duty1 for ncyc cycles, then the second source fills the gap up to duty2 (duty2 not below duty1)
 * both start high, because the operating point at ff fails with the input low
@@ -25,22 +22,16 @@ Ndrv1n clkb clk 0 0 nmos_rvt l=20n nfin=2
 Ndrv2p in clkb vdd vdd pmos_rvt l=20n nfin=4
 Ndrv2n in clkb 0 0 nmos_rvt l=20n nfin=4
 
-* static dac, code unit cells in parallel fins, same reference chain as dcc_dac
-.subckt dac_static iout nbias vdd params: ncode=32
-Nref1 pref nbias 0 0 nmos_lvt l=20n nfin=1
-Nref2 pref pref vdd vdd pmos_lvt l=20n nfin=8
-Nref3 nref pref vdd vdd pmos_lvt l=20n nfin=1
-Nref4 nref nref 0 0 nmos_lvt l=20n nfin=1
-Vsw dgate 0 {ncode > 0 ? vdd : 0}
-Nsw iout dgate mid 0 nmos_rvt l=20n nfin={max(ncode,1)}
-Ncs mid nref 0 0 nmos_lvt l=20n nfin={max(ncode,1)}
-Cw_mid mid 0 {max(ncode,1)*0.15f*wire}
-Cw_nref nref 0 {1f*wire}
-Cw_iout iout 0 {1f*wire}
-.ends dac_static
+* dac code held by ideal sources, which stand for the logic's flops
+Vd0 d0 0 {floor(code/1) - 2*floor(code/2) > 0.5 ? vdd : 0}
+Vd1 d1 0 {floor(code/2) - 2*floor(code/4) > 0.5 ? vdd : 0}
+Vd2 d2 0 {floor(code/4) - 2*floor(code/8) > 0.5 ? vdd : 0}
+Vd3 d3 0 {floor(code/8) - 2*floor(code/16) > 0.5 ? vdd : 0}
+Vd4 d4 0 {floor(code/16) - 2*floor(code/32) > 0.5 ? vdd : 0}
+Vd5 d5 0 {floor(code/32) - 2*floor(code/64) > 0.5 ? vdd : 0}
 
 xadj in adj_out vp vn idac nbias pbias vdd 0 dcc_adj
-xdac idac nbias vdd dac_static ncode={code}
+xdac d0 d1 d2 d3 d4 d5 idac nbias vdd 0 dcc_dac
 xobuf adj_out dqs vdd 0 obuf
 Cload dqs 0 50f
 xrep adj_out rep_dqs vdd 0 obuf
@@ -49,8 +40,12 @@ Veq eq 0 pwl(0 {vdd} {2*per} {vdd} {2*per+20p} 0)
 xpump dqs eq vp vn nbias pbias vdd 0 dcc_pump
 
 .options method=trap
-.ic v(vp)=0.35 v(vn)=0.35
-.tran 1p {t_stop}
+* the chopped pump and the adjuster have no operating point together, so the run starts from the
+* pump's tt bias and settles from there
+.ic v(vdd)={vdd} v(nbias)=0.2952 v(pbias)=0.3860 v(vp)=0.337 v(vn)=0.337
++ v(xpump.cmfb)=0.387 v(xpump.cm_sum)=0.373 v(xpump.cm_mid)=0.659 v(xpump.load_am)=0.659
++ v(xpump.load_bm)=0.659 v(xpump.vref)=0.2975
+.tran 1p {t_stop} uic
 .csparam per={per} ncyc={ncyc} t_switch={t_switch}
 
 .control

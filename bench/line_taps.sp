@@ -1,12 +1,15 @@
 line_taps: tap delays of the line, the selectors and the interpolator
-.param fin=1.2e9 etap=32 otap=33 w=0 skew=0 tline=1.4n
+.param fin=1.2e9 etap=32 otap=33 w=0 skew=0 tline=1.4n etap2=-1 tswitch=-1
 .include header.sp
+.param etap_after={etap2<0 ? etap : etap2} tmove={tswitch<0 ? 1 : tswitch}
 .include cells.sp
 .include levels.sp
 .csparam vhalf={vdd/2}
 .csparam skew={skew}
 .csparam etap={etap}
 .csparam otap={otap}
+.csparam etap2={etap2}
+.csparam tswitch={tswitch}
 
 Vdd vdd 0 {vdd}
 
@@ -15,8 +18,8 @@ Vclk clk 0 pulse(0 {vdd} 100p 40p 40p {0.5/fin-40p} {1/fin})
 Rclk clk clk_in 50
 Np1 drive clk_in vdd vdd pmos_rvt l=20n nfin=3
 Nn1 drive clk_in 0 0 nmos_rvt l=20n nfin=3
-Np2 t0 drive vdd vdd pmos_rvt l=20n nfin=3
-Nn2 t0 drive 0 0 nmos_rvt l=20n nfin=3
+Np2 t0 drive vdd vdd pmos_rvt l=20n nfin=7 $ output stage of the gate block, which drives t0 in the core
+Nn2 t0 drive 0 0 nmos_rvt l=20n nfin=4
 Cw_drive drive 0 {0.15f*wire}
 Cw_t0 t0 0 {1f*wire}
 
@@ -51,40 +54,40 @@ Cload out 0 0.15f
 Cw_ev ev 0 {0.15f*wire}
 Cw_od od 0 {0.15f*wire}
 
-* static selects and weight
-Vse0 se0 0 {(abs(etap-0)<0.5)?vdd:0}
-Vse1 se1 0 {(abs(etap-2)<0.5)?vdd:0}
-Vse2 se2 0 {(abs(etap-4)<0.5)?vdd:0}
-Vse3 se3 0 {(abs(etap-6)<0.5)?vdd:0}
-Vse4 se4 0 {(abs(etap-8)<0.5)?vdd:0}
-Vse5 se5 0 {(abs(etap-10)<0.5)?vdd:0}
-Vse6 se6 0 {(abs(etap-12)<0.5)?vdd:0}
-Vse7 se7 0 {(abs(etap-14)<0.5)?vdd:0}
-Vse8 se8 0 {(abs(etap-16)<0.5)?vdd:0}
-Vse9 se9 0 {(abs(etap-18)<0.5)?vdd:0}
-Vse10 se10 0 {(abs(etap-20)<0.5)?vdd:0}
-Vse11 se11 0 {(abs(etap-22)<0.5)?vdd:0}
-Vse12 se12 0 {(abs(etap-24)<0.5)?vdd:0}
-Vse13 se13 0 {(abs(etap-26)<0.5)?vdd:0}
-Vse14 se14 0 {(abs(etap-28)<0.5)?vdd:0}
-Vse15 se15 0 {(abs(etap-30)<0.5)?vdd:0}
-Vse16 se16 0 {(abs(etap-32)<0.5)?vdd:0}
-Vse17 se17 0 {(abs(etap-34)<0.5)?vdd:0}
-Vse18 se18 0 {(abs(etap-36)<0.5)?vdd:0}
-Vse19 se19 0 {(abs(etap-38)<0.5)?vdd:0}
-Vse20 se20 0 {(abs(etap-40)<0.5)?vdd:0}
-Vse21 se21 0 {(abs(etap-42)<0.5)?vdd:0}
-Vse22 se22 0 {(abs(etap-44)<0.5)?vdd:0}
-Vse23 se23 0 {(abs(etap-46)<0.5)?vdd:0}
-Vse24 se24 0 {(abs(etap-48)<0.5)?vdd:0}
-Vse25 se25 0 {(abs(etap-50)<0.5)?vdd:0}
-Vse26 se26 0 {(abs(etap-52)<0.5)?vdd:0}
-Vse27 se27 0 {(abs(etap-54)<0.5)?vdd:0}
-Vse28 se28 0 {(abs(etap-56)<0.5)?vdd:0}
-Vse29 se29 0 {(abs(etap-58)<0.5)?vdd:0}
-Vse30 se30 0 {(abs(etap-60)<0.5)?vdd:0}
-Vse31 se31 0 {(abs(etap-62)<0.5)?vdd:0}
-Vse32 se32 0 {(abs(etap-64)<0.5)?vdd:0}
+* selects and weight, static unless the even select moves at tswitch
+Vse0 se0 0 pwl(0 {(abs(etap-0)<0.5)?vdd:0} {tmove} {(abs(etap-0)<0.5)?vdd:0} {tmove+20p} {(abs(etap_after-0)<0.5)?vdd:0})
+Vse1 se1 0 pwl(0 {(abs(etap-2)<0.5)?vdd:0} {tmove} {(abs(etap-2)<0.5)?vdd:0} {tmove+20p} {(abs(etap_after-2)<0.5)?vdd:0})
+Vse2 se2 0 pwl(0 {(abs(etap-4)<0.5)?vdd:0} {tmove} {(abs(etap-4)<0.5)?vdd:0} {tmove+20p} {(abs(etap_after-4)<0.5)?vdd:0})
+Vse3 se3 0 pwl(0 {(abs(etap-6)<0.5)?vdd:0} {tmove} {(abs(etap-6)<0.5)?vdd:0} {tmove+20p} {(abs(etap_after-6)<0.5)?vdd:0})
+Vse4 se4 0 pwl(0 {(abs(etap-8)<0.5)?vdd:0} {tmove} {(abs(etap-8)<0.5)?vdd:0} {tmove+20p} {(abs(etap_after-8)<0.5)?vdd:0})
+Vse5 se5 0 pwl(0 {(abs(etap-10)<0.5)?vdd:0} {tmove} {(abs(etap-10)<0.5)?vdd:0} {tmove+20p} {(abs(etap_after-10)<0.5)?vdd:0})
+Vse6 se6 0 pwl(0 {(abs(etap-12)<0.5)?vdd:0} {tmove} {(abs(etap-12)<0.5)?vdd:0} {tmove+20p} {(abs(etap_after-12)<0.5)?vdd:0})
+Vse7 se7 0 pwl(0 {(abs(etap-14)<0.5)?vdd:0} {tmove} {(abs(etap-14)<0.5)?vdd:0} {tmove+20p} {(abs(etap_after-14)<0.5)?vdd:0})
+Vse8 se8 0 pwl(0 {(abs(etap-16)<0.5)?vdd:0} {tmove} {(abs(etap-16)<0.5)?vdd:0} {tmove+20p} {(abs(etap_after-16)<0.5)?vdd:0})
+Vse9 se9 0 pwl(0 {(abs(etap-18)<0.5)?vdd:0} {tmove} {(abs(etap-18)<0.5)?vdd:0} {tmove+20p} {(abs(etap_after-18)<0.5)?vdd:0})
+Vse10 se10 0 pwl(0 {(abs(etap-20)<0.5)?vdd:0} {tmove} {(abs(etap-20)<0.5)?vdd:0} {tmove+20p} {(abs(etap_after-20)<0.5)?vdd:0})
+Vse11 se11 0 pwl(0 {(abs(etap-22)<0.5)?vdd:0} {tmove} {(abs(etap-22)<0.5)?vdd:0} {tmove+20p} {(abs(etap_after-22)<0.5)?vdd:0})
+Vse12 se12 0 pwl(0 {(abs(etap-24)<0.5)?vdd:0} {tmove} {(abs(etap-24)<0.5)?vdd:0} {tmove+20p} {(abs(etap_after-24)<0.5)?vdd:0})
+Vse13 se13 0 pwl(0 {(abs(etap-26)<0.5)?vdd:0} {tmove} {(abs(etap-26)<0.5)?vdd:0} {tmove+20p} {(abs(etap_after-26)<0.5)?vdd:0})
+Vse14 se14 0 pwl(0 {(abs(etap-28)<0.5)?vdd:0} {tmove} {(abs(etap-28)<0.5)?vdd:0} {tmove+20p} {(abs(etap_after-28)<0.5)?vdd:0})
+Vse15 se15 0 pwl(0 {(abs(etap-30)<0.5)?vdd:0} {tmove} {(abs(etap-30)<0.5)?vdd:0} {tmove+20p} {(abs(etap_after-30)<0.5)?vdd:0})
+Vse16 se16 0 pwl(0 {(abs(etap-32)<0.5)?vdd:0} {tmove} {(abs(etap-32)<0.5)?vdd:0} {tmove+20p} {(abs(etap_after-32)<0.5)?vdd:0})
+Vse17 se17 0 pwl(0 {(abs(etap-34)<0.5)?vdd:0} {tmove} {(abs(etap-34)<0.5)?vdd:0} {tmove+20p} {(abs(etap_after-34)<0.5)?vdd:0})
+Vse18 se18 0 pwl(0 {(abs(etap-36)<0.5)?vdd:0} {tmove} {(abs(etap-36)<0.5)?vdd:0} {tmove+20p} {(abs(etap_after-36)<0.5)?vdd:0})
+Vse19 se19 0 pwl(0 {(abs(etap-38)<0.5)?vdd:0} {tmove} {(abs(etap-38)<0.5)?vdd:0} {tmove+20p} {(abs(etap_after-38)<0.5)?vdd:0})
+Vse20 se20 0 pwl(0 {(abs(etap-40)<0.5)?vdd:0} {tmove} {(abs(etap-40)<0.5)?vdd:0} {tmove+20p} {(abs(etap_after-40)<0.5)?vdd:0})
+Vse21 se21 0 pwl(0 {(abs(etap-42)<0.5)?vdd:0} {tmove} {(abs(etap-42)<0.5)?vdd:0} {tmove+20p} {(abs(etap_after-42)<0.5)?vdd:0})
+Vse22 se22 0 pwl(0 {(abs(etap-44)<0.5)?vdd:0} {tmove} {(abs(etap-44)<0.5)?vdd:0} {tmove+20p} {(abs(etap_after-44)<0.5)?vdd:0})
+Vse23 se23 0 pwl(0 {(abs(etap-46)<0.5)?vdd:0} {tmove} {(abs(etap-46)<0.5)?vdd:0} {tmove+20p} {(abs(etap_after-46)<0.5)?vdd:0})
+Vse24 se24 0 pwl(0 {(abs(etap-48)<0.5)?vdd:0} {tmove} {(abs(etap-48)<0.5)?vdd:0} {tmove+20p} {(abs(etap_after-48)<0.5)?vdd:0})
+Vse25 se25 0 pwl(0 {(abs(etap-50)<0.5)?vdd:0} {tmove} {(abs(etap-50)<0.5)?vdd:0} {tmove+20p} {(abs(etap_after-50)<0.5)?vdd:0})
+Vse26 se26 0 pwl(0 {(abs(etap-52)<0.5)?vdd:0} {tmove} {(abs(etap-52)<0.5)?vdd:0} {tmove+20p} {(abs(etap_after-52)<0.5)?vdd:0})
+Vse27 se27 0 pwl(0 {(abs(etap-54)<0.5)?vdd:0} {tmove} {(abs(etap-54)<0.5)?vdd:0} {tmove+20p} {(abs(etap_after-54)<0.5)?vdd:0})
+Vse28 se28 0 pwl(0 {(abs(etap-56)<0.5)?vdd:0} {tmove} {(abs(etap-56)<0.5)?vdd:0} {tmove+20p} {(abs(etap_after-56)<0.5)?vdd:0})
+Vse29 se29 0 pwl(0 {(abs(etap-58)<0.5)?vdd:0} {tmove} {(abs(etap-58)<0.5)?vdd:0} {tmove+20p} {(abs(etap_after-58)<0.5)?vdd:0})
+Vse30 se30 0 pwl(0 {(abs(etap-60)<0.5)?vdd:0} {tmove} {(abs(etap-60)<0.5)?vdd:0} {tmove+20p} {(abs(etap_after-60)<0.5)?vdd:0})
+Vse31 se31 0 pwl(0 {(abs(etap-62)<0.5)?vdd:0} {tmove} {(abs(etap-62)<0.5)?vdd:0} {tmove+20p} {(abs(etap_after-62)<0.5)?vdd:0})
+Vse32 se32 0 pwl(0 {(abs(etap-64)<0.5)?vdd:0} {tmove} {(abs(etap-64)<0.5)?vdd:0} {tmove+20p} {(abs(etap_after-64)<0.5)?vdd:0})
 Vso0 so0 0 {(abs(otap-1)<0.5)?vdd:0}
 Vso1 so1 0 {(abs(otap-3)<0.5)?vdd:0}
 Vso2 so2 0 {(abs(otap-5)<0.5)?vdd:0}
@@ -139,18 +142,27 @@ Vth15 th15 0 {(w>15+0.5)?vdd:0}
 
 .control
 run
+let tstop_reached = time[length(time)-1]
+print tstop_reached
 
-* every tap, second period, against t0
+* every tap, second period, against t0. Each tap's edge is the first crossing after the one of the
+* tap before it, so that an edge of the uic start or of the first period is never taken for it
 meas tran ref_rise when v(t0)=$&vhalf rise=2 from=60p > /dev/null
 meas tran ref_fall when v(t0)=$&vhalf fall=2 from=60p > /dev/null
 let rise = vector(65)
 let fall = vector(65)
+let after_rise = ref_rise
+let after_fall = ref_fall
 let k = 0
 while k < 65
-  meas tran edge when v(t{$&k})=$&vhalf rise=2 from=60p > /dev/null
-  let rise[k] = edge - ref_rise
-  meas tran edge when v(t{$&k})=$&vhalf fall=2 from=60p > /dev/null
-  let fall[k] = edge - ref_fall
+  if k > 0
+    meas tran edge when v(t{$&k})=$&vhalf rise=1 from=$&after_rise > /dev/null
+    let after_rise = edge
+    let rise[k] = edge - ref_rise
+    meas tran edge when v(t{$&k})=$&vhalf fall=1 from=$&after_fall > /dev/null
+    let after_fall = edge
+    let fall[k] = edge - ref_fall
+  end
   let value = rise[k]
   echo "tap_rise_$&k = $&value"
   let value = fall[k]
@@ -158,70 +170,106 @@ while k < 65
   let k = k + 1
 end
 
-print out_rise out_fall
+* selector delay from the chosen taps, unless the even select moves
+if etap2 < -0.5
+  let rise_low = 1
+  let rise_high = -1
+  let fall_low = 1
+  let fall_high = -1
+  let start = ref_rise + rise[etap]
+  meas tran edge when v(ev)=$&vhalf rise=1 from=$&start > /dev/null
+  let ev_rise_time = edge
+  let ev_rise = edge - start
+  if ev_rise < rise_low
+    let rise_low = ev_rise
+  end
+  if ev_rise > rise_high
+    let rise_high = ev_rise
+  end
+  let start = ref_rise + rise[otap]
+  meas tran edge when v(od)=$&vhalf rise=1 from=$&start > /dev/null
+  let od_rise_time = edge
+  let od_rise = edge - start
+  if od_rise < rise_low
+    let rise_low = od_rise
+  end
+  if od_rise > rise_high
+    let rise_high = od_rise
+  end
+  let start = ev_rise_time - ev_rise
+  if od_rise_time - od_rise < start
+    let start = od_rise_time - od_rise
+  end
+  meas tran edge when v(out)=$&vhalf rise=1 from=$&start > /dev/null
+  let out_rise = edge - ref_rise
+  let start = ref_fall + fall[etap]
+  meas tran edge when v(ev)=$&vhalf fall=1 from=$&start > /dev/null
+  let ev_fall_time = edge
+  let ev_fall = edge - start
+  if ev_fall < fall_low
+    let fall_low = ev_fall
+  end
+  if ev_fall > fall_high
+    let fall_high = ev_fall
+  end
+  let start = ref_fall + fall[otap]
+  meas tran edge when v(od)=$&vhalf fall=1 from=$&start > /dev/null
+  let od_fall_time = edge
+  let od_fall = edge - start
+  if od_fall < fall_low
+    let fall_low = od_fall
+  end
+  if od_fall > fall_high
+    let fall_high = od_fall
+  end
+  let start = ev_fall_time - ev_fall
+  if od_fall_time - od_fall < start
+    let start = od_fall_time - od_fall
+  end
+  meas tran edge when v(out)=$&vhalf fall=1 from=$&start > /dev/null
+  let out_fall = edge - ref_fall
+  print out_rise out_fall
+  print ev_rise ev_fall od_rise od_fall
+  echo "sel_rise_t$&etap = $&ev_rise"
+  echo "sel_fall_t$&etap = $&ev_fall"
+  echo "sel_rise_t$&otap = $&od_rise"
+  echo "sel_fall_t$&otap = $&od_fall"
+end
 
-* selector delay from the chosen taps
-let rise_low = 1
-let rise_high = -1
-let fall_low = 1
-let fall_high = -1
-let start = ref_rise + rise[etap]
-meas tran edge when v(ev)=$&vhalf rise=1 from=$&start > /dev/null
-let ev_rise_time = edge
-let ev_rise = edge - start
-if ev_rise < rise_low
-  let rise_low = ev_rise
+* coarse range on request: the even select moves from etap to etap2 between
+* the first and second input periods, and each tap is timed through the
+* selector and interpolator against its own t0 edge
+if etap2 > -0.5
+  meas tran ref1_rise when v(t0)=$&vhalf rise=1 from=60p > /dev/null
+  meas tran ref1_fall when v(t0)=$&vhalf fall=1 from=60p > /dev/null
+* the tap edges by time: the first period's from its t0 edge and the tap delay of the second
+  let start = ref1_rise + rise[etap]
+  meas tran edge when v(out)=$&vhalf rise=1 from=$&start > /dev/null
+  let range_out_low_rise = edge - ref1_rise
+  let start = ref1_fall + fall[etap]
+  meas tran edge when v(out)=$&vhalf fall=1 from=$&start > /dev/null
+  let range_out_low_fall = edge - ref1_fall
+  let low_done = edge
+  let start = ref_rise + rise[etap2]
+  let high_start = start
+  meas tran edge when v(out)=$&vhalf rise=1 from=$&start > /dev/null
+  let range_out_high_rise = edge - ref_rise
+  let start = ref_fall + fall[etap2]
+  meas tran edge when v(out)=$&vhalf fall=1 from=$&start > /dev/null
+  let range_out_high_fall = edge - ref_fall
+  let tswitch_s = $&tswitch
+  if low_done > tswitch_s
+    echo "line_taps error: the low tap was still in use at the select change"
+  end
+  if high_start < tswitch_s + 20e-12
+    echo "line_taps error: the high tap switched before its select"
+  end
+  echo "range_out_low_rise = $&range_out_low_rise"
+  echo "range_out_low_fall = $&range_out_low_fall"
+  echo "range_out_high_rise = $&range_out_high_rise"
+  echo "range_out_high_fall = $&range_out_high_fall"
 end
-if ev_rise > rise_high
-  let rise_high = ev_rise
-end
-let start = ref_rise + rise[otap]
-meas tran edge when v(od)=$&vhalf rise=1 from=$&start > /dev/null
-let od_rise_time = edge
-let od_rise = edge - start
-if od_rise < rise_low
-  let rise_low = od_rise
-end
-if od_rise > rise_high
-  let rise_high = od_rise
-end
-let start = ev_rise_time - ev_rise
-if od_rise_time - od_rise < start
-  let start = od_rise_time - od_rise
-end
-meas tran edge when v(out)=$&vhalf rise=1 from=$&start > /dev/null
-let out_rise = edge - ref_rise
-let start = ref_fall + fall[etap]
-meas tran edge when v(ev)=$&vhalf fall=1 from=$&start > /dev/null
-let ev_fall_time = edge
-let ev_fall = edge - start
-if ev_fall < fall_low
-  let fall_low = ev_fall
-end
-if ev_fall > fall_high
-  let fall_high = ev_fall
-end
-let start = ref_fall + fall[otap]
-meas tran edge when v(od)=$&vhalf fall=1 from=$&start > /dev/null
-let od_fall_time = edge
-let od_fall = edge - start
-if od_fall < fall_low
-  let fall_low = od_fall
-end
-if od_fall > fall_high
-  let fall_high = od_fall
-end
-let start = ev_fall_time - ev_fall
-if od_fall_time - od_fall < start
-  let start = od_fall_time - od_fall
-end
-meas tran edge when v(out)=$&vhalf fall=1 from=$&start > /dev/null
-let out_fall = edge - ref_fall
-print out_rise out_fall
-print ev_rise ev_fall od_rise od_fall
 
-* first and last taps of both selectors, on request. Each run opens a new
-* plot, so the running limits are carried over from the previous one.
 if skew > 0.5
   alterparam etap=0
   alterparam otap=1
@@ -235,6 +283,7 @@ if skew > 0.5
   meas tran start when v(t0)=$&vhalf rise=2 from=60p > /dev/null
   meas tran edge when v(ev)=$&vhalf rise=1 from=$&start > /dev/null
   let delay = edge - start
+  echo "sel_rise_t0 = $&delay"
   if delay < rise_low
     let rise_low = delay
   end
@@ -244,6 +293,7 @@ if skew > 0.5
   meas tran start when v(t1)=$&vhalf rise=2 from=60p > /dev/null
   meas tran edge when v(od)=$&vhalf rise=1 from=$&start > /dev/null
   let delay = edge - start
+  echo "sel_rise_t1 = $&delay"
   if delay < rise_low
     let rise_low = delay
   end
@@ -253,6 +303,7 @@ if skew > 0.5
   meas tran start when v(t0)=$&vhalf fall=2 from=60p > /dev/null
   meas tran edge when v(ev)=$&vhalf fall=1 from=$&start > /dev/null
   let delay = edge - start
+  echo "sel_fall_t0 = $&delay"
   if delay < fall_low
     let fall_low = delay
   end
@@ -262,6 +313,7 @@ if skew > 0.5
   meas tran start when v(t1)=$&vhalf fall=2 from=60p > /dev/null
   meas tran edge when v(od)=$&vhalf fall=1 from=$&start > /dev/null
   let delay = edge - start
+  echo "sel_fall_t1 = $&delay"
   if delay < fall_low
     let fall_low = delay
   end
@@ -280,6 +332,7 @@ if skew > 0.5
   meas tran start when v(t64)=$&vhalf rise=2 from=60p > /dev/null
   meas tran edge when v(ev)=$&vhalf rise=1 from=$&start > /dev/null
   let delay = edge - start
+  echo "sel_rise_t64 = $&delay"
   if delay < rise_low
     let rise_low = delay
   end
@@ -289,6 +342,7 @@ if skew > 0.5
   meas tran start when v(t63)=$&vhalf rise=2 from=60p > /dev/null
   meas tran edge when v(od)=$&vhalf rise=1 from=$&start > /dev/null
   let delay = edge - start
+  echo "sel_rise_t63 = $&delay"
   if delay < rise_low
     let rise_low = delay
   end
@@ -298,6 +352,7 @@ if skew > 0.5
   meas tran start when v(t64)=$&vhalf fall=2 from=60p > /dev/null
   meas tran edge when v(ev)=$&vhalf fall=1 from=$&start > /dev/null
   let delay = edge - start
+  echo "sel_fall_t64 = $&delay"
   if delay < fall_low
     let fall_low = delay
   end
@@ -307,6 +362,7 @@ if skew > 0.5
   meas tran start when v(t63)=$&vhalf fall=2 from=60p > /dev/null
   meas tran edge when v(od)=$&vhalf fall=1 from=$&start > /dev/null
   let delay = edge - start
+  echo "sel_fall_t63 = $&delay"
   if delay < fall_low
     let fall_low = delay
   end
@@ -315,12 +371,14 @@ if skew > 0.5
   end
 end
 
-let skew_rise = rise_high - rise_low
-let skew_fall = fall_high - fall_low
-let sel_skew_ps = 1e12*skew_rise
-if skew_fall > skew_rise
-  let sel_skew_ps = 1e12*skew_fall
+if etap2 < -0.5
+  let skew_rise = rise_high - rise_low
+  let skew_fall = fall_high - fall_low
+  let sel_skew_ps = 1e12*skew_rise
+  if skew_fall > skew_rise
+    let sel_skew_ps = 1e12*skew_fall
+  end
+  print sel_skew_ps
 end
-print sel_skew_ps
 .endc
 .end

@@ -14,27 +14,36 @@ Rckp ckp_src ckp 50
 Rckn ckn_src ckn 50
 
 xcore ckp ckn dqs ref ld line_in line_out inv gate_en pump_eq
-+ dac0 dac1 dac2 dac3 dac4 dac5 cmp_clk pd_late cmp_high vdd vss dll_core
++ dac0 dac1 dac2 dac3 dac4 dac5 cmp_clk cmp_az gate_stby frozen pd_late cmp_high vdd vss dll_core
 Vss vss 0 0
+
+* the line's input stage as the gate's load, as in the IP: the first coarse cell with the next one behind
+* it, and the even selector's leaf of tap 0, not selected
+xload_cell1 line_in load_t1 vdd vdd vss dcell
+xload_cell2 load_t1 load_t2 vdd vdd vss dcell
+xload_leaf line_in vss load_leaf vdd vss tapsel_leaf
 
 * line and divider stand-ins and the logic, co-simulated
 aread [ref line_in pd_late cmp_high] [d_ref d_line_in d_pd_late d_cmp_high] to_logic
 actl [d_ref d_line_in d_pd_late d_cmp_high]
-+ [d_line_out d_ld d_inv d_gate_en d_pump_eq d_dac5 d_dac4 d_dac3 d_dac2 d_dac1 d_dac0 d_cmp_clk] ctl
++ [d_line_out d_ld d_inv d_gate_en d_pump_eq d_dac5 d_dac4 d_dac3 d_dac2 d_dac1 d_dac0 d_cmp_clk
++ d_cmp_az d_gate_stby d_frozen] ctl
 aline [d_line_out] [line_out] from_line
-adrive [d_ld d_inv d_gate_en d_pump_eq d_dac5 d_dac4 d_dac3 d_dac2 d_dac1 d_dac0 d_cmp_clk]
-+ [ld inv gate_en pump_eq dac5 dac4 dac3 dac2 dac1 dac0 cmp_clk] from_logic
+adrive [d_ld d_inv d_gate_en d_pump_eq d_dac5 d_dac4 d_dac3 d_dac2 d_dac1 d_dac0 d_cmp_clk d_cmp_az
++ d_gate_stby d_frozen] [ld inv gate_en pump_eq dac5 dac4 dac3 dac2 dac1 dac0 cmp_clk cmp_az gate_stby
++ frozen] from_logic
 .model ctl d_cosim simulation="ivlng" sim_args=["ctl"] delay=1e-12
 .include bridges.sp
 
-.save v(ckp) v(ckn) v(dqs) v(ref) v(xcore.fb) v(xcore.vp) v(xcore.vn) v(line_out) v(pd_late) v(cmp_clk)
+.save v(ckp) v(ckn) v(dqs) v(ref) v(line_in) v(xcore.fb) v(xcore.vp) v(xcore.vn) v(line_out) v(pd_late) v(cmp_clk)
 .tran 1p {tstop} uic
 .control
 run
 set wr_singlescale
 set wr_vecnames
-wrdata settle.dat v(ckp) v(ckn) v(dqs) v(ref) v(xcore.fb) v(xcore.vp) v(xcore.vn) v(line_out) v(pd_late)
+wrdata settle.dat v(ckp) v(ckn) v(dqs) v(ref) v(line_in) v(xcore.fb) v(xcore.vp) v(xcore.vn) v(line_out) v(pd_late)
 let tstop_reached = time[length(time)-1]
 print tstop_reached
+wrnodev settle_end.ic
 .endc
 .end

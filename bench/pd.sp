@@ -2,7 +2,7 @@ pd aperture offset, decision time and capture window
 .include header.sp
 .include cells.sp
 
-.param freq=1.6e9 duty=0.5 step=0.2p start=-8p
+.param freq=1.6e9 duty=0.5 step=0.2p start=-4.2p
 .param period={1/freq} fbperiod={1/freq+step}
 Vdd vdd 0 {vdd}
 Vss vss 0 0
@@ -50,15 +50,15 @@ Nn10 lclk_load lclk vss vss nmos_rvt l=20n nfin=3
 
 .options method=trap
 .control
-let cycles = 82
+let cycles = 42
 let flip_sum = 0
 foreach dir 1 -1
   if $dir gt 0
     alterparam step = 0.2p
-    alterparam start = -8p
+    alterparam start = -4.2p
   else
     alterparam step = -0.2p
-    alterparam start = 8p
+    alterparam start = 4.2p
   end
   reset
   let period = 1/1.6e9

@@ -1,11 +1,32 @@
-.subckt dcc_cmp vp vn clk dec vdd vss
+.subckt dcc_cmp vp vn clk az dec vdd vss
+
+* preamplifier, gain 5 to 8
+Npre_p pre_n vp pre_tail vss nmos_slvt l=20n nfin=8 $ 3 sigma offset times the gain stays in the linear range
+Npre_n pre_p vn pre_tail vss nmos_slvt l=20n nfin=8
+Rpre_tail pre_tail vss {100k*rscale}
+Rpre_p vdd pre_p {200k*rscale}
+Rpre_n vdd pre_n {200k*rscale}
+* the strobe samples the pump ripple at a fixed phase, so a small cap slows the
+* preamplifier to about 0.7 ns. more would not let it settle within the 10 ns
+* of auto-zero, during which it also charges the storage caps
+Cpre_p pre_p vss {2f*cscale}
+Cpre_n pre_n vss {2f*cscale}
+
+* output offset storage, the latch inputs are reset to lat_ref while az is high
+Cstore_p pre_p lat_p {10f*cscale}
+Cstore_n pre_n lat_n {10f*cscale}
+Naz_p lat_p az lat_ref vss nmos_slvt l=20n nfin=1
+Naz_n lat_n az lat_ref vss nmos_slvt l=20n nfin=1
+Rref_hi vdd lat_ref {400k*rscale}
+Rref_lo lat_ref vss {400k*rscale}
+Cref lat_ref vss {20f*cscale}
 
 * strongarm latch, evaluates while clk is high
-Nsa1 tail clk vss vss nmos_rvt l=20n nfin=4 $ resolves 1 mv in under 100 ps
-Nsa2 diff_p vp tail vss nmos_lvt l=20n nfin=4 $ lvt for the 0.35 v common mode
-Nsa3 diff_n vn tail vss nmos_lvt l=20n nfin=4
-Nsa4 out_p_n out_n_n diff_p vss nmos_rvt l=20n nfin=2
-Nsa5 out_n_n out_p_n diff_n vss nmos_rvt l=20n nfin=2
+Nsa1 tail clk vss vss nmos_rvt l=20n nfin=4
+Nsa2 diff_p lat_p tail vss nmos_lvt l=20n nfin=8 $ its offset is divided by the preamplifier gain
+Nsa3 diff_n lat_n tail vss nmos_lvt l=20n nfin=8
+Nsa4 out_p_n out_n_n diff_p vss nmos_rvt l=20n nfin=4
+Nsa5 out_n_n out_p_n diff_n vss nmos_rvt l=20n nfin=4
 Nsa6 out_p_n out_n_n vdd vdd pmos_rvt l=20n nfin=2
 Nsa7 out_n_n out_p_n vdd vdd pmos_rvt l=20n nfin=2
 
@@ -31,6 +52,15 @@ Nh6 dec_n dec hmid_n vdd pmos_rvt l=20n nfin=2
 Nh7 dec_n set vss vss nmos_rvt l=20n nfin=1
 Nh8 dec_n dec vss vss nmos_rvt l=20n nfin=1
 
+Cw_vp vp vss {0.15f*wire}
+Cw_vn vn vss {0.15f*wire}
+Cw_az az vss {0.15f*wire}
+Cw_pre_tail pre_tail vss {0.15f*wire}
+Cw_pre_p pre_p vss {0.15f*wire}
+Cw_pre_n pre_n vss {0.15f*wire}
+Cw_lat_p lat_p vss {0.15f*wire}
+Cw_lat_n lat_n vss {0.15f*wire}
+Cw_lat_ref lat_ref vss {0.15f*wire}
 Cw_tail tail vss {0.15f*wire}
 Cw_diff_p diff_p vss {0.15f*wire}
 Cw_diff_n diff_n vss {0.15f*wire}

@@ -69,4 +69,8 @@ Xcell61 t60 t61 vdd vdd vss dcell
 Xcell62 t61 t62 vdd vdd vss dcell
 Xcell63 t62 t63 vdd vdd vss dcell
 Xcell64 t63 t64 vdd vdd vss dcell
+
+* A dummy cell loads t64 like every other tap. Without it the last tap had
+* faster edges than the others and its selector path ran early.
+Xcell_end t64 t_end vdd vdd vss dcell
 .ends

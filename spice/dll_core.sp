@@ -1,5 +1,5 @@
 .subckt dll_core ckp ckn dqs ref ld line_in line_out inv gate_en pump_eq
-+ dac0 dac1 dac2 dac3 dac4 dac5 cmp_clk pd_late cmp_high vdd vss
++ dac0 dac1 dac2 dac3 dac4 dac5 cmp_clk cmp_az gate_stby frozen pd_late cmp_high vdd vss
 xbias nbias pbias vdd vss bias
 
 * receiver and line input
@@ -10,12 +10,14 @@ xgate ref refb inv gate_en line_in vdd vss gate
 xadj line_out adj_out vp vn idac nbias pbias vdd vss dcc_adj
 xdac dac0 dac1 dac2 dac3 dac4 dac5 idac nbias vdd vss dcc_dac
 xpump dqs pump_eq vp vn nbias pbias vdd vss dcc_pump
-xcmp vp vn cmp_clk cmp_high vdd vss dcc_cmp
+xcmp vp vn cmp_clk cmp_az cmp_high vdd vss dcc_cmp
 
-* output and replica
-xobuf adj_out dqs vdd vss obuf
+* output and replica, the replica's gate always open
+xogate adj_out obuf_in gate_stby frozen vdd vss ogate
+xobuf obuf_in dqs vdd vss obuf
 Cload dqs vss 50f
-xrep_obuf adj_out rep_dqs vdd vss obuf
+xrep_gate adj_out rep_in vss vss vdd vss ogate
+xrep_obuf rep_in rep_dqs vdd vss obuf
 Cdummy rep_dqs vss 50f
 xpad rep_dqs padp padn vdd vss padnet
 xrep_rx padp padn fb fbb nbias vdd vss rx
