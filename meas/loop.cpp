@@ -1,5 +1,7 @@
 #include "loop.hpp"
 
+#include <algorithm>
+#include <cctype>
 #include <cerrno>
 #include <cmath>
 #include <cstdlib>
@@ -13,6 +15,8 @@ namespace {
 
 constexpr int legs = 16;
 constexpr int taps = 64;
+constexpr int first_cell = 6;    // the logic's search window
+constexpr int last_cell = 58;
 
 double parse_number(const std::string& text, const std::string& where)
 {
@@ -23,6 +27,30 @@ double parse_number(const std::string& text, const std::string& where)
     if (end == begin || *end != '\0' || errno == ERANGE || !std::isfinite(value))
         throw Error(where + ": '" + text + "' is not a number");
     return value;
+}
+
+std::vector<std::string> words_of(const std::string& line)
+{
+    std::istringstream fields(line);
+    std::vector<std::string> words;
+    for (std::string word; fields >> word;)
+        words.push_back(word);
+    return words;
+}
+
+int whole_number(const std::string& text, const std::string& where)
+{
+    double value = parse_number(text, where);
+    if (value != std::floor(value))
+        throw Error(where + ": '" + text + "' is not an integer");
+    return int(value);
+}
+
+std::string lower(std::string text)
+{
+    for (char& c : text)
+        c = char(std::tolower(static_cast<unsigned char>(c)));
+    return text;
 }
 
 std::string numbered(const std::string& stem, int index)
@@ -160,15 +188,21 @@ Plan plan_start(const LineFit& fit, int probe_position, int probe_inv, double pr
         return detector_offset(fit, position, inv, probe_position, probe_inv, probe_offset, period) > 0;
     };
 
+    // inversion read at the search's first cell; both late moves two cells up and reads inv 1 again
     Plan plan;
-    bool late0 = late(0, 0);
-    bool late1 = late(0, 1);
-    plan.inv = (late0 && late1) ? 0 : (!late0 && !late1) ? 1 : int(late0);
+    int from = first_cell;
+    bool late0 = late(from * legs, 0);
+    bool late1 = late(from * legs, 1);
+    if (late0 && late1) {
+        from += 2;
+        plan.inv = late(from * legs, 1) ? 0 : 1;
+    } else
+        plan.inv = (!late0 && !late1) ? 1 : int(late0);
 
-    // coarse search from tap 0, one cell a step
+    // coarse search one cell a step, the window's last cell included
     int cell = -1;
     bool seen_early = false;
-    for (int c = 0; c <= taps; ++c) {
+    for (int c = from; c <= last_cell; ++c) {
         bool is_late = late(c * legs, plan.inv);
         if (is_late && seen_early) {
             cell = c;
@@ -178,7 +212,7 @@ Plan plan_start(const LineFit& fit, int probe_position, int probe_inv, double pr
             seen_early = true;
     }
     if (cell < 0)
-        throw Error("no lock point within the line");
+        throw Error("no lock point within the search window");
 
     // fine steps down to the first early code
     int position = cell * legs;
@@ -197,6 +231,8 @@ Plan plan_start(const LineFit& fit, int probe_position, int probe_inv, double pr
         plan.start_position = above;
     else
         plan.start_position = below;
+    plan.start_phase = detector_offset(fit, plan.start_position, plan.inv, probe_position, probe_inv,
+                                       probe_offset, period);
     return plan;
 }
 
@@ -262,35 +298,461 @@ Settling judge_settling(const std::vector<Update>& log, int window)
     return result;
 }
 
-TenCycles judge_ten_cycles(const std::vector<Update>& log, const Table& wave, double period, double vdd,
-                           double fill_time, double aperture)
+std::vector<StepPoint> step_points(const std::vector<Update>& log)
 {
+    std::vector<StepPoint> points;
+    for (const Update& update : log)
+        points.push_back({update.time_ps, update.after});
+    return points;
+}
+
+// dllmodel step: "# ..." lines, then time_ps position inv dac late lock
+std::vector<StepPoint> read_model_steps(const std::string& path)
+{
+    std::ifstream input(path);
+    if (!input)
+        throw Error(path + ": cannot open");
+    std::vector<StepPoint> points;
+    std::string line;
+    int number = 0;
+    while (std::getline(input, line)) {
+        ++number;
+        std::size_t first = line.find_first_not_of(" \t\r");
+        if (first == std::string::npos || line[first] == '#')
+            continue;
+        std::istringstream fields(line);
+        std::vector<std::string> words;
+        for (std::string word; fields >> word;)
+            words.push_back(word);
+        std::string where = path + ":" + std::to_string(number);
+        if (words.size() != 6)
+            throw Error(where + ": expected 6 fields, found " + std::to_string(words.size()));
+        double code = parse_number(words[1], where);
+        if (code != std::floor(code))
+            throw Error(where + ": position is not an integer");
+        points.push_back({parse_number(words[0], where), int(code)});
+    }
+    if (points.empty())
+        throw Error(path + ": no updates");
+    return points;
+}
+
+StepResponse step_response(const std::vector<StepPoint>& points, int start)
+{
+    StepResponse response;
+    std::size_t first = 0;
+    while (first < points.size() && points[first].code == start)
+        ++first;
+    if (first == points.size())
+        throw Error("the code never moves from " + std::to_string(start));
+    for (std::size_t i = 1; i < points.size(); ++i)
+        if (points[i].time_ps <= points[i - 1].time_ps)
+            throw Error("update times do not increase");
+    int direction = points[first].code > start ? 1 : -1;
+    response.dead_time_ps = points[first].time_ps;
+    std::size_t peak = first;
+    int previous = start;
+    for (std::size_t i = first; i < points.size(); ++i) {
+        int change = points[i].code - previous;
+        if (change * direction < 0)
+            break;
+        if (change != 0)
+            peak = i;
+        previous = points[i].code;
+    }
+    response.peak = points[peak].code;
+    response.moves = int(peak - first) + 1;
+    response.slew = double(response.peak - start) / response.moves;
+    return response;
+}
+
+double step_agreement(const StepResponse& transistors, const StepResponse& model)
+{
+    if (transistors.dead_time_ps <= 0 || transistors.slew == 0)
+        throw Error("the transistor run has no step response");
+    double dead = std::fabs(model.dead_time_ps - transistors.dead_time_ps) / transistors.dead_time_ps;
+    double slew = std::fabs(model.slew - transistors.slew) / std::fabs(transistors.slew);
+    return 100 * std::max(dead, slew);
+}
+
+std::vector<LogicState> read_states(const std::string& path)
+{
+    std::ifstream input(path);
+    if (!input)
+        throw Error(path + ": cannot open");
+
+    std::vector<LogicState> states;
+    std::string line;
+    int number = 0;
+    while (std::getline(input, line)) {
+        ++number;
+        std::vector<std::string> words = words_of(line);
+        if (words.empty())
+            continue;
+        std::string where = path + ":" + std::to_string(number);
+        if (words.size() != 13)
+            throw Error(where + ": expected 13 fields, found " + std::to_string(words.size()));
+        LogicState state;
+        state.time_ps = parse_number(words[0], where);
+        int* slots[] = {&state.state,      &state.even_idx,  &state.odd_idx,  &state.w_odd,
+                        &state.last_up,    &state.inv,       &state.duty_count, &state.dcc_phase,
+                        &state.dir_hist,   &state.hist_valid, &state.lock_lclk, &state.lock};
+        for (int i = 0; i < 12; ++i)
+            *slots[i] = whole_number(words[i + 1], where);
+        states.push_back(state);
+    }
+    if (states.empty())
+        throw Error(path + ": no logic states");
+    return states;
+}
+
+// the logic as it stood after the last falling logic clock edge of an earlier run
+std::string resume_preset(const LogicState& state)
+{
+    if (state.state != 5)
+        throw Error("the earlier run ended in state " + std::to_string(state.state) + ", not tracking");
+
+    std::ostringstream text;
+    text << "// generated by loopcheck resume from the state at " << state.time_ps << " ps\n"
+         << "initial begin\n"
+         << "    #1 rst_n = 1'b1;\n"
+         << "    #1;\n"
+         << "    dut.lrst_sync = 2'b11; dut.rrst_sync = 2'b11;\n"
+         << "    dut.enable_sync = 2'b11; dut.dcc_en_sync = 2'b11;\n"
+         << "    dut.state = dut.S_TRACK; dut.sel_reset = 1'b0; dut.gate_en = 1'b1; dut.pump_eq = 1'b0;\n"
+         << "    dut.even_idx = " << state.even_idx << "; dut.odd_idx = " << state.odd_idx
+         << "; dut.w_odd = " << state.w_odd << "; dut.last_up = " << state.last_up << ";\n"
+         << "    dut.inv = " << state.inv << "; dut.duty_count = " << state.duty_count
+         << "; dut.dcc_phase = " << state.dcc_phase << "; dut.ignore = 0;\n"
+         << "    dut.dir_hist = " << state.dir_hist << "; dut.hist_valid = " << state.hist_valid << ";\n"
+         << "    dut.lock_lclk = " << state.lock_lclk << "; dut.lock_s1 = " << state.lock
+         << "; dut.lock_s2 = " << state.lock << ";\n"
+         << "end\n";
+    return text.str();
+}
+
+Netlist read_netlist(const std::vector<std::string>& paths)
+{
+    Netlist netlist;
+    for (const std::string& path : paths) {
+        std::ifstream input(path);
+        if (!input)
+            throw Error(path + ": cannot open");
+
+        // continuation lines joined, comments and control blocks dropped
+        std::vector<std::string> cards;
+        bool in_control = false;
+        for (std::string line; std::getline(input, line);) {
+            line = lower(line);
+            for (const char* mark : {" $", "\t$", ";"}) {
+                std::size_t at = line.find(mark);
+                if (at != std::string::npos)
+                    line.erase(at);
+            }
+            std::vector<std::string> words = words_of(line);
+            if (words.empty() || words[0][0] == '*')
+                continue;
+            if (words[0] == ".control")
+                in_control = true;
+            if (in_control) {
+                in_control = words[0] != ".endc";
+                continue;
+            }
+            if (words[0][0] == '+' && !cards.empty())
+                cards.back() += " " + line.substr(line.find('+') + 1);
+            else
+                cards.push_back(line);
+        }
+        if (cards.empty())
+            throw Error(path + ": no netlist");
+
+        Subcircuit* open = nullptr;
+        for (const std::string& card : cards) {
+            std::vector<std::string> words = words_of(card);
+            if (words[0] == ".subckt") {
+                if (open || words.size() < 2)
+                    throw Error(path + ": bad .subckt card '" + card + "'");
+                if (netlist.cells.count(words[1]))
+                    throw Error(path + ": subcircuit " + words[1] + " defined twice");
+                open = &netlist.cells[words[1]];
+                for (std::size_t i = 2; i < words.size() && words[i].find('=') == std::string::npos; ++i)
+                    open->ports.push_back(words[i]);
+            } else if (words[0] == ".ends") {
+                if (!open)
+                    throw Error(path + ": .ends without .subckt");
+                open = nullptr;
+            } else if (words[0][0] == 'x') {
+                Instance instance;
+                instance.name = words[0];
+                for (std::size_t i = 1; i < words.size() && words[i].find('=') == std::string::npos; ++i)
+                    instance.nets.push_back(words[i]);
+                if (instance.nets.empty())
+                    throw Error(path + ": instance " + instance.name + " names no cell");
+                instance.cell = instance.nets.back();
+                instance.nets.pop_back();
+                (open ? open->instances : netlist.instances).push_back(instance);
+            }
+        }
+        if (open)
+            throw Error(path + ": .subckt without .ends");
+    }
+    return netlist;
+}
+
+namespace {
+
+const Instance& find_instance(const std::vector<Instance>& instances, const std::string& name, const std::string& where)
+{
+    for (const Instance& instance : instances)
+        if (instance.name == name)
+            return instance;
+    throw Error(where + " has no instance " + name);
+}
+
+const Subcircuit& find_cell(const Netlist& netlist, const Instance& instance)
+{
+    auto found = netlist.cells.find(instance.cell);
+    if (found == netlist.cells.end())
+        throw Error("no subcircuit " + instance.cell + " for " + instance.name);
+    if (found->second.ports.size() != instance.nets.size())
+        throw Error(instance.name + " has " + std::to_string(instance.nets.size()) + " nets for the " +
+                    std::to_string(found->second.ports.size()) + " ports of " + instance.cell);
+    return found->second;
+}
+
+}
+
+const Instance& only_instance(const Netlist& netlist, const std::string& parent, const std::string& cell)
+{
+    auto found = netlist.cells.find(lower(parent));
+    if (found == netlist.cells.end())
+        throw Error("no subcircuit " + parent);
+    const Instance* only = nullptr;
+    for (const Instance& instance : found->second.instances)
+        if (instance.cell == lower(cell)) {
+            if (only)
+                throw Error(parent + " holds more than one " + cell);
+            only = &instance;
+        }
+    if (!only)
+        throw Error(parent + " holds no " + cell);
+    find_cell(netlist, *only);
+    return *only;
+}
+
+NodeMap core_node_map(const Netlist& from, const std::string& core, const Netlist& to, const std::string& top)
+{
+    const Instance& core_instance = find_instance(from.instances, lower(core), "the first deck");
+    find_cell(from, core_instance);
+    const Instance& top_instance = find_instance(to.instances, lower(top), "the second deck");
+    const Subcircuit& top_cell = find_cell(to, top_instance);
+    const Instance* inner = &only_instance(to, top_instance.cell, core_instance.cell);
+
+    NodeMap map;
+    map.from_prefix = core_instance.name + ".";
+    map.to_prefix = top_instance.name + "." + inner->name + ".";
+    for (std::size_t i = 0; i < core_instance.nets.size(); ++i) {
+        const std::string& outside = core_instance.nets[i];
+        const std::string& inside = inner->nets[i];
+        if (outside == "0" || inside == "0")
+            continue;
+        auto port = std::find(top_cell.ports.begin(), top_cell.ports.end(), inside);
+        std::string target = port != top_cell.ports.end() ? top_instance.nets[port - top_cell.ports.begin()]
+                                                           : top_instance.name + "." + inside;
+        if (target == "0")
+            continue;
+        auto known = map.nets.find(outside);
+        if (known != map.nets.end() && known->second != target)
+            throw Error("net " + outside + " maps to both " + known->second + " and " + target);
+        map.nets[outside] = target;
+    }
+    return map;
+}
+
+std::vector<NodeValue> read_node_values(const std::string& path)
+{
+    std::ifstream input(path);
+    if (!input)
+        throw Error(path + ": cannot open");
+
+    static const std::regex card(R"(^\s*\.ic\s+v\(([^()\s]+)\)\s*=\s*(\S+)\s*$)", std::regex::icase);
+    std::vector<NodeValue> values;
+    std::string line;
+    int number = 0;
+    while (std::getline(input, line)) {
+        ++number;
+        std::vector<std::string> words = words_of(line);
+        if (words.empty() || words[0][0] == '*')
+            continue;
+        std::smatch match;
+        std::string where = path + ":" + std::to_string(number);
+        if (!std::regex_match(line, match, card))
+            throw Error(where + ": not an .ic card");
+        values.push_back({lower(match[1]), parse_number(match[2], where)});
+    }
+    if (values.empty())
+        throw Error(path + ": no node values");
+    return values;
+}
+
+std::vector<NodeValue> carry_over(const std::vector<NodeValue>& values, const NodeMap& map, bool inner_only)
+{
+    std::vector<NodeValue> carried;
+    int inside = 0;
+    for (const NodeValue& value : values) {
+        if (value.node.compare(0, map.from_prefix.size(), map.from_prefix) == 0) {
+            carried.push_back({map.to_prefix + value.node.substr(map.from_prefix.size()), value.value});
+            ++inside;
+            continue;
+        }
+        auto net = map.nets.find(value.node);
+        if (net != map.nets.end() && !inner_only)
+            carried.push_back({net->second, value.value});
+    }
+    if (inside == 0)
+        throw Error("no node inside " + map.from_prefix.substr(0, map.from_prefix.size() - 1));
+    return carried;
+}
+
+double average(const Signal& signal, double t_from, double t_to)
+{
+    if (!(t_to > t_from))
+        throw Error(signal.name + ": empty averaging window");
+    double area = 0;
+    double t = t_from;
+    double v = value_at(signal, t_from);
+    auto next = std::upper_bound(signal.time.begin(), signal.time.end(), t_from);
+    for (; next != signal.time.end() && *next < t_to; ++next) {
+        double v_next = signal.value[next - signal.time.begin()];
+        area += (*next - t) * (v + v_next) / 2;
+        t = *next;
+        v = v_next;
+    }
+    double v_end = value_at(signal, t_to);
+    area += (t_to - t) * (v + v_end) / 2;
+    return area / (t_to - t_from);
+}
+
+// the bridge into the logic reads unknown inside its 2 mV band, so an lclk sample that lands in the band
+// gives two posedges (0 to x, then x to 1) one step apart; a second entry within the fill time that repeats
+// the one before it and moves no code is dropped, and any other close pair is an error
+std::vector<Update> drop_repeats(const std::vector<Update>& log, double fill_time, int& dropped)
+{
+    std::vector<Update> kept;
+    dropped = 0;
+    for (const Update& update : log) {
+        if (!kept.empty()) {
+            const Update& last = kept.back();
+            bool close = (update.time_ps - last.time_ps) * 1e-12 < fill_time;
+            bool repeats = update.before == last.before && update.after == last.after && update.late == last.late &&
+                           update.up == last.up && update.before == update.after;
+            if (close && repeats) {
+                ++dropped;
+                continue;
+            }
+        }
+        kept.push_back(update);
+    }
+    return kept;
+}
+
+WholeRun judge_whole(const std::vector<Update>& raw_log, const Table& wave, double period, double vdd,
+                     double fill_time, double aperture, double pump_bound)
+{
+    WholeRun result;
+    std::vector<Update> log = drop_repeats(raw_log, fill_time, result.dropped);
     if (log.size() < 2)
         throw Error("fewer than two logic clock edges");
-    const Update& first = log[0];
-    const Update& second = log[1];
-
-    TenCycles result;
-    result.count_ratio = (second.time_ps - first.time_ps) * 1e-12 / period;
-    result.decision = second.late;
-    result.requested_up = second.up;
-    result.step = second.after - second.before;
-
-    double decided = second.time_ps * 1e-12;
-    if (decided <= fill_time)
-        throw Error("the deciding edge comes before the line has filled");
-    Window held{fill_time, decided};
 
     Signal pins = difference(wave.signal("ckp"), wave.signal("ckn"));
-    result.phase_ps = phase_error(pins, 0.0, wave.signal("dqs"), vdd / 2, held) * 1e12;
-    result.detector_offset_ps =
-        phase_error(wave.signal("xtop.ref"), vdd / 2, wave.signal("xtop.xcore.fb"), vdd / 2, held) * 1e12;
+    Signal ref = wave.signal("xtop.ref");
+    Signal fb = wave.signal("xtop.xcore.fb");
+    Signal dqs = wave.signal("dqs");
+    Signal pump = difference(wave.signal("xtop.xcore.vp"), wave.signal("xtop.xcore.vn"));
+    double t_end = wave.time().back();
 
-    bool follows_decision = result.requested_up == (result.decision ? 0 : 1);
-    bool step_agrees = result.step == 0 || (result.step > 0) == (result.requested_up == 1);
-    bool decision_agrees = std::fabs(result.detector_offset_ps) <= aperture * 1e12 ||
-                           (result.detector_offset_ps > 0) == (result.decision == 1);
-    result.right_sign = follows_decision && step_agrees && decision_agrees;
+    // divider count between logic clock edges
+    result.count_ratio_min = 1e9;
+    result.count_ratio_max = -1e9;
+    for (std::size_t k = 1; k < log.size(); ++k) {
+        double ratio = (log[k].time_ps - log[k - 1].time_ps) * 1e-12 / period;
+        result.count_ratio_min = std::min(result.count_ratio_min, ratio);
+        result.count_ratio_max = std::max(result.count_ratio_max, ratio);
+    }
+    result.count_ok = result.count_ratio_min > 7.95 && result.count_ratio_max < 8.05;
+
+    // each correction: the step follows the decision, and an own decision follows fb against ref
+    result.right_sign = true;
+    result.code_low = result.code_high = log[0].before;
+    for (std::size_t k = 0; k < log.size(); ++k) {
+        const Update& update = log[k];
+        WholeUpdate row{update.time_ps, update.before, update.after, update.late, update.up, k > 0, 0, true};
+        int step = update.after - update.before;
+        bool follows = update.up == (update.late ? 0 : 1);
+        bool agrees = step == 0 || (step > 0) == (update.up == 1);
+        row.right_sign = follows && agrees;
+        if (row.own) {
+            double from = log[k - 1].time_ps * 1e-12 + fill_time;
+            double to = update.time_ps * 1e-12;
+            if (to <= from)
+                throw Error("logic clock edges closer than the fill time");
+            row.detector_offset_ps = phase_error(ref, vdd / 2, fb, vdd / 2, Window{from, to}) * 1e12;
+            bool reads = std::fabs(row.detector_offset_ps) <= aperture * 1e12 ||
+                         (row.detector_offset_ps > 0) == (update.late == 1);
+            row.right_sign = row.right_sign && reads;
+        }
+        result.right_sign = result.right_sign && row.right_sign;
+        if (k > 0 && update.up != log[k - 1].up)
+            ++result.reversals;
+        result.code_low = std::min({result.code_low, update.before, update.after});
+        result.code_high = std::max({result.code_high, update.before, update.after});
+        result.updates.push_back(row);
+    }
+
+    // the widest span of whole dither periods: same code and same step at both ends, both directions inside
+    int last = int(log.size()) - 1;
+    for (int i = 0; i < last && result.period_from < 0; ++i)
+        for (int j = last; j > i; --j) {
+            if (log[j].before != log[i].before || log[j].up != log[i].up)
+                continue;
+            bool up = false, down = false;
+            for (int k = i; k < j; ++k)
+                (log[k].up ? up : down) = true;
+            if (!up || !down)
+                continue;
+            result.period_from = i;
+            result.period_to = j;
+            break;
+        }
+
+    result.whole_period = result.period_from >= 0;
+
+    // without a whole period, the two own decisions of the last reversal bracket the lock point
+    if (!result.whole_period)
+        for (int k = last; k >= 2 && result.period_from < 0; --k)
+            if (log[k].up != log[k - 1].up) {
+                result.period_from = k - 2;
+                result.period_to = k;
+            }
+
+    // every code of the period holds for one update and weighs the same; its output edges are those after
+    // the fill time and before the next update
+    if (result.period_from >= 0) {
+        std::vector<Window> codes;
+        for (int k = result.period_from; k < result.period_to; ++k)
+            codes.push_back({log[k].time_ps * 1e-12 + fill_time, log[k + 1].time_ps * 1e-12});
+        result.phase_ps = phase_error(pins, 0.0, dqs, vdd / 2, codes).mean * 1e12;
+    }
+
+    // duty of the first and last whole output periods, pump differential over the first and last input period
+    std::vector<double> duties = duty(dqs, vdd / 2, 0, t_end);
+    result.duty_start = duties.front() * 100;
+    result.duty_end = duties.back() * 100;
+    result.pump_start = average(pump, 0, period);
+    result.pump_end = average(pump, t_end - period, t_end);
+    result.pump_steady = std::fabs(result.pump_end - result.pump_start) <= pump_bound;
+
+    result.locked = result.count_ok && result.right_sign && result.period_from >= 0 && result.pump_steady;
     return result;
 }
 

@@ -29,6 +29,7 @@ struct Plan {
     int inv = 0;
     int lock_position = 0;
     int start_position = 0;
+    double start_phase = 0;   // fb - ref at the detector at the start position, from the probe and the fit
 };
 
 double wrap(double offset, double period);
@@ -56,17 +57,107 @@ struct Settling {
 
 Settling judge_settling(const std::vector<Update>& log, int window);
 
-struct TenCycles {
-    double count_ratio = 0;
-    int decision = 0;
-    int requested_up = 0;
-    int step = 0;
-    double detector_offset_ps = 0;
-    double phase_ps = 0;
-    bool right_sign = false;
+// the loop's response to a phase step: the codes after each update of a run whose codes were set to
+// start at time 0. dead_time is the time of the first update that moves the code; slew is the code moved
+// from start to the first turn over the updates that moved it there, signed
+struct StepPoint {
+    double time_ps;
+    int code;
 };
 
-TenCycles judge_ten_cycles(const std::vector<Update>& log, const Table& wave, double period, double vdd,
-                           double fill_time, double aperture);
+struct StepResponse {
+    double dead_time_ps = 0;
+    double slew = 0;
+    int peak = 0;
+    int moves = 0;
+};
+
+std::vector<StepPoint> step_points(const std::vector<Update>& log);
+std::vector<StepPoint> read_model_steps(const std::string& path);
+StepResponse step_response(const std::vector<StepPoint>& points, int start);
+// the larger of the two relative differences, model against transistors, in percent
+double step_agreement(const StepResponse& transistors, const StepResponse& model);
+
+// logic registers after a falling logic clock edge, one line of loop_state.txt
+struct LogicState {
+    double time_ps;
+    int state, even_idx, odd_idx, w_odd, last_up, inv, duty_count, dcc_phase, dir_hist, hist_valid, lock_lclk,
+        lock;
+};
+
+std::vector<LogicState> read_states(const std::string& path);
+std::string resume_preset(const LogicState& state);
+
+// instances and subcircuits of a deck, enough to follow one instance's ports
+struct Instance {
+    std::string name;
+    std::vector<std::string> nets;
+    std::string cell;
+};
+
+struct Subcircuit {
+    std::vector<std::string> ports;
+    std::vector<Instance> instances;
+};
+
+struct Netlist {
+    std::vector<Instance> instances;
+    std::map<std::string, Subcircuit> cells;
+};
+
+Netlist read_netlist(const std::vector<std::string>& paths);
+
+// a node inside the core instance of one deck, or a net on its ports, and the same node of the one instance
+// of that cell below the top instance of another deck
+struct NodeMap {
+    std::string from_prefix, to_prefix;
+    std::map<std::string, std::string> nets;
+};
+
+NodeMap core_node_map(const Netlist& from, const std::string& core, const Netlist& to, const std::string& top);
+
+struct NodeValue {
+    std::string node;
+    double value;
+};
+
+std::vector<NodeValue> read_node_values(const std::string& path);
+std::vector<NodeValue> carry_over(const std::vector<NodeValue>& values, const NodeMap& map, bool inner_only = false);
+
+// the one instance of a cell inside a subcircuit
+const Instance& only_instance(const Netlist& netlist, const std::string& parent, const std::string& cell);
+
+// the whole IP from the settled state, acting on its own decisions
+struct WholeUpdate {
+    double time_ps;
+    int before, after, late, up;
+    bool own;
+    double detector_offset_ps;
+    bool right_sign;
+};
+
+struct WholeRun {
+    std::vector<WholeUpdate> updates;
+    double count_ratio_min = 0, count_ratio_max = 0;
+    bool count_ok = false;
+    bool right_sign = false;
+    int reversals = 0;
+    int period_from = -1, period_to = -1;
+    bool whole_period = false;
+    int code_low = 0, code_high = 0;
+    double phase_ps = 0;
+    double duty_start = 0, duty_end = 0;
+    double pump_start = 0, pump_end = 0;
+    bool pump_steady = false;
+    bool locked = false;
+    int dropped = 0;  // repeated entries within the fill time, dropped
+};
+
+double average(const Signal& signal, double t_from, double t_to);
+
+std::vector<Update> drop_repeats(const std::vector<Update>& log, double fill_time, int& dropped);
+
+WholeRun judge_whole(const std::vector<Update>& raw_log, const Table& wave, double period, double vdd,
+                     double fill_time, double aperture, double pump_bound);
 
 }

@@ -18,7 +18,11 @@ const char* usage =
     " --min-steps N\n"
     "  loopcheck preset --position P --inv I --dac D --ignore N --lock L [--div-count C] [--state track|fail]\n"
     "  loopcheck settle LOG --window N\n"
-    "  loopcheck ten LOG WAVE --period S --vdd V --fill S --aperture S\n"
+    "  loopcheck resume STATES\n"
+    "  loopcheck carry NODES FROM_DECK TO_DECK LEVELS --core NAME --top NAME [--inner-only 1]\n"
+    "  loopcheck card LEVELS --in CELL --cell CELL\n"
+    "  loopcheck whole LOG WAVE --period S --vdd V --fill S --aperture S --pump-bound V\n"
+    "  loopcheck agree SETTLE_LOG MODEL_STEPS --start P\n"
     "TAPS and PI hold the name = value lines of line_taps and pi_steps; times in seconds\n";
 
 struct Arguments {
@@ -112,6 +116,74 @@ void preset(const Arguments& arguments)
     std::printf("end\n");
 }
 
+void resume(const Arguments& arguments)
+{
+    std::cout << meas::resume_preset(meas::read_states(arguments.positional[0]).back());
+}
+
+void carry(const Arguments& arguments)
+{
+    meas::Netlist from = meas::read_netlist({arguments.positional[1], arguments.positional[3]});
+    meas::Netlist to = meas::read_netlist({arguments.positional[2], arguments.positional[3]});
+    if (!arguments.has("core") || !arguments.has("top"))
+        throw meas::Error("--core and --top are needed");
+    meas::NodeMap map = meas::core_node_map(from, arguments.options.at("core"), to, arguments.options.at("top"));
+    bool inner_only = arguments.has("inner-only") && arguments.whole("inner-only") == 1;
+    for (const meas::NodeValue& value :
+         meas::carry_over(meas::read_node_values(arguments.positional[0]), map, inner_only))
+        std::printf(".ic v(%s)=%.9g\n", value.node.c_str(), value.value);
+}
+
+// an instance card as it stands in its parent, continuation lines joined
+void card(const Arguments& arguments)
+{
+    if (!arguments.has("in") || !arguments.has("cell"))
+        throw meas::Error("--in and --cell are needed");
+    const meas::Instance& instance = meas::only_instance(meas::read_netlist({arguments.positional[0]}),
+                                                         arguments.options.at("in"), arguments.options.at("cell"));
+    std::string text = instance.name;
+    for (const std::string& net : instance.nets)
+        text += " " + net;
+    std::printf("%s %s\n", text.c_str(), instance.cell.c_str());
+}
+
+void whole(const Arguments& arguments)
+{
+    meas::WholeRun result = meas::judge_whole(
+        meas::read_log(arguments.positional[0]), meas::Table::read(arguments.positional[1]),
+        arguments.number("period"), arguments.number("vdd"), arguments.number("fill"), arguments.number("aperture"),
+        arguments.number("pump-bound"));
+    for (std::size_t k = 0; k < result.updates.size(); ++k) {
+        const meas::WholeUpdate& row = result.updates[k];
+        std::string offset = row.own ? std::to_string(row.detector_offset_ps) + " ps" : "as in the earlier run";
+        std::printf("update %zu at %.1f ps: code %d to %d, read %s, %s, fb - ref %s, %s\n", k, row.time_ps,
+                    row.before, row.after, row.late ? "late" : "early", row.up ? "up" : "down", offset.c_str(),
+                    row.right_sign ? "right sign" : "WRONG SIGN");
+    }
+    print("repeats_dropped", result.dropped);
+    std::string codes = std::to_string(result.updates.front().before);
+    for (const meas::WholeUpdate& row : result.updates)
+        codes += " " + std::to_string(row.after);
+    std::printf("codes visited: %s\n", codes.c_str());
+    print("count_ratio_min", result.count_ratio_min);
+    print("count_ratio_max", result.count_ratio_max);
+    print("right_sign", result.right_sign);
+    print("reversals", result.reversals);
+    print("dither_from_update", result.period_from);
+    print("dither_to_update", result.period_to);
+    print("whole_dither", result.whole_period);
+    print("code_low", result.code_low);
+    print("code_high", result.code_high);
+    if (result.period_from >= 0)
+        print("phase_ps", result.phase_ps);
+    print("duty_start_pct", result.duty_start);
+    print("duty_end_pct", result.duty_end);
+    print("pump_start_v", result.pump_start);
+    print("pump_end_v", result.pump_end);
+    print("pump_steady", result.pump_steady);
+    print("locked", result.locked);
+}
+
 int run(int argc, char** argv)
 {
     if (argc < 2)
@@ -129,6 +201,7 @@ int run(int argc, char** argv)
         print("inv", plan.inv);
         print("lock_position", plan.lock_position);
         print("start_position", plan.start_position);
+        print("start_phase_s", plan.start_phase);
     } else if (command == "preset") {
         preset(parse(argc, argv, 0));
     } else if (command == "settle") {
@@ -142,19 +215,27 @@ int run(int argc, char** argv)
         print("dither_high", result.dither_high);
         print("final_dac", result.final_dac);
         print("final_inv", result.final_inv);
-    } else if (command == "ten") {
+    } else if (command == "agree") {
         Arguments arguments = parse(argc, argv, 2);
-        meas::TenCycles result = meas::judge_ten_cycles(
-            meas::read_log(arguments.positional[0]), meas::Table::read(arguments.positional[1]),
-            arguments.number("period"), arguments.number("vdd"), arguments.number("fill"),
-            arguments.number("aperture"));
-        print("count_ratio", result.count_ratio);
-        print("decision", result.decision);
-        print("requested_up", result.requested_up);
-        print("step", result.step);
-        print("detector_offset_ps", result.detector_offset_ps);
-        print("phase_ps", result.phase_ps);
-        print("right_sign", result.right_sign);
+        int start = int(arguments.whole("start"));
+        meas::StepResponse transistors =
+            meas::step_response(meas::step_points(meas::read_log(arguments.positional[0])), start);
+        meas::StepResponse model = meas::step_response(meas::read_model_steps(arguments.positional[1]), start);
+        print("step_dead_time_ps", transistors.dead_time_ps);
+        print("step_slew_codes", transistors.slew);
+        print("step_peak", transistors.peak);
+        print("model_dead_time_ps", model.dead_time_ps);
+        print("model_slew_codes", model.slew);
+        print("model_peak", model.peak);
+        print("step_agree_pct", meas::step_agreement(transistors, model));
+    } else if (command == "resume") {
+        resume(parse(argc, argv, 1));
+    } else if (command == "carry") {
+        carry(parse(argc, argv, 4));
+    } else if (command == "card") {
+        card(parse(argc, argv, 1));
+    } else if (command == "whole") {
+        whole(parse(argc, argv, 2));
     } else
         throw meas::Error("unknown subcommand " + command);
     return 0;

@@ -1,0 +1,248 @@
+#include "duty.hpp"
+
+#include <cerrno>
+#include <cmath>
+#include <cstdio>
+#include <cstdlib>
+#include <iostream>
+#include <map>
+#include <string>
+#include <vector>
+
+namespace {
+
+const char* usage =
+    "usage:\n"
+    "  dutycheck sweep WAVE --signal S --level V --from T --stride T --codes C0,C1,...\n"
+    "  dutycheck code SWEEP --sweep-period T --sweep-duty D --period T --duty D\n"
+    "  dutycheck case WAVE LOG --signal S --level V [--min-periods N]\n"
+    "  dutycheck worst CASE...\n"
+    "  dutycheck mismatch --seed N --sigma V --netlist FILE [--netlist FILE ...] --instance NAME=SUBCKT ...\n"
+    "times in seconds, levels in volts; SWEEP and CASE hold name = value lines\n";
+
+struct Arguments {
+    std::vector<std::string> positional;
+    std::multimap<std::string, std::string> options;
+
+    bool has(const std::string& key) const { return options.count(key) != 0; }
+
+    const std::string& text(const std::string& key) const
+    {
+        if (options.count(key) != 1)
+            throw meas::Error("--" + key + (options.count(key) ? " given more than once" : " missing"));
+        return options.find(key)->second;
+    }
+
+    std::vector<std::string> all(const std::string& key) const
+    {
+        std::vector<std::string> values;
+        for (auto [at, end] = options.equal_range(key); at != end; ++at)
+            values.push_back(at->second);
+        if (values.empty())
+            throw meas::Error("--" + key + " missing");
+        return values;
+    }
+
+    double number(const std::string& key) const
+    {
+        const std::string& value = text(key);
+        char* end = nullptr;
+        errno = 0;
+        double result = std::strtod(value.c_str(), &end);
+        if (end == value.c_str() || *end != '\0' || errno == ERANGE || !std::isfinite(result))
+            throw meas::Error("--" + key + ": '" + value + "' is not a number");
+        return result;
+    }
+
+    long whole(const std::string& key) const
+    {
+        double value = number(key);
+        if (value != std::floor(value))
+            throw meas::Error("--" + key + " must be a whole number");
+        return static_cast<long>(value);
+    }
+};
+
+Arguments parse(int argc, char** argv, std::size_t positionals, bool at_least = false)
+{
+    Arguments arguments;
+    for (int i = 2; i < argc; ++i) {
+        std::string word = argv[i];
+        if (word.rfind("--", 0) == 0) {
+            if (i + 1 >= argc)
+                throw meas::Error(word + " needs a value");
+            arguments.options.insert({word.substr(2), argv[++i]});
+        } else
+            arguments.positional.push_back(word);
+    }
+    if (at_least ? arguments.positional.size() < positionals : arguments.positional.size() != positionals)
+        throw meas::Error("expected " + std::string(at_least ? "at least " : "") + std::to_string(positionals) +
+                          " file arguments");
+    return arguments;
+}
+
+void print(const std::string& name, double value)
+{
+    std::printf("%s = %.9g\n", name.c_str(), value);
+}
+
+std::vector<int> code_list(const std::string& text)
+{
+    std::vector<int> codes;
+    std::size_t start = 0;
+    while (start <= text.size()) {
+        std::size_t comma = text.find(',', start);
+        std::string item = text.substr(start, comma == std::string::npos ? std::string::npos : comma - start);
+        char* end = nullptr;
+        long code = std::strtol(item.c_str(), &end, 10);
+        if (item.empty() || *end != '\0' || code < 0 || code > 63)
+            throw meas::Error("--codes: '" + item + "' is not a code from 0 to 63");
+        codes.push_back(static_cast<int>(code));
+        if (comma == std::string::npos)
+            break;
+        start = comma + 1;
+    }
+    return codes;
+}
+
+double figure(const std::map<std::string, double>& values, const std::string& name, const std::string& path)
+{
+    auto found = values.find(name);
+    if (found == values.end())
+        throw meas::Error(path + ": no " + name);
+    return found->second;
+}
+
+void sweep(const Arguments& arguments)
+{
+    meas::Signal out = meas::Table::read(arguments.positional[0]).signal(arguments.text("signal"));
+    std::vector<int> codes = code_list(arguments.text("codes"));
+    double from = arguments.number("from");
+    double stride = arguments.number("stride");
+    double level = arguments.number("level");
+
+    std::vector<double> highs;
+    for (std::size_t k = 0; k < codes.size(); ++k)
+        highs.push_back(meas::high_time_after(out, level, from + static_cast<double>(k) * stride));
+    if (codes.size() < 2)
+        throw meas::Error("--codes needs at least two codes");
+
+    for (std::size_t k = 0; k < codes.size(); ++k)
+        print("high_code_" + std::to_string(codes[k]) + "_s", highs[k]);
+    print("mean_step_s", (highs.back() - highs.front()) / (codes.back() - codes.front()));
+    print("monotonic", meas::monotonic(highs) ? 1 : 0);
+}
+
+void code(const Arguments& arguments)
+{
+    const std::string& path = arguments.positional[0];
+    std::map<std::string, double> values = meas::read_named(path);
+    std::vector<int> codes;
+    std::vector<double> highs;
+    for (int c = 0; c < 64; ++c) {
+        auto found = values.find("high_code_" + std::to_string(c) + "_s");
+        if (found != values.end()) {
+            codes.push_back(c);
+            highs.push_back(found->second);
+        }
+    }
+    double target = meas::target_high_time(arguments.number("sweep-period"), arguments.number("sweep-duty"),
+                                           arguments.number("period"), arguments.number("duty"));
+    int settled = meas::settled_code(codes, highs, target);
+    print("code", settled);
+    print("target_high_s", target);
+    print("at_end", settled == codes.front() || settled == codes.back() ? 1 : 0);
+}
+
+void one_case(const Arguments& arguments)
+{
+    meas::Signal out = meas::Table::read(arguments.positional[0]).signal(arguments.text("signal"));
+    std::vector<meas::Update> updates = meas::read_updates(arguments.positional[1]);
+    long min_periods = arguments.has("min-periods") ? arguments.whole("min-periods") : 4;
+
+    // every output period that starts after the first counter update
+    double from = updates.front().time;
+    if (from >= out.time.back())
+        throw meas::Error("the first update at " + std::to_string(from) + " s is past the end of the record");
+    meas::DutyRange range = meas::duty_range(out, arguments.number("level"), from, out.time.back());
+    if (static_cast<long>(range.periods) < min_periods)
+        throw meas::Error("only " + std::to_string(range.periods) + " periods after the first update");
+
+    print("duty_min_pct", 100 * range.low);
+    print("duty_max_pct", 100 * range.high);
+    print("duty_mean_pct", 100 * range.average);
+    print("periods", static_cast<double>(range.periods));
+    print("first_update_s", from);
+    print("updates", static_cast<double>(updates.size()));
+    print("settled_code", updates.back().code);
+}
+
+void worst(const Arguments& arguments)
+{
+    std::vector<meas::DutyRange> cases;
+    for (const std::string& path : arguments.positional) {
+        std::map<std::string, double> values = meas::read_named(path);
+        double periods = figure(values, "periods", path);
+        if (!(periods >= 1) || periods != std::floor(periods))
+            throw meas::Error(path + ": periods is not a positive count");
+        cases.push_back({figure(values, "duty_min_pct", path), figure(values, "duty_max_pct", path),
+                         figure(values, "duty_mean_pct", path), static_cast<std::size_t>(periods)});
+    }
+    meas::DutyRange range = meas::worst(cases);
+    print("duty_min_pct", range.low);
+    print("duty_max_pct", range.high);
+    print("cases", static_cast<double>(cases.size()));
+}
+
+void mismatch(const Arguments& arguments)
+{
+    long seed = arguments.whole("seed");
+    if (seed < 1)
+        throw meas::Error("--seed must be 1 or more");
+    std::map<std::string, meas::Subcircuit> library = meas::read_subcircuits(arguments.all("netlist"));
+    std::vector<meas::Device> devices;
+    for (const std::string& item : arguments.all("instance")) {
+        std::size_t equals = item.find('=');
+        if (equals == std::string::npos || equals == 0 || equals + 1 == item.size())
+            throw meas::Error("--instance '" + item + "' is not NAME=SUBCKT");
+        std::vector<meas::Device> below = meas::devices_below(library, item.substr(0, equals), item.substr(equals + 1));
+        devices.insert(devices.end(), below.begin(), below.end());
+    }
+    std::cout << meas::mismatch_commands(devices, static_cast<std::uint64_t>(seed), arguments.number("sigma"));
+    std::cerr << "dutycheck: threshold offsets on " << devices.size() << " devices, seed " << seed << "\n";
+}
+
+int run(int argc, char** argv)
+{
+    if (argc < 2)
+        throw meas::Error("no subcommand");
+    std::string command = argv[1];
+    if (command == "sweep")
+        sweep(parse(argc, argv, 1));
+    else if (command == "code")
+        code(parse(argc, argv, 1));
+    else if (command == "case")
+        one_case(parse(argc, argv, 2));
+    else if (command == "worst")
+        worst(parse(argc, argv, 1, true));
+    else if (command == "mismatch")
+        mismatch(parse(argc, argv, 0));
+    else
+        throw meas::Error("unknown subcommand " + command);
+    std::cout.flush();
+    if (!std::cout)
+        throw meas::Error("cannot write the results");
+    return 0;
+}
+
+}
+
+int main(int argc, char** argv)
+{
+    try {
+        return run(argc, argv);
+    } catch (const std::exception& error) {
+        std::cerr << "dutycheck: " << error.what() << "\n" << usage;
+        return 2;
+    }
+}

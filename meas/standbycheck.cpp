@@ -1,0 +1,140 @@
+#include "standby.hpp"
+
+#include <cerrno>
+#include <cmath>
+#include <cstdio>
+#include <cstdlib>
+#include <iostream>
+#include <map>
+#include <string>
+#include <vector>
+
+namespace {
+
+const char* usage =
+    "usage:\n"
+    "  standbycheck line TAPS PI --even-tap K --bridge-edge S --position P\n"
+    "  standbycheck exit WAVE --level V --period S --dither-offset S [--cycles N]"
+    " [--stby SIG] [--out SIG] [--twin SIG]\n"
+    "TAPS and PI hold the name = value lines of line_taps and pi_steps; times in seconds, levels in volts\n";
+
+struct Arguments {
+    std::vector<std::string> positional;
+    std::map<std::string, std::string> options;
+
+    double number(const std::string& key) const
+    {
+        auto found = options.find(key);
+        if (found == options.end())
+            throw meas::Error("--" + key + " missing");
+        const char* begin = found->second.c_str();
+        char* end = nullptr;
+        errno = 0;
+        double value = std::strtod(begin, &end);
+        if (end == begin || *end != '\0' || errno == ERANGE || !std::isfinite(value))
+            throw meas::Error("--" + key + ": '" + found->second + "' is not a number");
+        return value;
+    }
+
+    int whole(const std::string& key) const
+    {
+        double value = number(key);
+        if (value != std::floor(value))
+            throw meas::Error("--" + key + " must be a whole number");
+        return int(value);
+    }
+
+    std::string text(const std::string& key, const std::string& otherwise) const
+    {
+        auto found = options.find(key);
+        return found == options.end() ? otherwise : found->second;
+    }
+};
+
+Arguments parse(int argc, char** argv, std::size_t positionals)
+{
+    Arguments arguments;
+    for (int i = 2; i < argc; ++i) {
+        std::string word = argv[i];
+        if (word.rfind("--", 0) == 0) {
+            if (i + 1 >= argc)
+                throw meas::Error(word + " needs a value");
+            arguments.options[word.substr(2)] = argv[++i];
+        } else
+            arguments.positional.push_back(word);
+    }
+    if (arguments.positional.size() != positionals)
+        throw meas::Error("expected " + std::to_string(positionals) + " file arguments");
+    return arguments;
+}
+
+void print(const char* name, double value)
+{
+    std::printf("%s = %.9g\n", name, value);
+}
+
+void line(const Arguments& arguments)
+{
+    meas::LineFit fit = meas::fit_line(meas::read_figures(arguments.positional[0]),
+                                       meas::read_figures(arguments.positional[1]), arguments.whole("even-tap"),
+                                       arguments.number("bridge-edge"));
+    meas::LinePoint point = meas::line_point(fit, arguments.whole("position"));
+    print("line_rise_s", point.rise);
+    print("line_fall_s", point.fall);
+    print("step_rise_s", point.step_rise);
+}
+
+void exit_run(const Arguments& arguments)
+{
+    meas::Table table = meas::Table::read(arguments.positional[0]);
+    int cycles = arguments.options.count("cycles") ? arguments.whole("cycles") : 4;
+    meas::StandbyExit result = meas::judge_exit(
+        table.signal(arguments.text("stby", "v(stby_pin)")), table.signal(arguments.text("out", "v(dqs)")),
+        table.signal(arguments.text("twin", "v(rep_dqs)")), arguments.number("level"), arguments.number("period"),
+        arguments.number("dither-offset"), cycles);
+
+    for (std::size_t k = 0; k < result.shifts.size(); ++k)
+        std::printf("edge %zu: shift %.3f ps\n", k, result.shifts[k] * 1e12);
+    for (std::size_t k = 0; k < result.duties.size(); ++k)
+        std::printf("period %zu: duty %.3f%%\n", k, result.duties[k] * 100);
+    print("stby_fall_s", result.stby_fall);
+    print("reference_s", result.reference);
+    print("first_edge_cycles", result.first_edge_cycles);
+    print("edges", double(result.shifts.size()));
+    print("periods", double(result.duties.size()));
+    // the limit is on the size of the shift
+    print("phase_shift_ps", std::fabs(result.shift_worst) * 1e12);
+    print("phase_shift_signed_ps", result.shift_worst * 1e12);
+    print("duty_min_pct", result.duty_min * 100);
+    print("duty_max_pct", result.duty_max * 100);
+    print("twin_shift_ps", result.twin_shift * 1e12);
+    print("output_twin_ps", result.output_twin * 1e12);
+    print("last_period_s", result.last_period);
+    print("closed_max_v", result.closed_max);
+}
+
+int run(int argc, char** argv)
+{
+    if (argc < 2)
+        throw meas::Error("no subcommand");
+    std::string command = argv[1];
+    if (command == "line")
+        line(parse(argc, argv, 2));
+    else if (command == "exit")
+        exit_run(parse(argc, argv, 1));
+    else
+        throw meas::Error("unknown subcommand " + command);
+    return 0;
+}
+
+}
+
+int main(int argc, char** argv)
+{
+    try {
+        return run(argc, argv);
+    } catch (const std::exception& error) {
+        std::cerr << "standbycheck: " << error.what() << '\n' << usage;
+        return 1;
+    }
+}

@@ -1,0 +1,3 @@
+.subckt leaf a b vdd vss
+Nup b a vdd vdd pmos_rvt l=20n
+.ends leaf
