@@ -2,9 +2,9 @@
 CONFIG := signoff/strobe_dll.toml
 FIN ?= 1.6e9
 
-.PHONY: all tools rtl test unit signoff lock loop-full clean
+.PHONY: all tools rtl model test unit signoff lock loop-full clean
 
-all: tools rtl
+all: tools rtl model
 
 tools:
 	$(MAKE) -C meas all
@@ -13,10 +13,15 @@ tools:
 rtl:
 	mkdir -p build/rtl
 	iverilog -g2012 -o build/rtl/dll_ctrl.vvp rtl/dll_ctrl.sv
-	verilator --lint-only -Wall -Wno-UNUSEDSIGNAL rtl/dll_ctrl.sv
+	verilator --lint-only -Wall rtl/dll_ctrl.sv
 
-unit: tools
+model: rtl
+	$(MAKE) -C model all
+
+unit: tools rtl model
 	$(MAKE) -C meas test
+	$(MAKE) -C model test
+	bash bench/logic/reset_check
 
 signoff: all
 	signoff run $(CONFIG)

@@ -1,24 +1,50 @@
 Block figures
 =============
 
-Each block has its own testbench under bench/, run outside signoff with ``bench/run bench/BLOCK.sp CORNER DIR``. The figures below come from schematic simulation of those testbenches at the first cut, with wire loads at their stated values (wire = 1) unless a column says otherwise. Corners are tt (0.70 V, 25 C), ss (0.665 V, 105 C) and ff (0.735 V, -40 C). Where a block was also run at the crossings, ss at -40 C and ff at 105 C and 0.665 V, the columns say so. No block has been run with mismatch except the comparator, as stated below.
+Each block has its own testbench under bench/, run outside signoff with ``bench/run bench/BLOCK.sp CORNER DIR``. The figures below come from schematic simulation of those testbenches, with wire loads at their stated values (wire = 1) unless a column says otherwise. Corners are tt (0.70 V, 25 C), ss (0.665 V, 105 C) and ff (0.735 V, -40 C). Where a block was also run at the crossings, ss at -40 C and ff at 105 C and 0.665 V, the columns say so. Mismatch runs are stated where they were made.
 
 Line, selectors and interpolator
 --------------------------------
 
-Run: bench/line_taps.sp and bench/pi_steps.sp at each corner, 1.2 GHz.
+Run: bench/line_taps.sp with ``skew=1`` and bench/pi_steps.sp at each corner, 1.2 GHz, and the line bench (``bash bench/line CORNER``). The line bench selects tap 6 through the even selector at interpolator weight 0, moves the select to tap 58 between the first and second input periods, and times each output edge against the t0 edge that caused it. Figures are from the line bench except the selector and interpolator rows.
 
-==============================  =============  =============  =============  ==========
-Figure                          tt             ss             ff             Budget
-==============================  =============  =============  =============  ==========
-cell delay, rise / fall (ps)    13.25 / 13.13  17.53 / 17.59  10.29 / 10.00  8.5 to 20
-rise minus fall per cell (ps)   0.13           -0.06          0.29           under 0.3
-t64 minus t0, rising (ps)       848            1122           659            510 or more
-selector delay from its tap     103            145            74
-interpolator step, min / max    0.65 / 0.94    0.90 / 1.28    0.50 / 0.76    0.5 to 1.3
-==============================  =============  =============  =============  ==========
+=========================================  =============  =============  =============  ===========
+Figure                                     tt             ss             ff             Budget
+=========================================  =============  =============  =============  ===========
+cell delay, rise / fall (ps)               13.25 / 13.13  17.52 / 17.60  10.29 / 10.01  9.8 to 20
+rise minus fall per cell (ps)              0.12           -0.08          0.28           under 0.3
+t64 minus t0, rising (ps)                  847            1121           658
+selector delay from its tap, rising (ps)   103            145            74
+selector skew over all taps (ps)           0.75           1.08           0.50           under 1
+t6 to t58 at the output, rise / fall (ps)  688.9 / 682.6  911.3 / 914.8  535.0 / 520.3
+range beyond 500 ps (cells)                13.9           23.5           2.0            1 or more
+range beyond 500 ps, wire = 2 (cells)      23.8           31.2           14.5           1 or more
+interpolator step, min / max (ps)          0.65 / 0.94    0.90 / 1.28    0.50 / 0.76    0.5 to 1.3
+=========================================  =============  =============  =============  ===========
 
-The interpolator is monotonic at every corner. The selector skew at the default taps (32 and 33) is under 0.12 ps. With the first and last taps included (``skew=1``) it is 1.70 ps at tt, over the 1 ps budget, and the tap pair that causes it has not been found yet. The crossings and doubled wire loads have not been run for these decks.
+The range row is the line_range figure. It is the delay from tap 6 to tap 58, the ends of the search window, less the widest gap between lock points (0.6 of the 833 ps period, 500 ps), in units of the mean cell delay between the same taps. The smaller of the rising and falling figures is kept. The line bench takes 70 to 90 CPU seconds a corner. The crossings have not been run for these decks.
+
+The selector skew was 1.70 ps at tt in the first cut. Most of it came from the edges at the end taps, because t64 had no following cell and the testbench drove t0 more weakly than the gate block does in the core (doc/notes/tapsel-end-taps.rst). A dummy cell now loads t64, and the line testbenches drive t0 through the output stage of the gate block. What remains is the falling path through t64, 0.7 ps early at tt and 1.0 ps at ss, and the rising path through t0, 0.5 to 0.7 ps early. The ss figure is 0.08 ps over the budget after this one attempt. Taps 1, 32, 33 and 63 agree within 0.2 ps at every corner, and both end taps lie outside the search window.
+
+The interpolator is monotonic at every corner, and its step is listed as meeting the budget with no margin at either end. The step is the cell delay shared among sixteen legs, and the legs moved first onto the later input move the output more than the last ones (doc/notes/pi-step-linearity.rst). Within one corner the largest step is 1.42 (ss) to 1.52 (ff) times the smallest, and the cell at ss is 1.7 times slower than at ff. The product, 2.56 from the smallest step at ff to the largest at ss, nearly equals the 2.6 ratio of the budget's ends, so a change that opens margin at one end closes it at the other. Only a more linear interpolator or a narrower spread of cell delay over corners would mend it. With doubled wire loads the steps run from 1.21 to 1.87 ps at ss and from 0.64 to 1.01 ps at ff, so the largest step at ss is 0.57 ps over the budget at wire = 2.
+
+Coarse-tap change
+-----------------
+
+Run: ``bash bench/tapchange CORNER FIN`` at 1.2 and 1.6 GHz with 50% input duty. The line, selectors and interpolator are on transistors (1,396 transistors with the bench drivers), loaded by the duty adjuster input. Each code bit that moves is driven by a source standing for a flop of the logic, through an inverter of 2 fins and a route of {1f*wire}, and the selects that never move are tied.
+
+The codes follow dll_ctrl.sv from cell 6. Two search steps move the whole weight from t6 to t7 and from t7 to t8, each followed by the freed selector advancing two taps (even t6 to t8, odd t7 to t9). Tracking then moves one leg onto t9, moves it back, returns the odd select from t9 to t7 and moves one leg onto t7, which crosses the coarse boundary at t8 in both directions. A first short run with the codes held finds where each tap pair splits at the interpolator inputs. Each whole-weight move is then centred between the two edges it splits, the first between rising edges and the second between falling edges or the other way round. The idle input periods between lclk edges are left out (doc/notes/tapchange-idle-periods.rst). Every output pulse after the first edge reaches t64 is measured.
+
+==========  ===============  ===============  ===============  ===============
+Corner      1.6 GHz          1.2 GHz          1.6 GHz,         1.2 GHz,
+                                              wire = 2         wire = 2
+==========  ===============  ===============  ===============  ===============
+tt          48.99            49.33            48.40            47.80
+ss          48.72            49.01            45.41            48.25
+ff          49.15            49.41            47.96            48.49
+==========  ===============  ===============  ===============  ===============
+
+The figures are the shortest high or low pulse in percent of the period (min_pulse_pct), against a limit of 45. Most of the margin is taken by the path itself, which passes a falling edge faster than a rising one (12 ps in the selectors at tt), so that with 50% input the interpolator output already has 49.1% high pulses at tt, 1.6 GHz and 47.7% at ss, 1.6 GHz with doubled wire. A whole-weight move adds to this. At ss, 1.6 GHz with doubled wire the output edge after the second search step came 14 ps earlier than it would from either tap alone, which points to the internal nodes of the idle branches sharing their stored charge with the mixing node when the sixteen legs switch. The bench prints how far each move landed from the centre of its split (step1_offset_ps, step2_offset_ps), within 3.1 ps in these runs. At that corner, moving the weight changes 8 and 4 ps earlier and 4 and 8 ps later than the centre gave 47.43, 45.32, 45.61 and 45.87%, so the worst phase found is 45.32%, 0.09% below the bench's own figure. A run takes 130 to 200 CPU seconds, over the 2 minutes allotted to it.
 
 Front end
 ---------
@@ -42,21 +68,48 @@ With every wire load doubled the replica mismatch is +0.92 ps at tt, +3.03 ps at
 Duty corrector and output buffer
 --------------------------------
 
-Run: bench/dcc_adj.sp, bench/dcc_dac.sp, bench/dcc_pump.sp, bench/obuf.sp and bench/dcc_loop.sp (1.6 GHz, DAC code 32).
+Run: bench/dcc_adj.sp (all 64 codes in one transient, five analog points at code 32 and both ends of the range together, at 40, 50 and 60% input), bench/dcc_dac.sp, bench/dcc_pump.sp (seed 0 and seeds 1 to 8 at tt) and bench/obuf.sp, each with the transistor bias block, at 1.6 and 1.2 GHz. Run folders are build/dcc and build/pump.
 
-========================================  ===========  ===========  ===========  ==============
-Figure                                    tt           ss           ff           Budget
-========================================  ===========  ===========  ===========  ==============
-analog pulse-width range (ps, +-0.15 V)   57.4         46.8         59.9         60
-DAC pulse-width range, half span (ps)     89.5         103.0        87.0         93
-DAC step, average (ps)                    2.84         3.27         2.76         3
-rising-edge shift over the range (ps)     1.75         36.2         0.01         under 5
-pump offset (% duty)                      0.49         0.52         0.83         under 0.5
-output edges at 50 fF, rise / fall (ps)   16.4 / 16.1  24.9 / 22.9  10.9 / 11.3  under 30
-duty-loop time constant (cycles)          6            8            5            24 or fewer
-========================================  ===========  ===========  ===========  ==============
+The adjuster has one ramp cell for each input edge, each with its own run latch, so a ramp keeps charging after the input changes and the falling delay can vary by more than the low phase. The rising-edge cell gets a fixed mid-scale current, so only the falling edge moves. Each DAC bit is one switch and one source of 2^k fins. The pump swaps its two loads and its two tails between the sides every output cycle, driven by a divide-by-two of its own sense input, so their mismatch averages out in the integrator. While the pump is equalised every switch is open and the sources run into their own dump devices.
 
-The analog range is short of 60 ps at tt and ss, and the pump offset is over budget at ss and ff. The DAC span is lopsided (+104 ps at code 0, -75 ps at code 63). At ss the rising-edge shift of 36 ps occurs only at codes below 8, where the ramp has not tripped before the next rising edge. Codes 8 to 63 move the rising edge by under 4 ps. At 1.2 GHz with 60% input duty the DAC alone cannot centre the pump, so the counter saturates at 63 and the analog path carries the rest.
+=============================================  ==================  ==================  ==================  ==============
+Figure (1.6 / 1.2 GHz where two)               tt                  ss                  ff                  Budget
+=============================================  ==================  ==================  ==================  ==============
+DAC, code 0 against code 32 (ps)               +147.6 / +148.4     +186.3 / +189.0     +116.3 / +115.8     about +130
+DAC, code 63 against code 32 (ps)              -125.0 / -125.0     -152.8 / -152.1     -85.0 / -85.0       about -130
+DAC asymmetry (ps)                             22.6 / 23.4         33.6 / 36.9         31.3 / 30.8         under 10
+DAC step, average (ps)                         4.33                5.38                3.20                about 4.2
+settled code, 40% / 60% input at 1.2 GHz       13.8 / 51.2         18.6 / 48.8         7.35 / 57.9         4 to 59
+analog span, whole / half (ps)                 150.8 / 75.4        171.1 / 85.5        119.9 / 60.0        +-60
+rising-edge shift, all codes (ps)              0.75 / 0.52         1.72 / 1.24         0.25 / 0.08         under 5
+ramp end before the next rise (ps)             93.0 / 176.5        43.6 / 125.1        133.5 / 216.9       over 0
+pump offset at zero differential (% duty)      -0.07               -0.21               +0.02               under 0.5
+pump step at 1% duty error (mV a cycle)        1.72                1.35                2.34
+duty-loop time constant (cycles)               5                                                           24 or fewer
+output edges at 50 fF, rise / fall (ps)        16.4 / 16.1         24.9 / 22.9         10.9 / 11.3         under 30
+=============================================  ==================  ==================  ==================  ==============
+
+The settled codes stay inside 4 to 59 at every corner, but the DAC span follows the bias current and the capacitor spread, about +-100 ps at ff and +-170 ps at ss, so the settled code at ff is 7.35 for 40% input. The upper codes compress, because the charge delivered inside the window falls off and code 63 ends the window near the trip level, and the span is 21 to 38 ps lopsided against the 10 ps budget after six recorded attempts (doc/notes/dcc_adj-upper-code-compression.rst). At ss, 1.6 GHz, code 0 together with the widest analog setting (vp - vn = -0.15 V) overruns the period and the next falling edge is lost. That corner of the range is outside what the settled loop uses, but it is listed. The time constant was measured at tt only, from a copy of bench/dcc_loop.sp started with uic, because the committed bench no longer finds an operating point with the chopped pump (doc/notes/dcc_pump-operating-point.rst). The output buffer figures are those of the first cut.
+
+With threshold offsets of sigma 30 mV / sqrt(nfin) on every device over seeds 1 to 8 at tt, the pump's duty offset has a sigma of 0.30%, so 3 sigma is 0.90% against 1%. Eight seeds leave about 25% of uncertainty on that sigma.
+
+Standby gate
+------------
+
+Run: bench/ogate.sp at each corner at 1.2 and 1.6 GHz, at both crossings and at wire = 2 at 1.6 GHz, and over seeds 1 to 6 at tt, 1.6 GHz (run folders under build/ogate). stby drops at ten fixed phases of the input period, and the gate drives an obuf into 50 fF beside its always-on twin.
+
+=====================================  ===============  ===============  ===============  ===============  ===============  ===========
+Figure                                 tt               ss               ff               ss, -40 C        ff, 105 C,       Budget
+                                                                                                           0.665 V
+=====================================  ===============  ===============  ===============  ===============  ===============  ===========
+delay, rise / fall (ps)                11.22 / 11.30    15.40 / 15.26    8.23 / 8.38      14.29 / 14.11    10.66 / 10.76
+rise minus fall (ps)                   -0.08            +0.14            -0.14            +0.18            -0.10            under 0.3
+rise minus fall, wire = 2 (ps)         -0.11            +0.31            -0.24                                              under 0.3
+exit, input cycles from stby falling   3                3                3                3                3                3 or fewer
+shortest output pulse (% of period)    49.88            49.96            49.82            49.93            49.88
+=====================================  ===============  ===============  ===============  ===============  ===============  ===========
+
+No output pulse is shortened on entry or exit, and the twin matches the gate's delay within 1e-5 ps with nominal devices. With mismatch the twin differs from the gate by 0.47 ps rms on the rising edge (worst 0.93 ps over six seeds), which the 0.3 ps budget does not cover (doc/notes/ogate-twin-mismatch.rst). At ss with doubled wire loads the rise-minus-fall difference is 0.01 ps over the budget.
 
 Detector, divider and comparator
 --------------------------------
@@ -70,8 +123,8 @@ Figure                                 tt      ss      ff      ss, -40 C   ff, 1
 detector aperture offset (ps)          -0.06   -0.84   +0.645  -0.275      -0.42          under 1.5
 divider count at 1.0 and 1.8 GHz       8       8       8       8           8              8
 lclk delay from the ref edge (ps)      71.7    99.0    52.9    85.4        70.0
-comparator offset (mV)                 0       0       0       0           0              under 5
-comparator delay at 1 mV (ps)          68.3    89.4    53.2    93.6        61.1
+comparator offset (mV)                 0.22    0.59    0.03                               under 5
+comparator delay at 1 mV (ps)          59.4    80.6    50.0
 =====================================  ======  ======  ======  ==========  =============  ==========
 
-The detector figures at ss and ff and at the crossings were taken with the first divider, which has the same load edge. The comparator offset is zero within the 0.2 mV resolution of the bench, without mismatch. With 30 mV/sqrt(nfin) threshold offsets over six fixed seeds at tt, run outside the bench, it is 26 mV rms, so the 5 mV budget holds only for the nominal devices.
+The detector figures at ss and ff and at the crossings were taken with the first divider, which has the same load edge. The comparator is a preamplifier with resistor loads (gain 5.6 to 7.3) into the StrongARM latch through two 10 fF storage capacitors, whose latch sides are reset while cmp_az is high and the pump is equalised. Its offset includes what is left of a 20 mV input step applied at the start of a 10 ns auto-zero. With threshold offsets over seeds 1 to 8 at tt the residual offset has a sigma of 2.5 mV, down from 26 mV in the first cut. Leakage at the latch inputs at ss, 105 C moves the stored difference by 0.015 mV at the input over 20,000 cycles. The comparator was not run at the crossings after the change.

@@ -51,12 +51,12 @@ The plan was reviewed once, before any design work, by readers who had only the 
      - 33 even taps on a 32:1 selector reach only 63 cells, and ff cold may not be the fastest corner at 0.735 V.
      - medium
      - Even selector 33:1, range measured tap to tap through the selectors, cell sized at the faster of ff cold and ff hot.
-     - The line_taps deck (run by the loop bench at every corner). Row line_range in the blocks bench: not built yet. Crossing runs: see doc/runs.
+     - The line_taps deck (run by the loop, line and blocks benches at every corner); row line_range on the line bench. Crossing runs: not run yet.
    * - R9
      - Two planted faults could not fail their rows.
      - medium
      - Faults that fail decisively: tap wire written as a local net, replica dummy written as 5f for 50f.
-     - The four fault entries: not written yet.
+     - Fault entries tap_wire (line_range, line bench; the faulted line at ff gave -13.4 cells against 2.0), dac_sign (duty_cycles, dcc bench; 20,000 cycles at tt) and selector_moved (logic_bench). The replica load fault is not written yet. The tap wire fault first stopped the line bench without a figure, because the deck took each tap's second crossing by count; it now takes each tap's edge as the first crossing after the tap before it.
    * - R10
      - The whole IP is about 1,450 devices, and settling it on transistors takes over 30 minutes a corner.
      - high
@@ -72,3 +72,158 @@ The plan was reviewed once, before any design work, by readers who had only the 
      - medium
      - The replica buffer drives the replica receiver through a resistor network that reproduces the pads' swing, common mode and edge.
      - The replica bench prints the mismatch. Row model_phase_error: not built yet.
+
+Second reading of the plan
+--------------------------
+
+Five cases came from a second reading of the plan and the specification, without simulation. Each was checked against the plan and the first logic, held, and changed the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 6 28 34
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - ff, 1.2 GHz, 50% duty, feedback 2 ps past the reference rising edge at the start code. Inv 0 reads late, and inv 1 also reads late when the inverted path is 3 ps faster. Keeping inv 0 on both late needs 831 ps of line, so the search ends in cal_fail.
+     - high
+     - On both late the line advances two cells and both inversions are read again. Inv 1 is kept if it now reads early, else inv 0.
+     - Logic bench case s1_start (tt, ss and ff parameter sets, with the 3 ps rise-fall difference), and the model's s1_lock_cycles in the blocks bench.
+   * - S2
+     - The loop locks a few steps above the start of the line, the supply then falls and the die warms, and the fixed path slows by more than the line has left. The code sits at 0 with the error over 6 ps and nothing reports it.
+     - high
+     - The search starts at cell 6 and accepts no lock point beyond cell 58. Tracking that sits at either end and keeps asking for more for 8 updates clears the lock flag and searches again.
+     - Logic bench cases drift (both directions into each end) and cal_fail. Row line_range measures the range between cells 6 and 58.
+   * - S3
+     - stby crossed into lclk through two flops, so the gate opened 12 to 20 input cycles after stby fell, while a bench that counted from the gate opening would pass.
+     - high
+     - stby reaches the standby gate through two flops clocked by the signal it gates (block ogate), and the standby bench counts its four cycles from stby falling at the port.
+     - ogate bench (exit cycles from stby falling). Standby rows: see signoff/pending.
+   * - S4
+     - With a 2 ns lclk insertion delay at ss, 1.6 GHz, the new code reaches the detector after the count-4 sample, the limit cycle grows to three codes and the lock flag never sets. Neither d_cosim nor Verilator has a clock-tree delay.
+     - medium
+     - The lclk insertion delay plus the code outputs' delay is bounded to 1.0 ns at the slow corner with the derate. The model runs with that delay and with none.
+     - Logic bench and model lock_cycles at lclk delays of 0 and 1.0 ns. The SDC bound and rows flow_setup and flow_hold: not built yet.
+   * - S5
+     - The reference stops for 20 register cycles during standby and returns. A new search starts with the output gated, both inversions read the same, and the held codes are lost.
+     - medium
+     - The loss flag is sticky and carried into lclk, where the sequencer alone decides. In standby, or within 16 updates after exit, it leads only to a lock check with the codes held.
+     - Logic bench case standby_loss, with stby dropped 0 to 200 ns after the reference returns.
+
+Review of the first loop on transistors
+---------------------------------------
+
+These findings were read from the netlists, block figures and run records of the first loop and from a rerun of the loop bench at tt, 1.6 GHz. Each held against the design as first built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 6 28 34
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - At 1.2 GHz and 60% input duty the DAC could not centre the pump, the counter saturated at 63 and the pump's mismatch set the error. The span was lopsided (+104 ps at code 0, -75 ps at code 63).
+     - high
+     - DAC span of about +-130 ps of pulse width at every corner, symmetric within 10 ps, with the settled code for 40 and 60% input at 1.2 GHz inside 4 to 59.
+     - dcc_adj and dcc_dac benches at tt, ss and ff, 1.2 and 1.6 GHz: settled codes 7.35 to 57.9, inside 4 to 59. The span is +116/-85 ps at ff and +186/-153 ps at ss, and its asymmetry of 21 to 38 ps misses the 10 ps budget after six attempts (doc/blocks.rst). Rows duty_low and duty_high in the duty bench.
+   * - L2
+     - At ss the rising edge moved 36 ps for DAC codes below 8, because the falling-edge ramp had not tripped before the next rising edge.
+     - high
+     - The ramp ends before the next rising edge at every code, corner and frequency, with the rising-edge shift under 5 ps over the whole range.
+     - dcc_adj bench over all 64 codes and the analog range at every corner and both frequencies: rising-edge shift 0.08 to 1.72 ps. At ss, 1.6 GHz, code 0 together with the widest analog setting still overruns the period (listed in doc/blocks.rst).
+   * - L3
+     - With threshold mismatch the comparator offset was 26 mV rms, and the pump's duty offset, a quarter of its 2-fin loads' relative mismatch, was several percent rms.
+     - high
+     - The pump's loads and tails are swapped between the two sides every output cycle by a divide-by-two of its own sense input, so their mismatch averages out in the integrator. The comparator is auto-zeroed (C4).
+     - Pump bench over eight seeds at tt: duty offset sigma 0.30% (3 sigma 0.90%, budget 1%). Comparator bench over eight seeds at tt: residual offset sigma 2.5 mV (budget 5 mV). Rows duty_mismatch_low and duty_mismatch_high: not met, because the adjuster and DAC lose codes and range under threshold offsets (doc/notes/dcc_adj-duty-mismatch.rst), listed in signoff/pending.
+   * - L4
+     - The duty loop bench fed the bias nodes from ideal 5 uA sources and did not show the bias block's own current and spread.
+     - medium
+     - Every bench behind a row takes its bias from the transistor bias block.
+     - Benches duty, duty_mismatch, standby and power, each with spice/bias.sp.
+   * - L5
+     - In the whole-IP run at tt, 1.6 GHz the detector saw the feedback 0.06 ps early while the output was 1.76 ps late of the pins, where the replica bench gave -0.18 ps. The ss offset of +2.8 ps was untraced.
+     - high
+     - Traced in the note loop-replica-offset, with the start transient of L12 as part of it.
+     - The note loop-replica-offset splits the 1.8 ps at tt, 1.6 GHz into 0.56 ps of start transient, 0.18 ps of replica mismatch, 0.61 ps of receiver loads and 0.47 ps of the output buffer pair. The proposed fix (loads on fb and fbb like those on ref and refb, a copy of the pump's sense input on rep_dqs) is not applied, and the ss offset was not rerun. Row model_phase_error in the blocks bench, and phase_error_wire2.
+   * - L6
+     - In four of six corner runs both whole-IP codes read the same way, so the printed phase error was the mean of two codes that did not bracket the transistor loop's lock point.
+     - medium
+     - The whole-IP run starts in the settled state and its logic acts on its own decisions for a whole dither period. The phase error is the mean over that dither.
+     - Loop bench whole-IP run from the settled state until its first turn from the third update on (ten updates at most), stopped by the logic's done signal. Where the run turns only once, the phase error is the mean of the two codes of that turn, and the bench says so (whole_dither = 0).
+   * - L7
+     - ss, 1.6 GHz locked 3.3 cells above the start of the line, with no room for drift.
+     - medium
+     - Search window of cells 6 to 58 (S2).
+     - Logic bench drift cases. Row line_range over cells 6 to 58.
+   * - L8
+     - On a 2-core machine the loop bench alone was about 108 CPU minutes and the plan's benches would take CI past 120 minutes.
+     - high
+     - A CPU line for every bench in the plan. Each bench prints its CPU time and CI prints the total.
+     - CI's printed total (closing record of each landing).
+   * - L9
+     - The DAC was 126 unit devices, about a third of the settling run's transistors, for no electrical gain in a schematic simulation.
+     - low
+     - Each bit is one switch and one source of 2^k fins, with the threshold statistics of 2^k unit devices.
+     - dcc_dac is 16 transistors instead of about 130 (doc/blocks.rst).
+   * - L10
+     - Block budgets missed at the first cut: selector skew 1.7 ps with the end taps, pump offset 0.83% at ff, adjuster analog range 47 to 57 ps, interpolator step at its limits.
+     - low
+     - Each is mended or listed in doc/blocks.rst with its reason.
+     - Block benches at tt, ss and ff, recorded in doc/blocks.rst: selector skew over all taps 0.50 to 1.08 ps, 0.08 ps over its budget at ss after one attempt, interpolator step 0.50 to 1.28 ps, pump offset -0.21 to +0.02% of duty, and the adjuster's analog half span of 60 to 86 ps.
+   * - L11
+     - The settling run at tt, 1.6 GHz dithered over three codes from update 9 on, where R2 expects two.
+     - medium
+     - Traced in the note loop-three-code-dither.
+     - Loop bench settling run at every corner, which prints its dither (dither_low, dither_high). At ss it was two codes at both frequencies (``bash bench/loop ss 1.2e9`` and ``ss 1.6e9``).
+   * - L12
+     - The whole-IP run was not started in the settled state. Only the pump outputs and the bias were preset, so the pump's common mode fell from 0.34 to 0.22 V in 2 ns and the output duty was 40% through the run.
+     - high
+     - Every node of the core is preset from the end of the settling run, and the run shows that the output duty and the pump differential hold.
+     - Loop bench whole-IP run at every corner: the duty of the first and last output periods, and the pump differential, which may move by 8 mV at most (pump_steady, part of locked).
+
+Review of the changed plan
+--------------------------
+
+One reviewer with the specification, the plan as changed and the earlier findings, working by reading and hand calculation. Each finding held and changed the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 6 28 34
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - With the standby gate at the line input, at tt, 1.2 GHz the first edge after the two synchroniser flops entered the line at 3T and reached dqs at 4T, so the fourth cycle had no output pulse. Five of six corner and frequency pairs failed the same way.
+     - high
+     - The standby gate ogate sits at the output buffer's input, after the adjuster, with an always-on twin before the replica buffer. The line keeps running in standby.
+     - ogate bench: exit within 3 input cycles of stby falling at every corner and at both crossings. Standby bench (rows standby_phase, standby_duty_low, standby_duty_high), four cycles counted from stby falling at the port: edge shift 0.26 to 0.54 ps and duty 49.70 to 50.04% at tt, ss and ff, 1.2 and 1.6 GHz.
+   * - C2
+     - +-100 ps of DAC could not keep the settled code inside 4 to 59 at 60% input, 1.2 GHz, with the pump offset, pump mismatch and comparator offset added.
+     - high
+     - DAC span sized from the sum with 4 codes to spare, about +-130 ps, and the comparator offset cancelled (C4).
+     - dcc_adj bench: settled codes 7.35 to 57.9 at 1.2 GHz, 40 and 60%, at tt, ss and ff.
+   * - C3
+     - The CPU table was short by about 80 minutes.
+     - high
+     - Table recomputed at about 270 CPU minutes, and the model's benches split (line, dcc, blocks) so that each fault reruns a short bench.
+     - CI's printed CPU total.
+   * - C4
+     - In lock the pump rested at the comparator's threshold, so the analog path carried gm times the comparator offset, which standby dropped. On entry the gate closed 20 to 30 cycles before the logic equalised the pump.
+     - medium
+     - The comparator is auto-zeroed against the equalised pump (input cmp_az from the logic, high while the pump is equalised in sync and standby, falling one lclk before the pump is released). The gate closes only when the logic asserts frozen.
+     - Comparator bench (residual offset and hold over 20,000 cycles). Logic bench standby cases (frozen only after pump_eq). Standby bench with the pump held equalised and the DAC alone holding the duty. One mismatch run of it at tt, 1.6 GHz (seed 1) gave 31.9% duty, with the cause in the duty path under offsets (doc/notes/standby_bench-mismatch-seed1.rst).
+   * - C5
+     - The reference returned during standby and stby fell 10 ns later, so the search request arrived after exit and a full search lost the held codes.
+     - medium
+     - A sticky loss flag carried into lclk, with the sequencer alone deciding. A flag seen in standby or within 16 updates after exit leads only to the lock check.
+     - Logic bench case standby_loss, with stby dropped 0 to 200 ns after the reference returns.

@@ -11,31 +11,19 @@ natstrobedll is the DQS clock DLL of a DRAM interface: a digital DLL for 1.2 to 
                 |                          dcc_adj <-- dcc_dac <-- duty counter (logic)
                 |                              |   <-- dcc_pump (vp - vn) --> dcc_cmp --> logic
                 |                     +--------+---------+
+                |                 ogate (standby)    ogate (always on)
                 |                   obuf --> dqs       obuf --> padnet --> rx (replica) --> fb
                 |                   (50 fF)            (50 fF dummy)                         |
                 +--> ref ---------------------------------------> pd (fb samples ref) <------+
                 +--> div8 (TSPC) --> lclk --> dll_ctrl (sequencer, search, tracking, duty counter, registers)
- bias (beta multiplier) --> rx, dcc_adj, dcc_pump, dcc_dac
+ bias (beta multiplier) --> rx, dcc_adj, dcc_pump, dcc_dac, dcc_cmp
 ```
 
-Every analog block is a hand-written SPICE subcircuit on the kit's BSIM-CMG devices (spice/, one block a file). The control logic is SystemVerilog (rtl/dll_ctrl.sv), run in ngspice through d_cosim and Icarus.
+The pump swaps its loads and tails between its two sides every output cycle, so their mismatch averages out, and the comparator is auto-zeroed against the equalised pump during the sync step and in standby. In standby the output is gated low at the output buffer's input by ogate, whose two-flop synchroniser of stby runs on the clock it gates, while the line and the duty corrector keep running. The control logic is SystemVerilog (rtl/dll_ctrl.sv), run in ngspice through d_cosim and Icarus, and in the event model (model/) through Verilator.
 
 ## Results
 
-Figures from the loop bench, run by `signoff run` in a fresh clone (doc/runs/loop_corners.rst). The settling run has the line, selectors, interpolator and divider behavioural and fitted at the corner, every other block on transistors. The ten-cycle runs are the whole IP on transistors. All are schematic figures with wire loads at their stated values.
-
-| Row | Limit | Corner | 1.2 GHz | 1.6 GHz | Run |
-|---|---|---|---|---|---|
-| lock_tt, lock (loop.locked) | 1 | tt | 1 | 1 | settling run and two ten-cycle runs |
-| lock (loop.locked) | 1 | ss | 1 | 1 | settling run and two ten-cycle runs |
-| lock (loop.locked) | 1 | ff | 1 | 1 | settling run and two ten-cycle runs |
-| phase_error (loop.phase_error_ps) | 6 ps | tt | 1.15 | 0.86 | two ten-cycle runs, mean over the dither |
-| phase_error (loop.phase_error_ps) | 6 ps | ss | 2.80 | 2.77 | two ten-cycle runs, mean over the dither |
-| phase_error (loop.phase_error_ps) | 6 ps | ff | 0.04 | 0.02 | two ten-cycle runs, mean over the dither |
-
-The event model, the block, duty, standby, tap-change and power benches, the logic bench and the flow are not built yet, and the rows that need them are not met. signoff/pending lists each of them with its reason. Block figures from the first cut are in doc/blocks.rst, and the lock transient at tt, 1.6 GHz is doc/plots/lock_transient_tt_1g6.png.
-
-Only a `signoff run` whose last line is SIGNOFF PASS is signed off. Rows not met yet are listed in signoff/pending, which CI prints.
+signoff judges every row in one configuration, signoff/strobe_dll.toml, through the command benches listed below, and the last line of `signoff run` gives the verdict. Only a `signoff run` whose last line is SIGNOFF PASS is signed off. Rows not met yet are listed in signoff/pending with their reasons and best figures, and CI prints that list. The last sign-off run with the repaired blocks and its figures are recorded in doc/runs/signoff_repaired.rst. Block figures and the runs that made them are in doc/blocks.rst, the loop records in doc/runs/, and each design failure met on the way has a note in doc/notes/. Every figure is a schematic figure with wire loads at their stated values unless it says wire = 2, or a model figure where it says so.
 
 ## Use
 
@@ -44,24 +32,46 @@ Two commands do all the set-up and checking on a fresh machine:
 | Command | What it does |
 |---|---|
 | `make lock` | builds the tools and runs the loop bench at tt, 1.2 and 1.6 GHz, printing its figures |
-| `make test` | builds everything, runs the unit tests, then `signoff run signoff/strobe_dll.toml` whole |
+| `make test` | builds everything, runs the unit tests and the reset test, then `signoff run signoff/strobe_dll.toml` whole |
 
-`make loop-full` runs the whole loop on transistors at tt, 1.6 GHz (46 minutes of CPU once, doc/runs/loop_full_tt.rst), and `bench/run DECK CORNER DIR` runs one block bench outside signoff.
+`make loop-full` runs the whole loop on transistors at tt, 1.6 GHz (46 minutes of CPU once with the first-cut blocks, doc/runs/loop_full_tt.rst). Each bench of signoff also runs alone outside it, for example `bash bench/duty tt` or `bash bench/standby tt 1.6e9`, and `bench/run DECK CORNER DIR` runs one block testbench.
 
-The tools the project needs, which CI expects on the machine: `signoff` (the project's sign-off command), ngspice 45 with its d_cosim and Icarus bridge, Icarus Verilog, Verilator, g++ and make, and the ASAP7 kit under `$PDK_ROOT`.
+The tools the project needs, which CI expects on the machine: `signoff` (the project's sign-off command), ngspice 45 with its d_cosim and Icarus bridge, Icarus Verilog, Verilator, Yosys and OpenSTA (`sta`), g++ and make, the ASAP7 kit under `$PDK_ROOT`, and the stock OpenROAD flow's asap7 platform under `$FLOW_HOME` (its standard-cell Liberty and Verilog, read by the power bench for the logic).
+
+## Benches
+
+signoff runs these command benches, each at tt, ss and ff unless its rows say otherwise. Every bench prints its CPU seconds as `cpu_s`, and CI prints each run's figure and the total.
+
+| Bench | Rows | What runs |
+|---|---|---|
+| loop | lock_tt, lock, phase_error, model_agree | line fit and probe, the settling run, the event model on the same phase step, and the whole IP on transistors from the settled state (below) |
+| line | line_range, line_range_wire2 | the line, selectors and interpolator from tap 6 to tap 58 through the even selector |
+| tapchange | tap_pulse, tap_pulse_wire2 | the line and interpolator on transistors with the selector sequence of the logic, both directions |
+| blocks | lock_cycles, lol_cycles, lol_false_alarms, model_phase_error, s1_lock and the wire = 2 rows | receiver, replica, gate, detector, divider, line and interpolator decks, then the event model |
+| dcc | duty_cycles | adjuster, pump, comparator and output buffer decks, then the event model's duty runs from reset |
+| duty | duty_low, duty_high | bias, adjuster, DAC, pump, comparator and both output buffers on transistors, with the logic's counter in d_cosim, started at the settled code (1.2 and 1.6 GHz, 40 and 60% input) |
+| duty_mismatch | duty_mismatch_low, duty_mismatch_high | the duty bench at tt over six fixed seeds of threshold offsets |
+| standby | standby_phase, standby_duty_low, standby_duty_high | line, interpolator, duty corrector, ogate, bias and obuf on transistors with the logic in d_cosim, stby counted from the port |
+| power | power, power_wire2 | the whole IP in lock at 1.6 GHz, and the logic's power from OpenSTA on its Yosys netlist with the activity of a gate-level run |
+| logic | logic_bench, logic_reset | the self-checking logic bench around the event model (bench/logic/README.md), and the four-state reset test in Icarus |
 
 ## The loop bench
 
-The closed loop is judged in two runs at each corner and frequency, because the whole IP (1,811 transistors, of which the line, selectors and interpolator are 1,352) takes over 30 minutes a corner to settle on transistors. The script bench/loop first measures the line, selectors and interpolator on transistors (bench/line_taps.sp and bench/pi_steps.sp) and fits their behavioural stand-in (bench/verilog/line_beh.sv). A probe run with the codes held measures where the feedback edge sits at the detector, and the lock point that the coarse search would find is computed from it. The settling run then starts 5 or more fine steps from that point, on whichever side is nearer with a coarse boundary on the way, with the line, selectors, interpolator and divider behavioural and every other block on transistors, and runs 128 cycles (dll_core, 414 transistors). Last, the whole IP on transistors runs ten reference cycles at each of the two codes of the settled dither, started in lock. The figure `locked` is 1 only when the settling run sets and holds the lock flag, and both ten-cycle runs show a divider count of 8 and a correction of the right sign. `phase_error_ps` is the mean of the output-to-pin error of the two ten-cycle runs, so it averages one whole dither period.
+The closed loop is judged in two runs at each corner and frequency, because the whole IP takes over 30 minutes a corner to settle on transistors. The script bench/loop first measures the line, selectors and interpolator on transistors (bench/line_taps.sp and bench/pi_steps.sp) and fits their behavioural stand-in (bench/verilog/line_beh.sv). A probe run of 48 cycles with the codes held measures where the feedback edge sits at the detector over its last four cycles (checked against the four before within 1 ps, because the probe starts from uic with vdd at 0 V and the supply step runs the duty adjuster early for its first 13 ns or so, doc/notes/dcc_adj-start-mode.rst), and the lock point that the search would find, from cell 6 with the inversion read there, is computed from it. The settling run then starts 5 or more fine steps from that point, on whichever side is nearer with a coarse boundary on the way, from the probe's end state, with the line, selectors, interpolator and divider behavioural and every other block on transistors, the gate loaded by a copy of the line's input stage as in the IP, and runs 144 cycles. Its first three updates are ignored.
+
+The event model (model/) then runs the same phase step: the same start codes, ignored updates and divider count, its blocks from the receiver, replica, gate, detector, divider, line and interpolator decks of the same bench invocation, and fb - ref at the start code from the probe and the line fit. `step_agree_pct` (model_agree) compares the two responses by the two numbers that describe a bang-bang loop's answer to a phase step: its dead time, the time from the step to the first update that moves the code, and its slew, the codes moved from the start to the first turn over the updates that moved them there. It is the larger of the two relative differences of the model from the settling run, in percent. A model with twice the step size is 100% off in slew, and one update more latency moves the dead time by one update in three or four; the unit test in meas/test_loop.cpp checks both, in both orders. The lock point itself is not part of this figure: the model's static error is judged by model_phase_error.
+
+Last, the whole IP on transistors runs from the settled state until it has turned: the logic raises a done signal at the falling lclk edge after the first update, from the third on, whose direction differs from the one before, and the deck stops on it; without a turn it stops after ten updates (74 input cycles). At tt, 1.6 GHz it turns at its fourth update and stops after 28 cycles; at ss, 1.2 GHz its lock point lay five codes below the settling run's, so it walks there first. Every node of the core is preset from the end of the settling run, the line from a short run of the line alone with the settling run's input replayed, and the logic from its registers, so that the run starts in the settled state and acts on its own decisions. The figure `locked` is 1 when the settling run sets and holds the lock flag and the whole-IP run shows a divider count of 8, a correction of the right sign at every update, at least one reversal, and a pump differential that moves by no more than 8 mV. `phase_error_ps` is the mean output-to-pin error over the whole dither period that the run shows, or, where the run still steps toward its own lock point and turns only once, over the two codes of that turn, which bracket the lock point. The bench prints which (`whole_dither`).
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | spice/ | block subcircuits, and the levels above them (dline, dll_line, dll_core, dll_top) |
-| bench/ | block testbenches, the loop bench and its decks, Verilog stand-ins and wrappers |
+| bench/ | block testbenches, the command benches and their decks, Verilog stand-ins and wrappers, the logic's reset test and bench driver |
 | rtl/ | the control logic |
+| model/ | the event model around the Verilated logic, its unit tests and the logic bench |
 | meas/ | waveform measurement code and its tests |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
-| doc/ | design review, sizing tables, run records and design notes |
-| tests/ | waveform cases for the measurement tests |
+| doc/ | design review, block figures, sizing tables, run records and design notes |
+| tests/ | inputs of the unit tests, and planted faults |
