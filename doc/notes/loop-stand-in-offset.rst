@@ -48,3 +48,5 @@ The rest has not been traced.
 At ss, 1.2 GHz, with a probe of 16 cycles that names vdd and one ignored update (a change not yet placed, see the note on the duty adjuster after a static line output), ``bash bench/loop ss 1.2e9`` (schematic, wire = 1) gave a settling dither over 114 and 115, and the whole-IP run walked from 115 down to 109 and turned there at its eighth update, with a phase error of -0.75 ps over 109 and 110.
 Ten updates left two to spare.
 That run took 2,649 CPU seconds of the bench's 4,631, so until the offset is traced the walk costs more CPU than the settling run.
+
+The cause was found later, and a fix was tried and not placed: see the note on the line load and the stand-in lag.
