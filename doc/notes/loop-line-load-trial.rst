@@ -36,7 +36,7 @@ Results
 
 Outside sign-off, ``bash bench/loop ss 1.6e9`` then locked with the whole-IP run in its own dither from its first update (204 and 205, fb - ref +0.06 and -0.98 ps), 0.42 ps, and step_agree_pct 0.28, in 1,762 CPU s against 2,295 s before; ``bash bench/loop tt 1.2e9`` locked with 0.40 ps; ``WIRE=2 bash bench/blocks ss`` gave the same model figures as before.
 
-In a clean-clone CI run of the whole change, all six loop runs locked (phase error 0.40 and 0.64 ps at tt, 0.75 and 0.42 ps at ss, 1.17 and 1.37 ps at ff; step_agree_pct 0.20 to 0.28), and the line, blocks, dcc, duty, tapchange, power and logic rows held. But the whole-IP runs at the other five corners and frequencies still walked two to three codes down first (ss, 1.2 GHz from 112 to 109, against six codes before), so the stand-in is now two to three codes slower than the whole IP there, where before it was faster at ss and about right at tt and ff; only ss, 1.6 GHz started in its own dither. The cause of that remainder is not traced.
+In a clean-clone CI run of the whole change, all six loop runs locked (phase error 0.40 and 0.64 ps at tt, 0.75 and 0.42 ps at ss, 1.17 and 1.37 ps at ff; step_agree_pct 0.20 to 0.28), and the line, blocks, dcc, duty, tapchange, power and logic rows held. But the whole-IP runs at the other five corners and frequencies still walked two to three codes down first (ss, 1.2 GHz from 112 to 109, against six codes before), so the whole IP there reads late at the settled code, and the stand-in now runs ahead of it by two to three codes; before the change it ran ahead at ss and about matched at tt and ff, so at tt and ff the lag taken out seems larger than what the heavier load added; only ss, 1.6 GHz started in its own dither. The cause of that remainder is not traced.
 The standby bench failed in three of its twelve runs: at ff, 1.2 GHz (wire = 1) its line_rest run stopped with "timestep too small" at 190 ps on a node inside the first line cell, at the lock code that the new fit planned; and at ff, 1.6 GHz (wire = 1) and tt, 1.6 GHz (wire = 2) the bench stopped because the logic left standby or moved the code. The other nine gave 0.43 to 1.02 ps. An earlier run of the line_rest deck with gear integration instead of trap passed at a code where trap failed, within 2.1 mV, and was not placed.
 
 The change is therefore not placed. It is kept on the branch stand-in-fix of this repository, commits 7199b85 to ce7db63.
