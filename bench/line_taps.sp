@@ -5,6 +5,8 @@ line_taps: tap delays of the line, the selectors and the interpolator
 .include cells.sp
 .include levels.sp
 .csparam vhalf={vdd/2}
+.csparam vlow={0.2*vdd}
+.csparam vhigh={0.8*vdd}
 .csparam skew={skew}
 .csparam etap={etap}
 .csparam otap={otap}
@@ -45,10 +47,19 @@ Xodd t1 t3 t5 t7 t9 t11 t13 t15 t17 t19 t21 t23 t25
 Xpi ev od th0 th1 th2 th3 th4 th5 th6 th7 th8 th9 th10 th11 th12 th13 th14 th15 out vdd
 + 0 pi
 
-* duty adjuster input as the load
-Np3 load out vdd vdd pmos_rvt l=20n nfin=4
-Nn3 load out 0 0 nmos_rvt l=20n nfin=4
-Cload out 0 0.15f
+* the duty corrector's adjuster as the load, connected as in dll_core with its bias, the DAC at code 32
+* and the pump outputs at their common mode: its input inverter and the set and reset stages of its two
+* ramps put ten fins and three wires on out, and a lighter load made the interpolator about 6 ps fast at ss
+xbias nbias pbias vdd 0 bias
+xadj out adj_out vcm_p vcm_n idac nbias pbias vdd 0 dcc_adj
+xdac 0 0 0 0 0 vdd idac nbias vdd 0 dcc_dac
+Vvp vcm_p 0 0.35
+Vvn vcm_n 0 0.35
+Cw_out out 0 {0.15f*wire}
+Cw_adj_out adj_out 0 {0.15f*wire}
+Cw_idac idac 0 {0.15f*wire}
+Cw_nbias nbias 0 {1f*wire}
+Cw_pbias pbias 0 {1f*wire}
 
 * selector outputs carry their wire in the parent level
 Cw_ev ev 0 {0.15f*wire}
@@ -137,6 +148,8 @@ Vth13 th13 0 {(w>13+0.5)?vdd:0}
 Vth14 th14 0 {(w>14+0.5)?vdd:0}
 Vth15 th15 0 {(w>15+0.5)?vdd:0}
 
+* vdd is named, so that uic does not step it and kick the bias through its decoupling
+.ic v(vdd)={vdd}
 .options method=trap abstol=1e-10
 .tran 1p {100p+1.5/fin+tline} uic
 
@@ -202,6 +215,10 @@ if etap2 < -0.5
   end
   meas tran edge when v(out)=$&vhalf rise=1 from=$&start > /dev/null
   let out_rise = edge - ref_rise
+* 20 to 80% times of the output edges, which the loop bench gives its line stand-in
+  meas tran slew_from when v(out)=$&vlow rise=1 from=$&start > /dev/null
+  meas tran slew_to when v(out)=$&vhigh rise=1 from=$&start > /dev/null
+  let out_slew_rise = slew_to - slew_from
   let start = ref_fall + fall[etap]
   meas tran edge when v(ev)=$&vhalf fall=1 from=$&start > /dev/null
   let ev_fall_time = edge
@@ -228,7 +245,12 @@ if etap2 < -0.5
   end
   meas tran edge when v(out)=$&vhalf fall=1 from=$&start > /dev/null
   let out_fall = edge - ref_fall
+  meas tran slew_from when v(out)=$&vhigh fall=1 from=$&start > /dev/null
+  meas tran slew_to when v(out)=$&vlow fall=1 from=$&start > /dev/null
+  let out_slew_fall = slew_to - slew_from
   print out_rise out_fall
+  echo "out_slew_rise = $&out_slew_rise"
+  echo "out_slew_fall = $&out_slew_fall"
   print ev_rise ev_fall od_rise od_fall
   echo "sel_rise_t$&etap = $&ev_rise"
   echo "sel_fall_t$&etap = $&ev_fall"

@@ -16,32 +16,32 @@ The plan was reviewed once, before any design work, by readers who had only the 
      - The register clock at 200 MHz samples lclk (167 to 200 MHz above 1.33 GHz input) and aliases. At 1.6 GHz the sampled value never changes, so the lock flag drops with the reference present.
      - high
      - A 2-bit Gray count of lclk crosses through two-flop synchronisers. Three register cycles without a change clear the flag, at most 7 cycles after the last reference edge.
-     - Built in dll_ctrl.sv. Model rows lol_cycles and lol_false_alarms and the logic bench with random metastable resolution: not built yet.
+     - Built in dll_ctrl.sv. Rows lol_cycles and lol_false_alarms (blocks bench, model) and the logic bench's false-alarm case with random metastable resolution, met in the last clean-clone CI run.
    * - R2
      - A decision one update old gives a limit cycle of four codes, so four reversals in eight updates never happen and the lock flag never sets.
      - high
      - The detector output is loaded at divider count 4, so the decision read at an lclk edge reflects the code applied at the previous edge. The limit cycle is two codes.
-     - Loop bench settling run (the flag and the two-code dither, at tt). Model row lock_cycles: not built yet.
+     - Loop bench settling runs (the flag and the two-code dither, at every corner), and row lock_cycles (blocks bench, model, at lclk delays of 0 and 1.0 ns).
    * - R3
      - Under the glitch-free rule every coarse cell costs two updates, and lock from reset takes about 1,216 cycles.
      - high
      - The weight moves whole onto the leading selector and the freed selector moves on the following falling lclk edge, one tap past the weighted one.
-     - Built in dll_ctrl.sv. The behavioural loop in Icarus reports any selector moved while it carries weight. Model row lock_cycles and the logic bench: not built yet.
+     - Built in dll_ctrl.sv. The logic bench fails on any selector moved while it carries weight, and the planted fault selector_moved fails it; row lock_cycles (blocks bench, model).
    * - R4
      - An adjuster that moved both edges moved the lock point beyond the line while the search ran (ff, 1.2 GHz, 40% duty).
      - high
      - The duty adjuster moves the falling edge only. Both early keeps inv 1, both late keeps inv 0.
-     - The dcc_adj bench prints the rising-edge shift over the adjuster range. Model lock_cycles over start phases: not built yet.
+     - The dcc_adj bench prints the rising-edge shift over the adjuster range; row lock_cycles over 40, 50 and 60% input and at least eight start phases (blocks bench, model).
    * - R5
      - A slow analog path and a 4 ps DAC step make the counter swing over four or five codes, up to 2.25% duty error with mismatch.
      - medium
      - Duty-loop time constant at most 24 cycles, LSB 3 ps, one DAC step in the budget.
-     - The dcc_loop bench prints the time constant. Model row duty_cycles and the duty bench: not built yet.
+     - The dcc_loop bench prints the time constant; row duty_cycles (dcc bench, model) and rows duty_low and duty_high (duty bench).
    * - R6
      - The equaliser opened with the gate on standby exit, so the pump integrated the dead output of the first cycle.
      - high
      - The pump stays equalised after exit. The logic releases it one lclk after the gate opens, which is later than two output rising edges at every frequency.
-     - Standby bench: not built yet.
+     - Standby bench rows standby_duty_low and standby_duty_high, with the four cycles counted from stby falling at the port.
    * - R7
      - The retimed decision and the gate enable change at times that some legal frequency, duty and lclk insertion delay make coincide with the capture edge.
      - medium
@@ -66,12 +66,12 @@ The plan was reviewed once, before any design work, by readers who had only the 
      - A window shorter than one dither period can read 6.4 ps of phase error from a correct loop.
      - low
      - Phase error is the mean over whole dither periods.
-     - The loop bench runs ten cycles at each code of the settled dither and averages the two. Unit tests of the measurement code.
+     - The whole-IP run of the loop bench averages its phase error over the dither it shows itself. Unit tests of the measurement code.
    * - R12
      - The replica receiver was driven by full-swing edges and the real one by 40 ps pad edges at 0.3 V swing.
      - medium
      - The replica buffer drives the replica receiver through a resistor network that reproduces the pads' swing, common mode and edge.
-     - The replica bench prints the mismatch. Row model_phase_error: not built yet.
+     - The replica bench prints the mismatch, which row model_phase_error (blocks bench, model) takes in.
 
 Second reading of the plan
 --------------------------
@@ -101,7 +101,7 @@ Five cases came from a second reading of the plan and the specification, without
      - stby crossed into lclk through two flops, so the gate opened 12 to 20 input cycles after stby fell, while a bench that counted from the gate opening would pass.
      - high
      - stby reaches the standby gate through two flops clocked by the signal it gates (block ogate), and the standby bench counts its four cycles from stby falling at the port.
-     - ogate bench (exit cycles from stby falling). Standby rows: see signoff/pending.
+     - ogate bench (exit cycles from stby falling), and the standby bench rows standby_phase, standby_duty_low and standby_duty_high, with the four cycles counted from stby falling at the port.
    * - S4
      - With a 2 ns lclk insertion delay at ss, 1.6 GHz, the new code reaches the detector after the count-4 sample, the limit cycle grows to three codes and the lock flag never sets. Neither d_cosim nor Verilator has a clock-tree delay.
      - medium

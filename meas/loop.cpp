@@ -110,7 +110,8 @@ double figure(const Figures& figures, const std::string& name)
     return found->second;
 }
 
-LineFit fit_line(const Figures& taps_run, const Figures& steps_run, int even_tap, double bridge_edge)
+LineFit fit_line(const Figures& taps_run, const Figures& steps_run, int even_tap, double bridge_rise,
+                 double bridge_fall, double lag)
 {
     LineFit fit;
     for (int k = 0; k <= taps; ++k) {
@@ -130,9 +131,20 @@ LineFit fit_line(const Figures& taps_run, const Figures& steps_run, int even_tap
     }
 
     // the dac bridge ramps linearly, so its crossing lags the event by half an edge
-    fit.base_rise = figure(taps_run, "out_rise") - fit.tap_rise.at(even_tap) - bridge_edge / 2;
-    fit.base_fall = figure(taps_run, "out_fall") - fit.tap_fall.at(even_tap) - bridge_edge / 2;
+    fit.base_rise = figure(taps_run, "out_rise") - fit.tap_rise.at(even_tap) - bridge_rise / 2 - lag;
+    fit.base_fall = figure(taps_run, "out_fall") - fit.tap_fall.at(even_tap) - bridge_fall / 2 - lag;
     return fit;
+}
+
+double stand_in_lag(const Figures& taps_run, double measured_rise, double period)
+{
+    if (!std::isfinite(measured_rise) || !(period > 0))
+        throw Error("stand-in lag: no measured delay or period");
+    // at the bench's taps the fit's output crosses out_rise after its input
+    double lag = wrap(measured_rise - figure(taps_run, "out_rise"), period);
+    if (std::fabs(lag) > 20e-12)
+        throw Error("stand-in lag of " + std::to_string(lag * 1e12) + " ps: more than bridge timing explains");
+    return lag;
 }
 
 std::string verilog_include(const LineFit& fit)

@@ -20,7 +20,12 @@ struct LineFit {
     double base_rise = 0, base_fall = 0;        // selectors and interpolator at w = 0
 };
 
-LineFit fit_line(const Figures& taps, const Figures& steps, int even_tap, double bridge_edge);
+// bridge_rise and bridge_fall are the stand-in's output edges (0 to 100%), lag its delay beyond the fit
+LineFit fit_line(const Figures& taps, const Figures& steps, int even_tap, double bridge_rise, double bridge_fall,
+                 double lag = 0);
+// how much later than the fit the stand-in's output crosses, from its measured line_in to line_out delay
+// at the bench's taps (wrapped to the period), so that a later fit can take it out
+double stand_in_lag(const Figures& taps, double measured_rise, double period);
 std::string verilog_include(const LineFit& fit);
 double line_delay(const LineFit& fit, int position, bool rising);
 

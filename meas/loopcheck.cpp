@@ -13,9 +13,12 @@ namespace {
 
 const char* usage =
     "usage:\n"
-    "  loopcheck fit TAPS PI --even-tap K --bridge-edge S\n"
-    "  loopcheck plan TAPS PI --even-tap K --bridge-edge S --probe P --probe-inv I --offset S --period S"
-    " --min-steps N\n"
+    "  loopcheck fit TAPS PI --even-tap K (--bridge-edge S | --bridge-rise S --bridge-fall S)"
+    " [--stand-in S --period S]\n"
+    "  loopcheck plan TAPS PI --even-tap K (--bridge-edge S | --bridge-rise S --bridge-fall S)"
+    " [--stand-in S] --probe P --probe-inv I --offset S --period S --min-steps N\n"
+    "  --stand-in: the probe's line_in to line_out delay at the bench's taps; the fit then leaves out the\n"
+    "  stand-in's lag, and plan takes it out of the probe's offset too\n"
     "  loopcheck preset --position P --inv I --dac D --ignore N --lock L [--div-count C] [--state track|fail]\n"
     "  loopcheck settle LOG --window N\n"
     "  loopcheck resume STATES\n"
@@ -76,10 +79,24 @@ void print(const char* name, double value)
     std::printf("%s = %.9g\n", name, value);
 }
 
+// the stand-in's lag beyond the fit, or 0 without --stand-in
+double lag_from(const Arguments& arguments)
+{
+    if (!arguments.has("stand-in"))
+        return 0;
+    return meas::stand_in_lag(meas::read_figures(arguments.positional[0]), arguments.number("stand-in"),
+                              arguments.number("period"));
+}
+
 meas::LineFit fit_from(const Arguments& arguments)
 {
+    bool one_edge = arguments.has("bridge-edge");
+    if (one_edge == (arguments.has("bridge-rise") || arguments.has("bridge-fall")))
+        throw meas::Error("give --bridge-edge, or --bridge-rise and --bridge-fall");
+    double rise = arguments.number(one_edge ? "bridge-edge" : "bridge-rise");
+    double fall = arguments.number(one_edge ? "bridge-edge" : "bridge-fall");
     return meas::fit_line(meas::read_figures(arguments.positional[0]), meas::read_figures(arguments.positional[1]),
-                          arguments.whole("even-tap"), arguments.number("bridge-edge"));
+                          arguments.whole("even-tap"), rise, fall, lag_from(arguments));
 }
 
 void preset(const Arguments& arguments)
@@ -193,11 +210,16 @@ int run(int argc, char** argv)
     if (command == "fit") {
         Arguments arguments = parse(argc, argv, 2);
         std::cout << meas::verilog_include(fit_from(arguments));
+        if (arguments.has("stand-in"))
+            std::cout << "// stand-in lag taken out: " << lag_from(arguments) * 1e12 << " ps\n";
     } else if (command == "plan") {
         Arguments arguments = parse(argc, argv, 2);
+        // the probe ran with the lag in its stand-in; the settling run's stand-in is that much earlier
+        double lag = lag_from(arguments);
         meas::Plan plan = meas::plan_start(fit_from(arguments), arguments.whole("probe"),
-                                           arguments.whole("probe-inv"), arguments.number("offset"),
+                                           arguments.whole("probe-inv"), arguments.number("offset") - lag,
                                            arguments.number("period"), arguments.whole("min-steps"));
+        print("stand_in_lag_s", lag);
         print("inv", plan.inv);
         print("lock_position", plan.lock_position);
         print("start_position", plan.start_position);

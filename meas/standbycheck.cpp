@@ -77,7 +77,7 @@ void line(const Arguments& arguments)
 {
     meas::LineFit fit = meas::fit_line(meas::read_figures(arguments.positional[0]),
                                        meas::read_figures(arguments.positional[1]), arguments.whole("even-tap"),
-                                       arguments.number("bridge-edge"));
+                                       arguments.number("bridge-edge"), arguments.number("bridge-edge"));
     meas::LinePoint point = meas::line_point(fit, arguments.whole("position"));
     print("line_rise_s", point.rise);
     print("line_fall_s", point.fall);

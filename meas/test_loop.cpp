@@ -61,7 +61,7 @@ meas::Figures steps_figures(double cell)
 
 void test_fit()
 {
-    meas::LineFit fit = meas::fit_line(taps_figures(11 * ps, 10 * ps), steps_figures(11 * ps), 32, 10 * ps);
+    meas::LineFit fit = meas::fit_line(taps_figures(11 * ps, 10 * ps), steps_figures(11 * ps), 32, 10 * ps, 10 * ps);
     near(fit.base_rise, 25 * ps, 1e-15, "fit: base less half the bridge edge");
     near(fit.base_fall, 23 * ps, 1e-15, "fit: falling base");
     near(fit.frac_rise[8], 0.5, 1e-9, "fit: half the legs give half a cell");
@@ -77,13 +77,34 @@ void test_fit()
 
     meas::Figures missing = taps_figures(11 * ps, 10 * ps);
     missing.erase("tap_fall_40");
-    fails([&] { meas::fit_line(missing, steps_figures(11 * ps), 32, 10 * ps); }, "fit: missing tap");
+    fails([&] { meas::fit_line(missing, steps_figures(11 * ps), 32, 10 * ps, 10 * ps); }, "fit: missing tap");
     meas::Figures reversed = steps_figures(11 * ps);
     reversed["cell_rise"] = -11 * ps;
-    fails([&] { meas::fit_line(taps_figures(11 * ps, 10 * ps), reversed, 32, 10 * ps); }, "fit: od before ev");
+    fails([&] { meas::fit_line(taps_figures(11 * ps, 10 * ps), reversed, 32, 10 * ps, 10 * ps); }, "fit: od before ev");
+
+    // rising and falling bridge edges apart, and a lag, each taken from its own base
+    meas::LineFit split = meas::fit_line(taps_figures(11 * ps, 10 * ps), steps_figures(11 * ps), 32, 10 * ps,
+                                         20 * ps, 2 * ps);
+    near(split.base_rise, 30 * ps - 5 * ps - 2 * ps, 1e-15, "fit: rising base, half the rising edge and the lag");
+    near(split.base_fall, 28 * ps - 10 * ps - 2 * ps, 1e-15, "fit: falling base, half the falling edge");
 
     std::string text = meas::verilog_include(fit);
     check::that(text.find("tap_rise[64] = 704.000000;") != std::string::npos, "include holds ps");
+}
+
+void test_stand_in_lag()
+{
+    double period = 625 * ps;
+    meas::Figures taps = taps_figures(11 * ps, 10 * ps);   // out_rise 382 ps
+    near(meas::stand_in_lag(taps, 384.5 * ps, period), 2.5 * ps, 1e-15, "lag: stand-in later");
+    near(meas::stand_in_lag(taps, 380 * ps, period), -2 * ps, 1e-15, "lag: stand-in earlier, sign kept");
+    // a delay past the period is measured wrapped against the nearest input edge
+    near(meas::stand_in_lag(taps, 384.5 * ps - period, period), 2.5 * ps, 1e-15, "lag: wrapped measurement");
+    fails([&] { meas::stand_in_lag(taps, 412 * ps, period); }, "lag: 30 ps is no bridge lag");
+    fails([&] { meas::stand_in_lag(taps, std::nan(""), period); }, "lag: no measurement");
+    meas::Figures missing = taps;
+    missing.erase("out_rise");
+    fails([&] { meas::stand_in_lag(missing, 384.5 * ps, period); }, "lag: no out_rise");
 }
 
 void test_wrap_and_plan()
@@ -93,7 +114,7 @@ void test_wrap_and_plan()
     near(meas::wrap(-330 * ps, period), 295 * ps, 1e-15, "wrap below");
     near(meas::wrap(3 * ps + 2 * period, period), 3 * ps, 1e-15, "wrap whole periods");
 
-    meas::LineFit fit = meas::fit_line(taps_figures(10 * ps, 10 * ps), steps_figures(10 * ps), 32, 0);
+    meas::LineFit fit = meas::fit_line(taps_figures(10 * ps, 10 * ps), steps_figures(10 * ps), 32, 0, 0);
 
     // probe at 512 reads 40 ps late: the lock sits 40 ps (64 steps) lower, at 448
     meas::Plan plan = meas::plan_start(fit, 512, 0, 40 * ps, period, 5);
@@ -120,7 +141,7 @@ void test_wrap_and_plan()
           "inv " + std::to_string(edge.inv) + " lock " + std::to_string(edge.lock_position));
 
     // a line too short for the period
-    meas::LineFit short_line = meas::fit_line(taps_figures(1 * ps, 1 * ps), steps_figures(1 * ps), 32, 0);
+    meas::LineFit short_line = meas::fit_line(taps_figures(1 * ps, 1 * ps), steps_figures(1 * ps), 32, 0, 0);
     fails([&] { meas::plan_start(short_line, 512, 0, 200 * ps, 2000 * ps, 5); }, "plan: no lock point");
 }
 
@@ -544,6 +565,7 @@ int main(int argc, char** argv)
     }
     scratch = argv[1];
     test_fit();
+    test_stand_in_lag();
     test_wrap_and_plan();
     test_settling();
     test_states();

@@ -48,3 +48,34 @@ The rest has not been traced.
 At ss, 1.2 GHz, with a probe of 16 cycles that names vdd and one ignored update (a change not yet placed, see the note on the duty adjuster after a static line output), ``bash bench/loop ss 1.2e9`` (schematic, wire = 1) gave a settling dither over 114 and 115, and the whole-IP run walked from 115 down to 109 and turned there at its eighth update, with a phase error of -0.75 ps over 109 and 110.
 Ten updates left two to spare.
 That run took 2,649 CPU seconds of the bench's 4,631, so until the offset is traced the walk costs more CPU than the settling run.
+
+Cause: the interpolator's load, and the stand-in's own lag
+-----------------------------------------------------------
+
+Three runs at ss, 1.6 GHz, schematic, wire = 1, with the taps of code 208 (odd tap 13 with all sixteen legs, even tap 14) split the difference of the line:
+
+===================================================================  ===============  ===============
+Run                                                                  line_in to       line_in to
+                                                                     line_out, rise   line_out, fall
+===================================================================  ===============  ===============
+bench/line_taps.sp as it was, 4-fin inverter as the load             396.93 ps        385.71 ps
+a copy of the whole IP with the codes held by sources                401.32 ps        389.00 ps
+the line alone, line_in replayed from that copy, 1-fin load          395.11 ps        383.78 ps
+bench/line_taps.sp with the duty adjuster itself as the load         401.17 ps        389.00 ps
+===================================================================  ===============  ===============
+
+In the replayed run the taps, ev and od come within 0.26 ps of the whole IP, and the whole difference sits in the interpolator's output inverter: mix to out takes 13.0 ps in the IP against 7.4 ps.
+The adjuster's input is not one inverter: it drives its input inverter, the set stage of the falling ramp and the reset stage of the rising ramp, ten fins of gate and three wires in all, and the reset stage's 4-fin pmos swings its drain.
+The line bench's 4-fin inverter was lighter, so every fit made from it ran the interpolator about 4 ps fast at ss.
+
+The stand-in also runs behind its own fit.
+In the probes of the last clean-clone CI run, line_in to line_out at the bench's taps exceeded the fit by 2.0 to 3.0 ps rising and 2.1 to 2.6 ps falling at every corner: the input bridge reads line_in at the first time point past vdd/2, and the co-simulation adds its 1 ps output delay.
+The two errors have opposite signs, so at ff and tt they nearly cancelled, and at ss the load won by about 2 ps, which is the walk of four to six codes seen there.
+The stand-in's output also ramped over a fixed 15 ps, while the loaded interpolator's 20 to 80% edge is 12.5 ps rising and 10.2 ps falling at ss, which is part of the 1.1 ps seen from line_out to dqs.
+
+Fix, in the bench only, since the IP itself was right:
+
+* bench/line_taps.sp loads the interpolator with the duty adjuster as connected in dll_core, with its bias block, the DAC at code 32 and the pump outputs held at 0.35 V, and prints the output's 20 to 80% times. bench/pi_steps.sp, which gives the interpolator's steps as differences, and bench/tapchange.sp, whose lighter load filters a runt less, keep the 4-fin inverter.
+* bench/loop ramps the stand-in's output over the measured 20 to 80% times divided by 0.6.
+* bench/loop measures the stand-in's delay in the probe at the bench's taps, and the fit of the settling run and the plan take that lag out (``loopcheck fit`` and ``plan`` with ``--stand-in``; unit tests in meas/test_loop.cpp).
+* The logic's input bridges have no unknown band any more, which also removes the cause of the repeated log entry (doc/notes/loop-whole-start-glitch.rst).

@@ -25,6 +25,37 @@ The pump swaps its loads and tails between its two sides every output cycle, so 
 
 signoff judges every row in one configuration, signoff/strobe_dll.toml, through the command benches listed below, and the last line of `signoff run` gives the verdict. Only a `signoff run` whose last line is SIGNOFF PASS is signed off. Rows not met yet are listed in signoff/pending with their reasons and best figures, and CI prints that list. The last sign-off run with the repaired blocks and its figures are recorded in doc/runs/signoff_repaired.rst. Block figures and the runs that made them are in doc/blocks.rst, the loop records in doc/runs/, and each design failure met on the way has a note in doc/notes/. Every figure is a schematic figure with wire loads at their stated values unless it says wire = 2, or a model figure where it says so.
 
+Figures of the last clean-clone CI run (`bash .ci/run` with an empty HOME in a fresh clone of commit 22f9773, SIGNOFF OPEN, 26 of 31 rows met). Each cell gives tt / ss / ff; where a row runs at two frequencies, 1.2 GHz then 1.6 GHz. "model" marks a figure of the event model, whose blocks were measured on transistors in the same bench run; every other figure is from a transistor run.
+
+| Row | Limit | Bench | tt / ss / ff | Met |
+|---|---|---|---|---|
+| lock, lock_tt | locked | loop | 1, 1 / 1, 1 / 1, 1 | yes |
+| phase_error | 6 ps or less | loop | 0.40, 0.64 / 0.76, 0.41 / 1.17, 1.37 ps | yes |
+| model_agree | 20% or less | loop | 0.21, 0.28 / 0.21, 0.28 / 0.20, 0.27% | yes |
+| line_range | 1 cell or more | line | 13.9 / 23.5 / 2.03 cells | yes |
+| line_range_wire2 | 1 cell or more | line, wire = 2 | 23.8 / 31.2 / 14.5 cells | yes |
+| lock_cycles | 1,024 or fewer | blocks (model) | 552 / 537 / 659 | yes |
+| lock_cycles_wire2 | 1,024 or fewer | blocks, wire = 2 (model) | 571 / 426 / 576 | yes |
+| s1_lock (own row) | 1,024 or fewer | blocks (model) | 525 / 470 / 585 | yes |
+| duty_cycles | 2,048 or fewer | dcc (model) | 81 / 84 / 501 | yes |
+| lol_cycles | 8 or fewer | blocks (model) | 7 / 7 / 7 | yes |
+| lol_false_alarms | 0 | blocks (model) | 0 / 0 / 0 | yes |
+| model_phase_error | 6 ps or less | blocks (model) | 0.58 / 2.53 / 2.57 ps | yes |
+| phase_error_wire2 | 6 ps or less | blocks, wire = 2 (model) | 2.01 / 5.60 / 1.66 ps | yes |
+| duty_low, duty_high | 48 to 52% | duty | 49.78-50.53 / 49.40-50.78 / 49.68-50.81% | yes |
+| duty_mismatch_low, duty_mismatch_high | 48 to 52% | duty_mismatch, tt, six seeds | 13.78-61.55% | no, pending |
+| standby_phase | 6 ps or less | standby | 0.45, 0.43 / 0.58, 0.55 / 0.26, 0.31 ps | yes |
+| standby_phase_wire2 | 6 ps or less | standby, wire = 2 | 0.59, 0.66 / 1.09, 0.96 / 0.47, 0.51 ps | yes |
+| standby_duty_low, standby_duty_high | 48 to 52% | standby | 49.70-50.04% over the six runs | yes |
+| tap_pulse | 45% or more | tapchange | 49.3, 49.0 / 49.0, 48.7 / 49.4, 49.1% | yes |
+| tap_pulse_wire2 | 45% or more | tapchange, wire = 2 | 47.8, 48.4 / 48.3, 45.4 / 48.5, 48.0% | yes |
+| power | 3 mW or less | power, tt, 1.6 GHz | 0.620 mW | yes |
+| power_wire2 | 3 mW or less | power, wire = 2 | 0.710 mW | yes |
+| logic_bench | 0 failures | logic | 0 | yes |
+| logic_reset | 0 unknown | logic | 0 | yes |
+| flow_setup, flow_hold, flow_route | | flow | not built | no, pending |
+| jitter (stretch) | | | not built | pending under jitter_estimate |
+
 ## Use
 
 Two commands do all the set-up and checking on a fresh machine:
@@ -57,7 +88,7 @@ signoff runs these command benches, each at tt, ss and ff unless its rows say ot
 
 ## The loop bench
 
-The closed loop is judged in two runs at each corner and frequency, because the whole IP takes over 30 minutes a corner to settle on transistors. The script bench/loop first measures the line, selectors and interpolator on transistors (bench/line_taps.sp and bench/pi_steps.sp) and fits their behavioural stand-in (bench/verilog/line_beh.sv). A probe run of 48 cycles with the codes held measures where the feedback edge sits at the detector over its last four cycles (checked against the four before within 1 ps, because the probe starts from uic with vdd at 0 V and the supply step runs the duty adjuster early for its first 13 ns or so, doc/notes/dcc_adj-start-mode.rst), and the lock point that the search would find, from cell 6 with the inversion read there, is computed from it. The settling run then starts 5 or more fine steps from that point, on whichever side is nearer with a coarse boundary on the way, from the probe's end state, with the line, selectors, interpolator and divider behavioural and every other block on transistors, the gate loaded by a copy of the line's input stage as in the IP, and runs 144 cycles. Its first three updates are ignored.
+The closed loop is judged in two runs at each corner and frequency, because the whole IP takes over 30 minutes a corner to settle on transistors. The script bench/loop first measures the line, selectors and interpolator on transistors (bench/line_taps.sp and bench/pi_steps.sp) and fits their behavioural stand-in (bench/verilog/line_beh.sv), with the duty adjuster itself as the interpolator's load and the stand-in's output edges as slow as the interpolator's. A probe run of 48 cycles with the codes held measures where the feedback edge sits at the detector over its last four cycles (checked against the four before within 1 ps, because the probe starts from uic with vdd at 0 V and the supply step runs the duty adjuster early for its first 13 ns or so, doc/notes/dcc_adj-start-mode.rst), and the stand-in's own delay, which runs 2 to 3 ps behind its fit because of the bridges and the co-simulation; the fit of the settling run takes that lag out, and the lock point that the search would find, from cell 6 with the inversion read there, is computed from both (doc/notes/loop-stand-in-offset.rst). The settling run then starts 5 or more fine steps from that point, on whichever side is nearer with a coarse boundary on the way, from the probe's end state, with the line, selectors, interpolator and divider behavioural and every other block on transistors, the gate loaded by a copy of the line's input stage as in the IP, and runs 144 cycles. Its first three updates are ignored.
 
 The event model (model/) then runs the same phase step: the same start codes, ignored updates and divider count, its blocks from the receiver, replica, gate, detector, divider, line and interpolator decks of the same bench invocation, and fb - ref at the start code from the probe and the line fit. `step_agree_pct` (model_agree) compares the two responses by the two numbers that describe a bang-bang loop's answer to a phase step: its dead time, the time from the step to the first update that moves the code, and its slew, the codes moved from the start to the first turn over the updates that moved them there. It is the larger of the two relative differences of the model from the settling run, in percent. A model with twice the step size is 100% off in slew, and one update more latency moves the dead time by one update in three or four; the unit test in meas/test_loop.cpp checks both, in both orders. The lock point itself is not part of this figure: the model's static error is judged by model_phase_error.
 
