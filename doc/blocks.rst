@@ -24,6 +24,8 @@ interpolator step, min / max (ps)          0.65 / 0.94    0.90 / 1.28    0.50 / 
 
 The range row is the line_range figure. It is the delay from tap 6 to tap 58, the ends of the search window, less the widest gap between lock points (0.6 of the 833 ps period, 500 ps), in units of the mean cell delay between the same taps. The smaller of the rising and falling figures is kept. The line bench takes 70 to 90 CPU seconds a corner. The crossings have not been run for these decks.
 
+bench/line_taps.sp now loads the interpolator with the duty adjuster itself, with its bias and DAC, as in dll_core. Its earlier 4-fin inverter was lighter than the adjuster's input, and the interpolator ran 4.2 ps fast at ss, 1.6 GHz with the taps of code 208 (396.93 against 401.17 ps rising, 385.71 against 389.00 ps falling; a copy of the whole IP with the codes held gave 401.32 and 389.00 ps), which moved the loop bench's stand-in off the whole IP (doc/notes/loop-stand-in-offset.rst). The tap delays and the range figures do not depend on that load; the blocks bench at ss, wire = 2 gave the same model figures as before (lock_cycles 426, phase_error_ps 5.60).
+
 The selector skew was 1.70 ps at tt in the first cut. Most of it came from the edges at the end taps, because t64 had no following cell and the testbench drove t0 more weakly than the gate block does in the core (doc/notes/tapsel-end-taps.rst). A dummy cell now loads t64, and the line testbenches drive t0 through the output stage of the gate block. What remains is the falling path through t64, 0.7 ps early at tt and 1.0 ps at ss, and the rising path through t0, 0.5 to 0.7 ps early. The ss figure is 0.08 ps over the budget after this one attempt. Taps 1, 32, 33 and 63 agree within 0.2 ps at every corner, and both end taps lie outside the search window.
 
 The interpolator is monotonic at every corner, and its step is listed as meeting the budget with no margin at either end. The step is the cell delay shared among sixteen legs, and the legs moved first onto the later input move the output more than the last ones (doc/notes/pi-step-linearity.rst). Within one corner the largest step is 1.42 (ss) to 1.52 (ff) times the smallest, and the cell at ss is 1.7 times slower than at ff. The product, 2.56 from the smallest step at ff to the largest at ss, nearly equals the 2.6 ratio of the budget's ends, so a change that opens margin at one end closes it at the other. Only a more linear interpolator or a narrower spread of cell delay over corners would mend it. With doubled wire loads the steps run from 1.21 to 1.87 ps at ss and from 0.64 to 1.01 ps at ff, so the largest step at ss is 0.57 ps over the budget at wire = 2.

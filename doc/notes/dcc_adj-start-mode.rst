@@ -60,3 +60,12 @@ The 48-cycle probe reads after the early edge has gone, so the two plans should 
 It stays open.
 
 In the IP, vdd does not step while the line input is held low during the sync step, so the inversion read and the first search steps see the settled adjuster, and lock_cycles from the event model is not affected.
+
+Settling run
+------------
+
+Its fourth update fell inside the early edge once the stand-in's fit moved the plans: at ss, 1.6 GHz the plan put the start at 211, above the lock point at 206, and the settling run read early at 211 at 15.2 ns, moved up before it came down, and gave step_agree_pct = 200 against the model, which moved down at once (``bash bench/loop ss 1.6e9``, schematic, wire = 1).
+The early edge lasts longer at ss than the 12 ns measured at tt, because the bias is slower there.
+The settling run now names vdd in its presets, with everything else carried from the probe's end as before, and keeps its three ignored updates so that the model's run of the same step stays the same.
+Rerun so, the same corner read late from its first update, walked down to 204 and 205, held lock there, and gave step_agree_pct = 0.28.
+The probes of the loop, standby and power benches are unchanged.

@@ -79,3 +79,6 @@ Fix, in the bench only, since the IP itself was right:
 * bench/loop ramps the stand-in's output over the measured 20 to 80% times divided by 0.6.
 * bench/loop measures the stand-in's delay in the probe at the bench's taps, and the fit of the settling run and the plan take that lag out (``loopcheck fit`` and ``plan`` with ``--stand-in``; unit tests in meas/test_loop.cpp).
 * The logic's input bridges have no unknown band any more, which also removes the cause of the repeated log entry (doc/notes/loop-whole-start-glitch.rst).
+
+With these changes, ``bash bench/loop ss 1.6e9`` (schematic, wire = 1) planned 206 with inv 1 and a stand-in lag of 2.18 ps, the settling run dithered over 204 to 206 and held lock over 204 and 205, and the whole-IP run dithered over 204 and 205 from its first update (fb - ref +0.06 ps at 205 and -0.98 ps at 204), with a phase error of 0.42 ps; its whole-IP run took 518 CPU seconds, against 1,027 s in the last clean-clone CI run, where it walked three codes first.
+That run's step_agree_pct was 200, because the settling run's fourth update still read early at ss, 1.6 GHz (see the note on the duty adjuster after a static line output); the settling run now names vdd.

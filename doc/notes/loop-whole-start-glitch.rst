@@ -12,4 +12,4 @@ Fix in the judge: it drops an entry that comes within the fill time of the entry
 Any other pair closer than the fill time still stops the judge.
 Unit tests in meas/test_loop.cpp: a repeated first entry is dropped and the count, phase and lock are those of the log without it; a close pair whose second entry moves a code or reads the other way still fails; entries a fill time apart, or moving the code, are kept.
 
-The mend at the cause is in the bench, a bridge for lclk without an unknown band (or one with hysteresis), so that the logic sees one edge; it needs the loop bench rerun at every corner and is not done yet.
+The mend at the cause is in the bench: the bridges into the logic now have in_low equal to in_high at vdd/2, so the adc_bridge reads 0 at or below vdd/2 and 1 above it, and has no unknown state to pass through (as a public copy of the code model's source reads; ngspice 45's own source was not read). The judge keeps its rule for repeated entries, which now should print repeats_dropped = 0.
