@@ -24,7 +24,7 @@ interpolator step, min / max (ps)          0.65 / 0.94    0.90 / 1.28    0.50 / 
 
 The range row is the line_range figure. It is the delay from tap 6 to tap 58, the ends of the search window, less the widest gap between lock points (0.6 of the 833 ps period, 500 ps), in units of the mean cell delay between the same taps. The smaller of the rising and falling figures is kept. The line bench takes 70 to 90 CPU seconds a corner. The crossings have not been run for these decks.
 
-bench/line_taps.sp now loads the interpolator with the duty adjuster itself, with its bias and DAC, as in dll_core. Its earlier 4-fin inverter was lighter than the adjuster's input, and the interpolator ran 4.2 ps fast at ss, 1.6 GHz with the taps of code 208 (396.93 against 401.17 ps rising, 385.71 against 389.00 ps falling; a copy of the whole IP with the codes held gave 401.32 and 389.00 ps), which moved the loop bench's stand-in off the whole IP (doc/notes/loop-stand-in-offset.rst). The tap delays and the range figures do not depend on that load; the blocks bench at ss, wire = 2 gave the same model figures as before (lock_cycles 426, phase_error_ps 5.60).
+bench/line_taps.sp now loads the interpolator with the duty adjuster itself, with its bias and DAC, as in dll_core. Its earlier 4-fin inverter was lighter than the adjuster's input, and the interpolator ran 4.2 ps fast at ss, 1.6 GHz with the taps of code 208 (396.93 against 401.17 ps rising, 385.71 against 389.00 ps falling; a copy of the whole IP with the codes held gave 401.32 and 389.00 ps), which moved the loop bench's stand-in off the whole IP (doc/notes/loop-stand-in-offset.rst). The tap delays do not depend on that load, and the range figure is the difference of two output edges through it. The blocks bench at ss, wire = 2 gave the same model figures as before (lock_cycles 426, phase_error_ps 5.60, ``WIRE=2 bash bench/blocks ss``); the line bench was not rerun alone.
 
 The selector skew was 1.70 ps at tt in the first cut. Most of it came from the edges at the end taps, because t64 had no following cell and the testbench drove t0 more weakly than the gate block does in the core (doc/notes/tapsel-end-taps.rst). A dummy cell now loads t64, and the line testbenches drive t0 through the output stage of the gate block. What remains is the falling path through t64, 0.7 ps early at tt and 1.0 ps at ss, and the rising path through t0, 0.5 to 0.7 ps early. The ss figure is 0.08 ps over the budget after this one attempt. Taps 1, 32, 33 and 63 agree within 0.2 ps at every corner, and both end taps lie outside the search window.
 
