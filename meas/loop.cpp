@@ -314,7 +314,7 @@ std::vector<StepPoint> step_points(const std::vector<Update>& log)
 {
     std::vector<StepPoint> points;
     for (const Update& update : log)
-        points.push_back({update.time_ps, update.after});
+        points.push_back({update.time_ps, update.after, update.late != 0});
     return points;
 }
 
@@ -342,7 +342,10 @@ std::vector<StepPoint> read_model_steps(const std::string& path)
         double code = parse_number(words[1], where);
         if (code != std::floor(code))
             throw Error(where + ": position is not an integer");
-        points.push_back({parse_number(words[0], where), int(code)});
+        double late = parse_number(words[4], where);
+        if (late != 0 && late != 1)
+            throw Error(where + ": late is neither 0 nor 1");
+        points.push_back({parse_number(words[0], where), int(code), late == 1});
     }
     if (points.empty())
         throw Error(path + ": no updates");
@@ -362,15 +365,13 @@ StepResponse step_response(const std::vector<StepPoint>& points, int start)
             throw Error("update times do not increase");
     int direction = points[first].code > start ? 1 : -1;
     response.dead_time_ps = points[first].time_ps;
+    // late asks for a lower code, so a decision that points back ends the walk
     std::size_t peak = first;
-    int previous = start;
-    for (std::size_t i = first; i < points.size(); ++i) {
-        int change = points[i].code - previous;
-        if (change * direction < 0)
+    for (std::size_t i = first + 1; i < points.size(); ++i) {
+        int asked = points[i].late ? -1 : 1;
+        if (asked * direction < 0)
             break;
-        if (change != 0)
-            peak = i;
-        previous = points[i].code;
+        peak = i;
     }
     response.peak = points[peak].code;
     response.moves = int(peak - first) + 1;

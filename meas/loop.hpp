@@ -63,11 +63,15 @@ struct Settling {
 Settling judge_settling(const std::vector<Update>& log, int window);
 
 // the loop's response to a phase step: the codes after each update of a run whose codes were set to
-// start at time 0. dead_time is the time of the first update that moves the code; slew is the code moved
-// from start to the first turn over the updates that moved it there, signed
+// start at time 0, and the detector's decision at that update. dead_time is the time of the first update
+// that moves the code; the turn is the first later update whose decision points back; slew is the code
+// moved from start by the update before the turn, over the updates from the first move to it, signed.
+// A step that the selectors cannot take at a coarse boundary after the turn is part of the dither, not of
+// the step response
 struct StepPoint {
     double time_ps;
     int code;
+    bool late;
 };
 
 struct StepResponse {

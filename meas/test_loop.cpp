@@ -238,6 +238,20 @@ void test_step()
     check::that(halved > 20, "step: half the step size fails", std::to_string(halved));
     near(agree(base, step_run(1, 0)), 0, 1e-12, "step: model from its own output format");
 
+    // the model turns one code earlier, at a coarse boundary where the selectors cannot follow a dither,
+    // and holds there for eight updates before it moves on; the step response ends at its turn
+    std::string stalled = "# time_ps position inv dac late lock\n138 116 0 32 0 0\n5138 116 0 32 1 0\n"
+                          "10138 116 0 32 1 0\n15138 115 0 32 1 0\n20138 114 0 32 1 0\n25138 113 0 32 1 0\n"
+                          "30138 112 0 32 1 0\n";
+    for (int i = 0; i < 8; ++i)
+        stalled += std::to_string(35138 + 5000 * i) + " 112 0 32 " + (i % 2 ? "1" : "0") + " 0\n";
+    stalled += "75138 111 0 32 1 0\n80138 112 0 32 0 0\n";
+    meas::StepResponse held = meas::step_response(meas::read_model_steps(write("m5.txt", stalled)), 116);
+    check::that(held.peak == 112 && held.moves == 4, "step: the walk ends at the first decision that turns",
+                std::to_string(held.peak) + " " + std::to_string(held.moves));
+    near(held.slew, -1, 1e-12, "step: held codes after the turn are not part of the slew");
+    fails([&] { meas::read_model_steps(write("m6.txt", "138 107 0 32 2 0\n")); }, "step: late neither 0 nor 1");
+
     StepRun down = base;
     down.model_steps = "# header\n138 107 0 32 0 0\n5138 107 0 32 0 0\n10138 107 0 32 0 0\n15138 106 0 32 1 0\n";
     near(agree(base, down), 200, 1e-9, "step: a move of the wrong sign");
