@@ -56,6 +56,8 @@ Figures of the last clean-clone CI run (`bash .ci/run` with an empty HOME in a f
 | flow_setup, flow_hold, flow_route | | flow | not built | no, pending |
 | jitter (stretch) | | | not built | pending under jitter_estimate |
 
+After that run the line fits took the duty adjuster as the interpolator's load, and the loop bench's stand-in, its settling run and the step agreement changed (doc/notes/loop-stand-in-offset.rst, dcc_adj-start-mode.rst and loop-step-agree-turn.rst). The table was not made again from a run of the changed benches; at ss, 1.6 GHz the changed loop bench gave a phase error of 0.42 ps and step_agree_pct of 0.28 (``bash bench/loop ss 1.6e9``), and the blocks bench at ss, wire = 2 the same figures as above.
+
 ## Use
 
 Two commands do all the set-up and checking on a fresh machine:
