@@ -20,7 +20,12 @@ struct LineFit {
     double base_rise = 0, base_fall = 0;        // selectors and interpolator at w = 0
 };
 
-LineFit fit_line(const Figures& taps, const Figures& steps, int even_tap, double bridge_edge);
+// bridge_rise and bridge_fall are the stand-in's output edges (0 to 100%), lag its delay beyond the fit
+LineFit fit_line(const Figures& taps, const Figures& steps, int even_tap, double bridge_rise, double bridge_fall,
+                 double lag = 0);
+// how much later than the fit the stand-in's output crosses, from its measured line_in to line_out delay
+// at the bench's taps (wrapped to the period), so that a later fit can take it out
+double stand_in_lag(const Figures& taps, double measured_rise, double period);
 std::string verilog_include(const LineFit& fit);
 double line_delay(const LineFit& fit, int position, bool rising);
 
@@ -58,11 +63,15 @@ struct Settling {
 Settling judge_settling(const std::vector<Update>& log, int window);
 
 // the loop's response to a phase step: the codes after each update of a run whose codes were set to
-// start at time 0. dead_time is the time of the first update that moves the code; slew is the code moved
-// from start to the first turn over the updates that moved it there, signed
+// start at time 0, and the detector's decision at that update. dead_time is the time of the first update
+// that moves the code; the turn is the first later update whose decision points back; slew is the code
+// moved from start by the update before the turn, over the updates from the first move to it, signed.
+// A step that the selectors cannot take at a coarse boundary after the turn is part of the dither, not of
+// the step response
 struct StepPoint {
     double time_ps;
     int code;
+    bool late;
 };
 
 struct StepResponse {

@@ -49,14 +49,28 @@ With the probe's presets at 1.6 GHz the rising delay stays between 235 and 240 p
 With pbias held or vdd named, the 2 ps left in the second cycle comes from the nodes that these runs leave at 0 V, and it is under 0.3 ps by 4 ns.
 In those two runs dqs is already high from the uic start when the line output first rises, so their first rising edge is lost.
 
-The standby and power testbenches start their probes with the same presets and read them over cycles 3 to 6, inside the 12 ns, so their planned lock codes carry the early edge.
-The loop bench avoids it by running its probe for 48 cycles and ignoring three updates of the settling run.
+The standby and power testbenches started their probes with the same presets and read them over cycles 3 to 6, inside the 12 ns, so their planned lock codes carried the early edge.
+The loop bench avoided it by running its probe for 48 cycles and ignoring three updates of the settling run.
 
-A change that names vdd in the probes of all three testbenches and carries it into the settling run was tried.
+A change that named vdd in the probes of all three testbenches and carried it into the settling run was tried first together with a 16-cycle loop probe, one ignored update and 136 settling cycles.
 Run alone, the power and standby testbenches then planned position 116 with inv 0 at tt, 1.6 GHz instead of 231, the standby dither read fb 0.39 ps from ref there, the power was 0.621 mW and the standby exit moved the output phase by 0.44 ps (``bash bench/power tt 1.6e9`` and ``bash bench/standby tt 1.6e9``, schematic, wire = 1).
-With the loop probe shortened to 16 cycles, one ignored update and 136 settling cycles, ``bash bench/loop ss 1.2e9`` locked with -0.75 ps.
-In the sign-off run of that change (fresh clone, all corners) the standby rows held at five of the six cases at wire = 1, while at ff, 1.2 GHz the standby testbench stopped because the logic left standby or moved the code, the loop at ss, 1.2 GHz ran past the sign-off command's 100 minutes in its whole-IP walk, and the loop locked at ss and ff, 1.6 GHz and at tt, 1.2 GHz, but at tt, 1.6 GHz the plan was 112, where the recorded loop runs at that corner planned 229, and the whole-IP run started with a first output pulse of 58% of the period, and its pump differential fell from 10.9 to 0.5 mV against the 8 mV bound, so locked was 0.
-The 48-cycle probe reads after the early edge has gone, so the two plans should agree, and the cause of their difference of 117 codes is not known. The change is not placed until it is.
-It stays open.
+In the sign-off run of that change (fresh clone, all corners) the standby testbench stopped at ff, 1.2 GHz because the logic left standby or moved the code, the loop at ss, 1.2 GHz ran past the sign-off command's 100 minutes in its whole-IP walk, and at tt, 1.6 GHz the plan was 112, where the recorded loop runs at that corner had planned 229, and the whole-IP run's pump differential fell from 10.9 to 0.5 mV against the 8 mV bound, so locked was 0.
+
+What is known of them now:
+The recorded runs that planned 229 (doc/runs/loop_tt.rst) read a probe of 6 cycles, inside the early edge, so their plan carried it; a probe of 48 cycles with vdd named planned 111 at tt, 1.6 GHz, as the 20-cycle one does (``LOOP_MODE=probe bash bench/loop tt 1.6e9``, schematic, wire = 1).
+The same standby stop, seen again at ff, 1.6 GHz, was the bench's check at a coarse boundary (see the note on the standby bench at a coarse boundary); the ff, 1.2 GHz case of that run was not kept, so its cause is not shown, and the long whole-IP walks came from the stand-in's load and lag (see the note on the lock point of the settling run against the whole IP).
+The pump differential at tt, 1.6 GHz was not traced; that run had one ignored update and 136 settling cycles, which the change placed does not have, and the whole-IP run at tt, 1.6 GHz of the change placed held its pump within the bound.
+
+Placed: the loop probe names vdd and runs 20 cycles (fb within 0.1 ps of its 48-cycle place by cycle 20 at tt, ss and ff, 1.6 GHz), and the standby and power probes name vdd and keep their 6 cycles.
+With it, ``signoff sim signoff/strobe_dll.toml loop --corner C`` locked at all six corners and frequencies (phase error 0.40 and 0.64 ps at tt, 0.75 and 0.42 ps at ss, 1.17 and 1.36 ps at ff, model_agree 0.20 to 0.28%), the power bench planned 112 with inv 0 at tt, 1.6 GHz and gave 0.627 mW (0.712 mW at wire = 2), and the standby bench held its rows at tt (all figures schematic).
 
 In the IP, vdd does not step while the line input is held low during the sync step, so the inversion read and the first search steps see the settled adjuster, and lock_cycles from the event model is not affected.
+
+Settling run
+------------
+
+Its fourth update fell inside the early edge once the stand-in's fit moved the plans: at ss, 1.6 GHz the plan put the start at 211, above the lock point at 206, and the settling run read early at 211 at 15.2 ns, moved up before it came down, and gave step_agree_pct = 200 against the model, which moved down at once (``bash bench/loop ss 1.6e9``, schematic, wire = 1).
+The early edge lasts longer at ss than the 12 ns measured at tt, because the bias is slower there.
+The settling run now names vdd in its presets, with everything else carried from the probe's end as before, and keeps its three ignored updates so that the model's run of the same step stays the same.
+Rerun so, the same corner read late from its first update, walked down to 204 and 205, held lock there, and gave step_agree_pct = 0.28.
+The probes of the loop, standby and power benches name vdd too, as placed above.

@@ -49,4 +49,48 @@ At ss, 1.2 GHz, with a probe of 16 cycles that names vdd and one ignored update 
 Ten updates left two to spare.
 That run took 2,649 CPU seconds of the bench's 4,631, so until the offset is traced the walk costs more CPU than the settling run.
 
-The cause was found later, and a fix was tried and not placed: see the note on the line load and the stand-in lag.
+Cause: the interpolator's load, and the stand-in's own lag
+-----------------------------------------------------------
+
+Three runs at ss, 1.6 GHz, schematic, wire = 1, with the taps of code 208 (odd tap 13 with all sixteen legs, even tap 14) split the difference of the line:
+
+===================================================================  ===============  ===============
+Run                                                                  line_in to       line_in to
+                                                                     line_out, rise   line_out, fall
+===================================================================  ===============  ===============
+bench/line_taps.sp as it was, 4-fin inverter as the load             396.93 ps        385.71 ps
+a copy of the whole IP with the codes held by sources                401.32 ps        389.00 ps
+the line alone, line_in replayed from that copy, 1-fin load          395.11 ps        383.78 ps
+bench/line_taps.sp with the duty adjuster itself as the load         401.17 ps        389.00 ps
+===================================================================  ===============  ===============
+
+In the replayed run the taps, ev and od come within 0.26 ps of the whole IP, and the whole difference sits in the interpolator's output inverter: mix to out takes 13.0 ps in the IP against 7.4 ps.
+The adjuster's input is not one inverter: it drives its input inverter, the set stage of the falling ramp and the reset stage of the rising ramp, ten fins of gate and three wires in all, and the reset stage's 4-fin pmos swings its drain.
+The line bench's 4-fin inverter was lighter, so every fit made from it ran the interpolator about 4 ps fast at ss.
+
+The stand-in also runs behind its own fit.
+In the probes of the last clean-clone CI run, line_in to line_out at the bench's taps exceeded the fit by 2.0 to 3.0 ps rising and 2.1 to 2.6 ps falling at every corner: the input bridge reads line_in at the first time point past vdd/2, and the co-simulation adds its 1 ps output delay.
+The two errors have opposite signs, so at ff and tt they nearly cancelled, and at ss the load won by about 2 ps, which is the walk of four to six codes seen there.
+The stand-in's output also ramped over a fixed 15 ps, while the loaded interpolator's 20 to 80% edge is 12.5 ps rising and 10.2 ps falling at ss, which is part of the 1.1 ps seen from line_out to dqs.
+
+Fix, in the bench only, since the IP itself was right:
+
+* bench/line_taps.sp loads the interpolator with the duty adjuster as connected in dll_core, with its bias block, the DAC at code 32 and the pump outputs held at 0.35 V, and prints the output's 20 to 80% times. bench/pi_steps.sp, which gives the interpolator's steps as differences, and bench/tapchange.sp, whose lighter load filters a runt less, keep the 4-fin inverter.
+* bench/loop ramps the stand-in's output over the measured 20 to 80% times divided by 0.6.
+* bench/loop measures the stand-in's delay in the probe at the bench's taps, and the fit of the settling run and the plan take that lag out (``loopcheck fit`` and ``plan`` with ``--stand-in``; unit tests in meas/test_loop.cpp).
+* The logic's input bridges have no unknown band any more, which also removes the cause of the repeated log entry (doc/notes/loop-whole-start-glitch.rst).
+
+With these changes, ``bash bench/loop ss 1.6e9`` (schematic, wire = 1) planned 206 with inv 1 and a stand-in lag of 2.18 ps, the settling run dithered over 204 to 206 and held lock over 204 and 205, and the whole-IP run dithered over 204 and 205 from its first update (fb - ref +0.06 ps at 205 and -0.98 ps at 204), with a phase error of 0.42 ps; its whole-IP run took 518 CPU seconds, against 1,027 s in the last clean-clone CI run, where it walked three codes first.
+That run's step_agree_pct was 200, because the settling run's fourth update still read early at ss, 1.6 GHz (see the note on the duty adjuster after a static line output); the settling run now names vdd.
+
+Placed
+------
+
+In a clean-clone CI run of that change (commit ce7db63), all six loop runs locked (phase error 0.40 and 0.64 ps at tt, 0.75 and 0.42 ps at ss, 1.17 and 1.37 ps at ff; step_agree_pct 0.20 to 0.28), and every row but standby held; the standby bench stopped in three of its twelve runs, for reasons of its own (see the note on the standby bench at a coarse boundary), which are mended.
+With the probes naming vdd as well (see the note on the duty adjuster after a static line output), ``signoff sim signoff/strobe_dll.toml loop --corner C`` for C = tt, ss, ff (schematic, wire = 1) gave the same phase errors within 0.01 ps and step_agree_pct 0.20 to 0.28, at 1,644 to 2,580 CPU s a run against 1,851 to 3,171 s in the clean-clone CI run of commit 22f9773.
+
+The remainder is not traced.
+Only ss, 1.6 GHz started in its own dither (204 and 205).
+At the other five the whole IP read late at the settling run's last code and walked down two or three codes before it turned: tt 1.2 GHz from 361 up to 362 and down to 359, tt 1.6 GHz 113 to 110, ss 1.2 GHz 112 to 109, ff 1.2 GHz 705 to 703, ff 1.6 GHz 382 to 379.
+So the stand-in now runs one to three codes ahead of the whole IP there, where before the change it ran ahead at ss and about matched at tt and ff; the lag taken out seems larger at tt and ff than what the heavier load added.
+The walk costs 230 to 680 CPU s of whole-IP run a case against the run at ss, 1.6 GHz.
