@@ -1,0 +1,28 @@
+CPU time of the loop bench
+==========================
+
+The plan allows the loop bench 11 to 18 CPU minutes a run: 2 for the block fits and the probe, 5 to 7 for a settling run of about 100 cycles, and 4 to 9 for the whole IP from the settled state.
+The runs below are ``signoff sim signoff/strobe_dll.toml loop --corner C`` for tt, ss and ff (schematic, wire = 1), three commands at once on 8 cores, with the standby and power benches running beside them for part of the time.
+
+=========  ======  =====  ======  ==========  =====  ======
+Case       fits    probe  settle  line_start  whole  total
+=========  ======  =====  ======  ==========  =====  ======
+tt 1.2     276     141    942     76          1144   2580
+tt 1.6     249     103    743     61          712    1868
+ss 1.2     273     118    942     68          1039   2441
+ss 1.6     251     103    760     63          468    1644
+ff 1.2     284     148    939     81          697    2149
+ff 1.6     264     108    737     68          780    1957
+=========  ======  =====  ======  ==========  =====  ======
+
+All figures are CPU seconds; the whole is 12,640 s, 211 minutes, against 66 to 108 minutes in the plan.
+The clean-clone CI run of commit 22f9773 took 1,851 to 3,171 s a run.
+
+Where it goes:
+
+* The fits are the detector, line, interpolator, divider, gate, replica and receiver decks, which the event model's run of the same phase step needs. The detector deck alone is 87 to 95 s.
+* The probe was 48 cycles, 230 to 310 s in CI. It now names vdd and runs 20 cycles (see the note on the duty adjuster after a static line output), 103 to 148 s.
+* The settling run is 144 cycles, not about 100. Its lock flag, which must be set and held for two updates, set at the 15th to 17th of its 18 updates in every run above: three updates are ignored, the walk from a start five or more codes away takes five or more, and the flag then needs four reversals within eight updates, which takes eight where the dither spans three codes (tt and ff, 1.6 GHz; see the note on the three-code dither). It cannot be shortened without a stop on the logic's done that ends at a whole number of divider cycles, which the whole-IP run's presets need; that is not built.
+* The whole-IP run is 468 s where it starts in its own dither (ss, 1.6 GHz) and 697 to 1,144 s where it first walks two or three codes (see the note on the lock point of the settling run against the whole IP).
+
+Not met: the bench stays over its line in the plan by about a factor of two. What would bring it nearer is tracing the stand-in's remaining offset, so that the whole-IP run stops after about 28 cycles, and a settling run that stops on the held lock flag.
