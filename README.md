@@ -94,7 +94,7 @@ The closed loop is judged in two runs at each corner and frequency, because the 
 
 The event model (model/) then runs the same phase step: the same start codes, ignored updates and divider count, its blocks from the receiver, replica, gate, detector, divider, line and interpolator decks of the same bench invocation, and fb - ref at the start code from the probe and the line fit. `step_agree_pct` (model_agree) compares the two responses by the two numbers that describe a bang-bang loop's answer to a phase step: its dead time, the time from the step to the first update that moves the code, and its slew, the codes moved from the start by the update before the first decision that points back (the turn), over the updates from the first move to it. Codes held after the turn, where the selectors at a coarse boundary cannot follow a dither, belong to the dither and not to the step response. It is the larger of the two relative differences of the model from the settling run, in percent. A model with twice the step size is 100% off in slew, and one update more latency moves the dead time by one update in three or four; the unit test in meas/test_loop.cpp checks both, in both orders. The lock point itself is not part of this figure: the model's static error is judged by model_phase_error.
 
-Last, the whole IP on transistors runs from the settled state until it has turned: the logic raises a done signal at the falling lclk edge after the first update, from the third on, whose direction differs from the one before, and the deck stops on it; without a turn it stops after ten updates (74 input cycles). At tt, 1.6 GHz it turns at its fourth update and stops after 28 cycles; at ss, 1.2 GHz its lock point lay five codes below the settling run's, so it walks there first. Every node of the core is preset from the end of the settling run, the line from a short run of the line alone with the settling run's input replayed, and the logic from its registers, so that the run starts in the settled state and acts on its own decisions. The figure `locked` is 1 when the settling run sets and holds the lock flag and the whole-IP run shows a divider count of 8, a correction of the right sign at every update, at least one reversal, and a pump differential that moves by no more than 8 mV. `phase_error_ps` is the mean output-to-pin error over the whole dither period that the run shows, or, where the run still steps toward its own lock point and turns only once, over the two codes of that turn, which bracket the lock point. The bench prints which (`whole_dither`).
+Last, the whole IP on transistors runs from the settled state until it has turned: the logic raises a done signal at the falling lclk edge after the first update, from the third on, whose direction differs from the one before, and the deck stops on it; without a turn it stops after ten updates (74 input cycles). At tt, 1.6 GHz it turns at its fourth update and stops after 28 cycles; at ss, 1.2 GHz it walks three codes below the settling run's last code first (doc/notes/loop-stand-in-offset.rst gives the size of the offset behind such walks). Every node of the core is preset from the end of the settling run, the line from a short run of the line alone with the settling run's input replayed, and the logic from its registers, so that the run starts in the settled state and acts on its own decisions. The figure `locked` is 1 when the settling run sets and holds the lock flag and the whole-IP run shows a divider count of 8, a correction of the right sign at every update, at least one reversal, and a pump differential that moves by no more than 8 mV. `phase_error_ps` is the mean output-to-pin error over the whole dither period that the run shows, or, where the run still steps toward its own lock point and turns only once, over the two codes of that turn, which bracket the lock point. The bench prints which (`whole_dither`).
 
 ## Layout of the repository
 
