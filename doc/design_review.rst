@@ -206,7 +206,7 @@ One reviewer with the specification, the plan as changed and the earlier finding
      - With the standby gate at the line input, at tt, 1.2 GHz the first edge after the two synchroniser flops entered the line at 3T and reached dqs at 4T, so the fourth cycle had no output pulse. Five of six corner and frequency pairs failed the same way.
      - high
      - The standby gate ogate sits at the output buffer's input, after the adjuster, with an always-on twin before the replica buffer. The line keeps running in standby.
-     - ogate bench: exit within 3 input cycles of stby falling at every corner and at both crossings. Standby bench (rows standby_phase, standby_duty_low, standby_duty_high), four cycles counted from stby falling at the port: edge shift 0.26 to 0.54 ps and duty 49.70 to 50.04% at tt, ss and ff, 1.2 and 1.6 GHz.
+     - ogate bench: exit within 3 input cycles of stby falling at every corner and at both crossings. Standby bench (rows standby_phase, standby_duty_low, standby_duty_high), four cycles counted from stby falling at the port: edge shift 0.36 to 0.53 ps and duty 49.77 to 50.06% at tt, ss and ff, 1.2 and 1.6 GHz, in the clean-clone CI run of commit 915d8c1.
    * - C2
      - +-100 ps of DAC could not keep the settled code inside 4 to 59 at 60% input, 1.2 GHz, with the pump offset, pump mismatch and comparator offset added.
      - high

@@ -25,16 +25,16 @@ The pump swaps its loads and tails between its two sides every output cycle, so 
 
 signoff judges every row in one configuration, signoff/strobe_dll.toml, through the command benches listed below, and the last line of `signoff run` gives the verdict. Only a `signoff run` whose last line is SIGNOFF PASS is signed off. Rows not met yet are listed in signoff/pending with their reasons and best figures, and CI prints that list. The last sign-off run with the repaired blocks and its figures are recorded in doc/runs/signoff_repaired.rst. Block figures and the runs that made them are in doc/blocks.rst, the loop records in doc/runs/, and each design failure met on the way has a note in doc/notes/. Every figure is a schematic figure with wire loads at their stated values unless it says wire = 2, or a model figure where it says so.
 
-Figures of the last clean-clone CI run (`bash .ci/run` with an empty HOME in a fresh clone of commit 22f9773, SIGNOFF OPEN, 26 of 31 rows met). Each cell gives tt / ss / ff; where a row runs at two frequencies, 1.2 GHz then 1.6 GHz. "model" marks a figure of the event model, whose blocks were measured on transistors in the same bench run; every other figure is from a transistor run.
+Figures of the last clean-clone CI run (`bash .ci/run` with an empty HOME in a fresh clone of commit 915d8c1, exit 0, SIGNOFF OPEN, 26 of 31 rows met, faults 3 of 3, 4,062 s of wall time and 28,926 CPU seconds on 8 cores). Each cell gives tt / ss / ff; where a row runs at two frequencies, 1.2 GHz then 1.6 GHz. "model" marks a figure of the event model, whose blocks were measured on transistors in the same bench run; every other figure is from a transistor run.
 
 | Row | Limit | Bench | tt / ss / ff | Met |
 |---|---|---|---|---|
 | lock, lock_tt | locked | loop | 1, 1 / 1, 1 / 1, 1 | yes |
-| phase_error | 6 ps or less | loop | 0.40, 0.64 / 0.76, 0.41 / 1.17, 1.37 ps | yes |
+| phase_error | 6 ps or less | loop | 0.40, 0.64 / 0.75, 0.42 / 1.17, 1.36 ps | yes |
 | model_agree | 20% or less | loop | 0.21, 0.28 / 0.21, 0.28 / 0.20, 0.27% | yes |
 | line_range | 1 cell or more | line | 13.9 / 23.5 / 2.03 cells | yes |
 | line_range_wire2 | 1 cell or more | line, wire = 2 | 23.8 / 31.2 / 14.5 cells | yes |
-| lock_cycles | 1,024 or fewer | blocks (model) | 552 / 537 / 659 | yes |
+| lock_cycles | 1,024 or fewer | blocks (model) | 539 / 537 / 659 | yes |
 | lock_cycles_wire2 | 1,024 or fewer | blocks, wire = 2 (model) | 571 / 426 / 576 | yes |
 | s1_lock (own row) | 1,024 or fewer | blocks (model) | 525 / 470 / 585 | yes |
 | duty_cycles | 2,048 or fewer | dcc (model) | 81 / 84 / 501 | yes |
@@ -44,19 +44,19 @@ Figures of the last clean-clone CI run (`bash .ci/run` with an empty HOME in a f
 | phase_error_wire2 | 6 ps or less | blocks, wire = 2 (model) | 2.01 / 5.60 / 1.66 ps | yes |
 | duty_low, duty_high | 48 to 52% | duty | 49.78-50.53 / 49.40-50.78 / 49.68-50.81% | yes |
 | duty_mismatch_low, duty_mismatch_high | 48 to 52% | duty_mismatch, tt, six seeds | 13.78-61.55% | no, pending |
-| standby_phase | 6 ps or less | standby | 0.45, 0.43 / 0.58, 0.55 / 0.26, 0.31 ps | yes |
-| standby_phase_wire2 | 6 ps or less | standby, wire = 2 | 0.59, 0.66 / 1.09, 0.96 / 0.47, 0.51 ps | yes |
-| standby_duty_low, standby_duty_high | 48 to 52% | standby | 49.70-50.04% over the six runs | yes |
+| standby_phase | 6 ps or less | standby | 0.43, 0.37 / 0.50, 0.53 / 0.36, 0.38 ps | yes |
+| standby_phase_wire2 | 6 ps or less | standby, wire = 2 | 0.63, 0.73 / 0.87, 1.20 / 0.45, 0.45 ps | yes |
+| standby_duty_low, standby_duty_high | 48 to 52% | standby | 49.77-50.06% over the six runs | yes |
 | tap_pulse | 45% or more | tapchange | 49.3, 49.0 / 49.0, 48.7 / 49.4, 49.1% | yes |
 | tap_pulse_wire2 | 45% or more | tapchange, wire = 2 | 47.8, 48.4 / 48.3, 45.4 / 48.5, 48.0% | yes |
-| power | 3 mW or less | power, tt, 1.6 GHz | 0.620 mW | yes |
-| power_wire2 | 3 mW or less | power, wire = 2 | 0.710 mW | yes |
+| power | 3 mW or less | power, tt, 1.6 GHz | 0.627 mW | yes |
+| power_wire2 | 3 mW or less | power, wire = 2 | 0.712 mW | yes |
 | logic_bench | 0 failures | logic | 0 | yes |
 | logic_reset | 0 unknown | logic | 0 | yes |
 | flow_setup, flow_hold, flow_route | | flow | not built | no, pending |
 | jitter (stretch) | | | not built | pending under jitter_estimate |
 
-After that run the line fits took the duty adjuster as the interpolator's load, the loop bench's stand-in and step agreement changed, and the probes of the loop, standby and power benches name vdd (doc/notes/loop-stand-in-offset.rst, loop-step-agree-turn.rst, dcc_adj-start-mode.rst and standby_bench-coarse-boundary.rst). The changed benches were run with `signoff sim signoff/strobe_dll.toml BENCH --corner C` (schematic): loop at tt, ss and ff locked at all six corners and frequencies, with phase errors 0.40, 0.64 / 0.75, 0.42 / 1.17, 1.36 ps and model_agree 0.20 to 0.28%; power at tt gave 0.627 mW and 0.712 mW at wire = 2; standby gave 0.43, 0.37 / 0.50, 0.53 / 0.36, 0.38 ps (0.63, 0.73 / 0.87, 1.20 / 0.45, 0.45 ps at wire = 2) and duty 49.47 to 50.27% over all twelve runs. The line, blocks and tapchange benches, whose line deck now carries the adjuster, held their rows in a clean-clone CI run of the change without the probe edits (commit ce7db63); the dcc, duty, duty_mismatch and logic benches did not change.
+That commit holds the line fits with the duty adjuster as the interpolator's load, the loop's stand-in without its own lag, and probes that name vdd in the loop, standby and power benches (doc/notes/loop-stand-in-offset.rst, loop-step-agree-turn.rst, dcc_adj-start-mode.rst and standby_bench-coarse-boundary.rst). Where the CPU goes, against the plan's table, is in doc/notes/loop_bench-cpu-time.rst and the other benches' CPU notes.
 
 ## Use
 
