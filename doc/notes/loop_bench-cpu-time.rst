@@ -16,7 +16,7 @@ ff 1.6     264     108    737     68          780    1957
 =========  ======  =====  ======  ==========  =====  ======
 
 All figures are CPU seconds; the whole is 12,640 s, 211 minutes, against 66 to 108 minutes in the plan.
-The clean-clone CI run of commit 22f9773 took 1,851 to 3,171 s a run, and that of commit 915d8c1, with these changes and every other bench beside it, 1,641 to 2,839 s, 13,338 s in all; the whole CI run took 28,926 CPU seconds (482 minutes) against about 270 minutes in the plan, because CPU seconds grow when every core is busy and the other benches are over their lines as well (their own notes).
+The clean-clone CI run of commit 22f9773 took 1,851 to 3,171 s a run, and that of commit 915d8c1, with these changes and every other bench beside it, 1,641 to 2,839 s, 13,338 s in all; the whole CI run took 28,926 CPU seconds (482 minutes) against about 270 minutes in the plan, because CPU seconds grow when every core is busy (the tapchange runs, whose decks did not change, took 148 to 242 s against 144 to 198 s in the run of commit 22f9773) and the other benches are over their lines as well (their own notes).
 
 Where it goes:
 
