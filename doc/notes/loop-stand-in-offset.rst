@@ -89,7 +89,7 @@ Placed
 In a clean-clone CI run of that change (commit ce7db63), all six loop runs locked (phase error 0.40 and 0.64 ps at tt, 0.75 and 0.42 ps at ss, 1.17 and 1.37 ps at ff; step_agree_pct 0.20 to 0.28), and every row but standby held; the standby bench stopped in three of its twelve runs, for reasons of its own (see the note on the standby bench at a coarse boundary), which are mended.
 With the probes naming vdd as well (see the note on the duty adjuster after a static line output), ``signoff sim signoff/strobe_dll.toml loop --corner C`` for C = tt, ss, ff (schematic, wire = 1) gave the same phase errors within 0.01 ps and step_agree_pct 0.20 to 0.28, at 1,644 to 2,580 CPU s a run against 1,851 to 3,171 s in the clean-clone CI run of commit 22f9773.
 
-The remainder is not traced to a block, but its size is now known.
+The remainder is not traced to a block in this section, but its size is known; its cause, the divider's load on ref, which the settling deck leaves out, is in the note on the divider load in the settling deck.
 Only ss, 1.6 GHz started in its own dither (204 and 205).
 At the other five the whole IP read late at the settling run's last code and walked down two or three codes before it turned: tt 1.2 GHz from 361 up to 362 and down to 359, tt 1.6 GHz 113 to 110, ss 1.2 GHz 112 to 109, ff 1.2 GHz 705 to 703, ff 1.6 GHz 382 to 379.
 So the stand-in now runs one to three codes ahead of the whole IP there, where before the change it ran ahead at ss and about matched at tt and ff; the lag taken out seems larger at tt and ff than what the heavier load added.
@@ -116,3 +116,4 @@ At the same code, fb in the whole IP comes 0.3 to 0.65 ps after fb in the settli
 The walk of two or three codes adds to that the detector's hysteresis, 0.2 to 0.4 ps by the detector bench, since after late reads the whole IP keeps reading late down to the falling flip, and the whole-IP run starts at the top code of the settled dither.
 At ff the whole IP also read late at -0.05 ps, 0.6 ps below the bench's falling flip, where the settling run's detector, on the same transistors, read early at +0.00 ps, so part of the difference at ff sits in the detector's own decision and not in fb; that has not been split.
 
+The note on the divider load in the settling deck traces this remainder to the load that the divider puts on ref in the IP. With that load in the settling deck, the settled dithers moved onto the codes where the whole IP had turned, but the change is not placed, because the lock flag then failed at tt, 1.6 GHz for a reason in the logic.
