@@ -8,7 +8,7 @@ The replica side is the same; ref is slower in the whole IP, because there it al
 Tried: the settling deck (bench/loop_settle.sp, which the loop, standby and power probes use too) loaded ref with a copy of div8_tspc, the divider's first stage, as the gate is loaded with a copy of the line's input stage.
 The probe at tt, 1.6 GHz then read fb 0.45 ps later against ref (``LOOP_MODE=probe bash bench/loop tt 1.6e9``).
 In the clean-clone CI run of that commit (5f0f7f9, /work/clean7 on this machine) the settled dithers moved one or two codes down, onto the codes where the whole IP had turned in the run of 915d8c1: tt 1.2 GHz 359 to 361, ss 1.2 GHz 109 and 110, ff 1.2 GHz 703 and 704, ff 1.6 GHz 379 and 380, ss 1.6 GHz 204 and 205, tt 1.6 GHz 110 to 112.
-The whole-IP run at tt, 1.6 GHz started in its own dither (111, 110, 111, 110) and took 639 CPU s against 712 s.
+Every whole-IP run started in its own two-code dither (tt 359 and 360, 111 and 110; ss 109 and 110, 204 and 205; ff 704 and 703, 380 and 379) and took 552 to 756 CPU s, against 468 to 1,144 s in the run of 915d8c1, though for its first 32 minutes that CI run shared the machine with another one. Phase errors were 0.40, 0.66 / 0.73, 0.42 / 1.17, 1.37 ps.
 
 But at tt, 1.6 GHz the settling run did not hold the lock flag, so locked was 0 and the rows lock and lock_tt failed there.
 Its decisions from update 9 on ran early, early, late, late, late: the dither spans 110 to 112, and 112 is a coarse boundary (tap 7 with all sixteen legs), where the step down waits one update for the free selector, so a late decision there moves no code.

@@ -25,4 +25,4 @@ Where it goes:
 * The settling run is 144 cycles, not about 100. Its lock flag, which must be set and held for two updates, set at the 15th to 17th of its 18 updates in every run above: three updates are ignored, the walk from a start five or more codes away takes five or more, and the flag then needs four reversals within eight updates, which takes eight where the dither spans three codes (tt and ff, 1.6 GHz; see the note on the three-code dither). It cannot be shortened without a stop on the logic's done that ends at a whole number of divider cycles, which the whole-IP run's presets need; that is not built.
 * The whole-IP run is 468 s where it starts in its own dither (ss, 1.6 GHz) and 697 to 1,144 s where it first walks two or three codes (see the note on the lock point of the settling run against the whole IP).
 
-Not met: the bench stays over its line in the plan by about a factor of two. The stand-in's remaining offset is traced to the divider's load on ref (see the note on the divider load in the settling deck); with that load placed, once the lock rule meets a three-code dither, the whole-IP runs should start in their own dither and stop after 20 to 28 cycles, as the one at tt, 1.6 GHz did there.
+Not met: the bench stays over its line in the plan by about a factor of two. The stand-in's remaining offset is traced to the divider's load on ref (see the note on the divider load in the settling deck); with that load placed, once the lock rule meets a three-code dither, the whole-IP runs start in their own dither and stop after 20 to 28 cycles, as all six did there.
