@@ -181,7 +181,7 @@ These findings were read from the netlists, block figures and run records of the
      - The settling run at tt, 1.6 GHz dithered over three codes from update 9 on, where R2 expects two.
      - medium
      - Traced in the note loop-three-code-dither.
-     - Loop bench settling run at every corner, which prints its dither (dither_low, dither_high). At ss it was two codes at both frequencies (``bash bench/loop ss 1.2e9`` and ``ss 1.6e9``). With the divider's load on ref added to the settling deck, the run at tt, 1.6 GHz dithered over 110 to 112 with a hold at a coarse boundary and its lock flag never set (note loop-settle-divider-load, clean-clone CI run of commit 5f0f7f9); the change is not placed and the lock rule is listed in signoff/pending.
+     - Loop bench settling run at every corner, which prints its dither (dither_low, dither_high). At ss it was two codes at both frequencies (``bash bench/loop ss 1.2e9`` and ``ss 1.6e9``). With the divider's load on ref added to the settling deck, the run at tt, 1.6 GHz dithered over 110 to 112 with a hold at a coarse boundary and its lock flag never set (note loop-settle-divider-load, clean-clone CI run of commit 5f0f7f9); the change is not placed, and the lock rule is open in that note.
    * - L12
      - The whole-IP run was not started in the settled state. Only the pump outputs and the bias were preset, so the pump's common mode fell from 0.34 to 0.22 V in 2 ns and the output duty was 40% through the run.
      - high

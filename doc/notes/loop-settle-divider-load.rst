@@ -18,4 +18,4 @@ A detector near its flip point with noise on the edges visits three codes as wel
 
 The deck change is therefore not placed: it would have failed a row whose cause is in the logic's lock rule.
 What remains to be done, in the logic first: a lock rule that a three-code dither with a boundary hold meets (for example reversals counted over the codes visited, or the code spread of the last eight updates), with logic bench cases for both patterns, and then the divider load in the settling deck.
-The item is listed in signoff/pending under lock_flag_three_code_dither.
+It is not on signoff/pending, because with the committed deck no row fails for it; this note holds it.

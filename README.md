@@ -56,7 +56,7 @@ Figures of the last clean-clone CI run (`bash .ci/run` with an empty HOME in a f
 | flow_setup, flow_hold, flow_route | | flow | not built | no, pending |
 | jitter (stretch) | | | not built | pending under jitter_estimate |
 
-That commit holds the line fits with the duty adjuster as the interpolator's load, the loop's stand-in without its own lag, and probes that name vdd in the loop, standby and power benches (doc/notes/loop-stand-in-offset.rst, loop-step-agree-turn.rst, dcc_adj-start-mode.rst and standby_bench-coarse-boundary.rst). Where the CPU goes, against the plan's table, is in doc/notes/loop_bench-cpu-time.rst and the other benches' CPU notes. The lock rows pass with a settling deck that leaves out the divider's load on ref; with that load the settling run at tt, 1.6 GHz dithered over three codes with a hold at a coarse boundary and its lock flag never set (doc/notes/loop-settle-divider-load.rst), which signoff/pending lists as lock_flag_three_code_dither.
+That commit holds the line fits with the duty adjuster as the interpolator's load, the loop's stand-in without its own lag, and probes that name vdd in the loop, standby and power benches (doc/notes/loop-stand-in-offset.rst, loop-step-agree-turn.rst, dcc_adj-start-mode.rst and standby_bench-coarse-boundary.rst). Where the CPU goes, against the plan's table, is in doc/notes/loop_bench-cpu-time.rst and the other benches' CPU notes. The lock rows pass with a settling deck that leaves out the divider's load on ref; with that load the settling run at tt, 1.6 GHz dithered over three codes with a hold at a coarse boundary and its lock flag never set (doc/notes/loop-settle-divider-load.rst). With the committed deck no row fails for it, so it is not on signoff/pending; the note holds it until the lock rule is mended.
 
 ## Use
 
