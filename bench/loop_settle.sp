@@ -23,6 +23,10 @@ xload_cell1 line_in load_t1 vdd vdd vss dcell
 xload_cell2 load_t1 load_t2 vdd vdd vss dcell
 xload_leaf line_in vss load_leaf vdd vss tapsel_leaf
 
+* the divider's first stage as ref's load, as in the IP: without it ref rose 0.84 ps faster (20 to 80%)
+* and ref to dqs ran 0.4 to 0.5 ps faster than in the whole IP at tt, 1.6 GHz. It divides by two on its own
+xload_div ref load_s0 vdd vss div8_tspc
+
 * line and divider stand-ins and the logic, co-simulated
 aread [ref line_in pd_late cmp_high] [d_ref d_line_in d_pd_late d_cmp_high] to_logic
 actl [d_ref d_line_in d_pd_late d_cmp_high]

@@ -264,6 +264,69 @@ void s1_start(const ParameterSet& set, double clock)
            "3 duties, 2 delays, lock by " + std::to_string(slowest) + " cycles from reset");
 }
 
+// the lock point moved onto a coarse boundary (all sixteen legs on one selector): in tracking the free
+// selector stays on the tap the code came from, so every reversal of the dither moves the code at the
+// next update and the lock flag sets. A step on past the boundary waits one update for the free selector,
+// and decisions that alternate at the boundary code itself hold it there, which is its lock point. The fixed path is shifted from the lock point of a cold start by
+// whole fine steps to the nearest boundary, then by a quarter and a half step either way
+void boundary_case(const ParameterSet& set, double clock)
+{
+    Checks checks;
+    // a quarter period from the window's start, so that the search finds the same lock point after the shift
+    double base = 0.25 / clock;
+    int found = -1;
+    {
+        ClosedLoop loop(set.blocks, seeded(clock, 0.5, base));
+        loop.run_until(loop.reset_release() + 2 * lock_limit * loop.period());
+        checks.expect(loop.lock(), "no lock from the unshifted start");
+        found = loop.position();
+        finish(loop, checks);
+    }
+    int boundary = 16 * int(std::lround(found / 16.0));
+    int low = top_position, high = 0;
+    long worst = -1, other_holds = 0;
+    for (double part : {-0.5, -0.25, 0.0, 0.25, 0.5}) {
+        Setup setup = seeded(clock, 0.5, base + (found - boundary + part) * set.step);
+        std::string run = "shift " + number(part, 2) + " step";
+        try {
+            ClosedLoop loop(set.blocks, setup);
+            double release = loop.reset_release();
+            loop.run_until(release + 2 * lock_limit * loop.period());
+            double rise = loop.lock_trace().first_rise_after(release);
+            checks.expect(rise >= 0 && loop.lock_trace().held_after(rise), run + ": lock not set and held");
+            if (rise >= 0)
+                worst = std::max(worst, cycles(loop, release, rise));
+            // an update holds the decision taken at its edge and the code after that edge
+            const auto& updates = loop.updates();
+            std::size_t from = updates.size() > phase_window + 2 ? updates.size() - phase_window : 2;
+            long reversal_holds = 0;
+            for (std::size_t i = from; i < updates.size(); ++i) {
+                int came = updates[i - 1].position - updates[i - 2].position;
+                int asked = updates[i].late ? -1 : 1;
+                bool held = updates[i].position == updates[i - 1].position;
+                reversal_holds += held && came == -asked;
+                other_holds += held && came != -asked;
+                low = std::min(low, updates[i].position);
+                high = std::max(high, updates[i].position);
+            }
+            checks.expect(reversal_holds == 0, run + ": " + std::to_string(reversal_holds) +
+                                                   " reversals right after a step moved no code in the last 48 "
+                                                   "updates");
+            checks.expect(std::abs(loop.position() - boundary) <= 2,
+                          run + ": tracking at " + std::to_string(loop.position()) + ", boundary at " +
+                              std::to_string(boundary));
+            finish(loop, checks);
+        } catch (const std::exception& error) {
+            checks.expect(false, run + ": " + error.what());
+        }
+    }
+    report("boundary_dither " + label(set, clock), checks,
+           "lock point at the boundary " + std::to_string(boundary) + ", codes " + std::to_string(low) + " to " +
+               std::to_string(high) + " over the last 48 updates, every reversal after a step taken, " +
+               std::to_string(other_holds) + " other decisions held at the boundary, lock by " +
+               std::to_string(worst) + " cycles from reset");
+}
+
 // a line of 1 ps cells leaves no lock point between cells 6 and 58 for fb between T/8 and 3T/8
 void cal_fail_case(const ParameterSet& set, double clock)
 {
@@ -768,7 +831,10 @@ void code_override(ClosedLoop& loop, Checks& checks, std::string& summary)
         int distance = std::abs(target - loop.position());
         loop.write(logicbench::override_code, word);
         std::size_t from = loop.updates().size();
-        loop.run_cycles((distance + 8) * cycles_per_update);
+        // one step an update, one update more at each coarse boundary crossed (the free selector moves
+        // only when a step asks for it in tracking), then the code snapshot's handshake into reg_clk
+        int boundaries = distance / 16 + 1;
+        loop.run_cycles((distance + boundaries + 8) * cycles_per_update);
         const auto& updates = loop.updates();
         bool single_steps = true;
         for (std::size_t i = from + 1; i < updates.size(); ++i)
@@ -936,6 +1002,10 @@ int main(int argc, char** argv)
     for (const auto& set : sets)
         for (double clock : {1.2e9, 1.4e9, 1.6e9})
             s1_start(set, clock);
+
+    for (const auto& set : sets)
+        for (double clock : {1.2e9, 1.6e9})
+            boundary_case(set, clock);
 
     for (double clock : {1.2e9, 1.6e9})
         cal_fail_case(tt, clock);

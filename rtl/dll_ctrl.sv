@@ -171,6 +171,7 @@ module dll_ctrl (
     logic [4:0] odd_idx;
     logic [4:0] w_odd;
     logic       last_up;
+    logic       pending;     // a step asked for at the last rising edge that the weight could not make
     logic       sel_reset;
 
     wire [6:0]  tap_even     = {even_idx, 1'b0};
@@ -209,7 +210,7 @@ module dll_ctrl (
     logic [10:0] hold_position_next;
     logic        gate_en_next, sel_reset_next;
     logic [4:0]  w_odd_next;
-    logic        last_up_next;
+    logic        last_up_next, pending_next;
     logic        step_up, step_down, coarse_up;
 
     // reversals among the last eight decisions, the new one included
@@ -274,6 +275,7 @@ module dll_ctrl (
         sel_reset_next     = 1'b0;
         w_odd_next         = w_odd;
         last_up_next       = last_up;
+        pending_next       = 1'b0;
         step_up            = 1'b0;
         step_down          = 1'b0;
         coarse_up          = 1'b0;
@@ -424,12 +426,15 @@ module dll_ctrl (
         // weight moves at the rising edge only
         if (coarse_up) begin
             last_up_next = 1'b1;
+            pending_next = !can_up;
             if (can_up) w_odd_next = odd_high ? 5'(LEGS) : 5'd0;
         end else if (step_up) begin
             last_up_next = 1'b1;
+            pending_next = !can_up;
             if (can_up) w_odd_next = odd_high ? w_odd + 5'd1 : w_odd - 5'd1;
         end else if (step_down) begin
             last_up_next = 1'b0;
+            pending_next = !can_down;
             if (can_down) w_odd_next = odd_high ? w_odd - 5'd1 : w_odd + 5'd1;
         end
     end
@@ -455,6 +460,7 @@ module dll_ctrl (
             sel_reset     <= 1'b1;
             w_odd         <= 5'd0;
             last_up       <= 1'b1;
+            pending       <= 1'b0;
             recent[0]     <= 11'd0;
             recent[1]     <= 11'd0;
             recent[2]     <= 11'd0;
@@ -478,12 +484,19 @@ module dll_ctrl (
             sel_reset     <= sel_reset_next;
             w_odd         <= w_odd_next;
             last_up       <= last_up_next;
+            pending       <= pending_next;
             recent[0]     <= position;
             recent[1]     <= recent[0];
             recent[2]     <= recent[1];
         end
 
-    // the selector without weight moves on the falling edge, to the tap past the weighted one
+    // the selector without weight moves on the falling edge, to the tap past the weighted one in the
+    // direction of the last step. In search it moves ahead at once, so that a coarse step comes every
+    // update. In tracking and standby it stays on the tap the code came from, so that a reversal at a
+    // coarse boundary, the next move of a dither, steps at the next update; it moves only after a step
+    // that the weight could not make, which costs a walk one update at each coarse boundary
+    wire sel_ahead = (state != S_TRACK && state != S_STBY) || pending;
+
     always_ff @(negedge lclk or negedge lrst_n)
         if (!lrst_n) begin
             even_idx <= 6'(FIRST_CELL >> 1);
@@ -491,12 +504,12 @@ module dll_ctrl (
         end else if (sel_reset) begin
             even_idx <= 6'(FIRST_CELL >> 1);
             odd_idx  <= 5'(FIRST_CELL >> 1);
-        end else if (w_odd == 5'd0) begin
+        end else if (sel_ahead && w_odd == 5'd0) begin
             if (last_up && even_idx != 6'd32)
                 odd_idx <= even_idx[4:0];
             else if (!last_up && even_idx != 6'd0)
                 odd_idx <= 5'(even_idx - 6'd1);
-        end else if (w_odd == 5'(LEGS))
+        end else if (sel_ahead && w_odd == 5'(LEGS))
             even_idx <= last_up ? {1'b0, odd_idx} + 6'd1 : {1'b0, odd_idx};
 
     // continuous decode, so that an output never passes through an all-zero value
