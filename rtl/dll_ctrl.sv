@@ -491,11 +491,12 @@ module dll_ctrl (
         end
 
     // the selector without weight moves on the falling edge, to the tap past the weighted one in the
-    // direction of the last step. In search it moves ahead at once, so that a coarse step comes every
-    // update. In tracking and standby it stays on the tap the code came from, so that a reversal at a
-    // coarse boundary, the next move of a dither, steps at the next update; it moves only after a step
-    // that the weight could not make, which costs a walk one update at each coarse boundary
-    wire sel_ahead = (state != S_TRACK && state != S_STBY) || pending;
+    // direction of the last step. In search, and in tracking after three decisions the same way, it moves
+    // ahead at once, so that a walk steps every update. Otherwise in tracking and standby it stays on the
+    // tap the code came from, so that a reversal at a coarse boundary, the next move of a dither of two or
+    // three codes, steps at the next update, and it moves only after a step that the weight could not make
+    wire walking   = hist_valid[2:0] == 3'b111 && (dir_hist[2:0] == 3'b000 || dir_hist[2:0] == 3'b111);
+    wire sel_ahead = (state != S_TRACK && state != S_STBY) || walking || pending;
 
     always_ff @(negedge lclk or negedge lrst_n)
         if (!lrst_n) begin
