@@ -1,9 +1,11 @@
 dcc_cmp offset after auto-zero, decision time, kickback and hold
 * defaults, overridden by values given to the header
-.param seed=0 hold=0
+* the search spans +-8 mV, about three sigma of the auto-zeroed offset under mismatch, and a wider
+* one takes sar_step=16m nstrobe=10
+.param seed=0 hold=0 nstrobe=8 sar_step=4m
 .include header.sp
 .include cells.sp
-.param vcm=0.34 t_az=12n t_release={t_az+5n} tstrobe=5n nstrobe=10
+.param vcm=0.34 t_az=12n t_release={t_az+5n} tstrobe=5n
 .param t_first={hold > 0 ? 1 : t_release+1n}
 
 Vdd vdd 0 {vdd}
@@ -29,10 +31,10 @@ Cw_clk_mid clk_mid vss {0.15f*wire}
 Cw_clk clk vss {1f*wire}
 
 * offset by successive approximation: after each decision the differential
-* input moves against it by a step that halves every strobe, from 16 mV
+* input moves against it by a step that halves every strobe, from sar_step
 Csar vtest 0 1p
 Vwin win 0 pulse(0 1 {t_first+0.5n} 50p 50p 0.85n {tstrobe})
-Bsar 0 vtest i=v(win)*(v(dec_sar) > {vdd/2} ? -1 : 1)*1p*16m/0.9n*pow(0.5, max(0, floor((time - {t_first})/{tstrobe})))
+Bsar 0 vtest i=v(win)*(v(dec_sar) > {vdd/2} ? -1 : 1)*1p*{sar_step}/0.9n*pow(0.5, max(0, floor((time - {t_first})/{tstrobe})))
 Bsp sp 0 v={vcm} + v(disturb) + v(vtest)/2
 Bsn sn 0 v={vcm} - v(vtest)/2
 Rsp sp vp_sar 5k
@@ -71,6 +73,7 @@ Nn5 dec_kick_load dec_kick vss vss nmos_rvt l=20n nfin=2
 .ic v(vtest)=0 v(vp_kick)={vcm+0.5m} v(vn_kick)={vcm-0.5m}
 .options method=trap
 .csparam seed={seed} hold={hold} t_az={t_az} t_first={t_first} tstrobe={tstrobe} nstrobe={nstrobe}
+.csparam sar_step={sar_step}
 .csparam cscale={cscale}
 
 .control
@@ -111,7 +114,8 @@ if hold > 0
   quit
 end
 
-let tstop = t_first + nstrobe*tstrobe
+* the run ends once the last step is in and the last decision has been read
+let tstop = t_first + (nstrobe - 1)*tstrobe + 2n
 tran 1p $&tstop
 let half = v(vdd)[0]/2
 
@@ -119,7 +123,10 @@ let half = v(vdd)[0]/2
 let t_end = tstop - 0.1n
 meas tran vtest_end find v(vtest) at=$&t_end
 let cmp_offset_mv = vtest_end*1e3
-let cmp_resolution_mv = 16*(0.5^(nstrobe - 1))
+let cmp_resolution_mv = sar_step*1e3*(0.5^(nstrobe - 1))
+
+* every decision the same way leaves the input at the sum of the steps, and the threshold lies beyond it
+let cmp_search_railed = abs(cmp_offset_mv) gt sar_step*1e3*(2 - 0.5^(nstrobe - 2))
 
 * residual of the 20 mV disturbance on the latch inputs when az falls
 let lat_sar = v(xsar.lat_p) - v(xsar.lat_n)
@@ -195,6 +202,7 @@ let cmp_kick_az_diff_mv = (kaz_after - kaz_before)*1e3
 
 echo "cmp_offset_mv = $&cmp_offset_mv"
 echo "cmp_resolution_mv = $&cmp_resolution_mv"
+echo "cmp_search_railed = $&cmp_search_railed"
 echo "cmp_az_settle_mv = $&cmp_az_settle_mv"
 echo "cmp_pre_gain = $&cmp_pre_gain"
 echo "cmp_delay_ps = $&cmp_delay_ps"
