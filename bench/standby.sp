@@ -3,7 +3,7 @@ standby exit, line to output buffer on transistors
 .include cells.sp
 .include levels.sp
 .include standby_params.sp
-.options method=trap abstol=1e-10
+.options method=trap abstol=1e-10 klu
 
 Vdd vdd 0 {vdd}
 Vss vss 0 0
