@@ -31,7 +31,7 @@ xload_div ref load_s0 vdd vss div8_tspc
 aread [ref line_in pd_late cmp_high] [d_ref d_line_in d_pd_late d_cmp_high] to_logic
 actl [d_ref d_line_in d_pd_late d_cmp_high]
 + [d_line_out d_ld d_inv d_gate_en d_pump_eq d_dac5 d_dac4 d_dac3 d_dac2 d_dac1 d_dac0 d_cmp_clk
-+ d_cmp_az d_gate_stby d_frozen] ctl
++ d_cmp_az d_gate_stby d_frozen d_done] ctl
 aline [d_line_out] [line_out] from_line
 adrive [d_ld d_inv d_gate_en d_pump_eq d_dac5 d_dac4 d_dac3 d_dac2 d_dac1 d_dac0 d_cmp_clk d_cmp_az
 + d_gate_stby d_frozen] [ld inv gate_en pump_eq dac5 dac4 dac3 dac2 dac1 dac0 cmp_clk cmp_az gate_stby
@@ -39,9 +39,15 @@ adrive [d_ld d_inv d_gate_en d_pump_eq d_dac5 d_dac4 d_dac3 d_dac2 d_dac1 d_dac0
 .model ctl d_cosim simulation="ivlng" sim_args=["ctl"] delay=1e-12
 .include bridges.sp
 
-.save v(ckp) v(ckn) v(dqs) v(ref) v(line_in) v(xcore.fb) v(xcore.vp) v(xcore.vn) v(line_out) v(pd_late) v(cmp_clk)
+* done ends the settling run: its ramp ends on a breakpoint, the end of a divider cycle, and the first time
+* point above 0.99 V is that breakpoint (bench/verilog/loop_settle.sv). It drives nothing
+astop [d_done] [done] to_stop
+.model to_stop dac_bridge(out_low=0 out_high=1 t_rise=20p t_fall=20p)
+
+.save v(ckp) v(ckn) v(dqs) v(ref) v(line_in) v(xcore.fb) v(xcore.vp) v(xcore.vn) v(line_out) v(pd_late) v(cmp_clk) v(done)
 .tran 1p {tstop} uic
 .control
+stop when v(done) > 0.99
 run
 set wr_singlescale
 set wr_vecnames

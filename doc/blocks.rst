@@ -35,7 +35,7 @@ Coarse-tap change
 
 Run: ``bash bench/tapchange CORNER FIN`` at 1.2 and 1.6 GHz with 50% input duty. The line, selectors and interpolator are on transistors (1,396 transistors with the bench drivers), loaded by the duty adjuster input. Each code bit that moves is driven by a source standing for a flop of the logic, through an inverter of 2 fins and a route of {1f*wire}, and the selects that never move are tied.
 
-The codes follow dll_ctrl.sv from cell 6. Two search steps move the whole weight from t6 to t7 and from t7 to t8, each followed by the freed selector advancing two taps (even t6 to t8, odd t7 to t9). Tracking then moves one leg onto t9, moves it back, returns the odd select from t9 to t7 and moves one leg onto t7, which crosses the coarse boundary at t8 in both directions. A first short run with the codes held finds where each tap pair splits at the interpolator inputs. Each whole-weight move is then centred between the two edges it splits, the first between rising edges and the second between falling edges or the other way round. The idle input periods between lclk edges are left out (doc/notes/tapchange-idle-periods.rst). Every output pulse after the first edge reaches t64 is measured.
+The codes follow dll_ctrl.sv from cell 6. Two search steps move the whole weight from t6 to t7 and from t7 to t8, each followed by the freed selector advancing two taps (even t6 to t8, odd t7 to t9). Tracking then moves one leg onto t9, moves it back, returns the odd select from t9 to t7 and moves one leg onto t7, which crosses the coarse boundary at t8 in both directions. In tracking the odd select leaves t9 only on the falling lclk edge after a further step down is asked for, and the leg moves at the next rising edge (doc/notes/dll_ctrl-boundary-reversal.rst), which is the order of moves used here. A first short run with the codes held finds where each tap pair splits at the interpolator inputs. Each whole-weight move is then centred between the two edges it splits, the first between rising edges and the second between falling edges or the other way round. The idle input periods between lclk edges are left out (doc/notes/tapchange-idle-periods.rst). Every output pulse after the first edge reaches t64 is measured.
 
 ==========  ===============  ===============  ===============  ===============
 Corner      1.6 GHz          1.2 GHz          1.6 GHz,         1.2 GHz,

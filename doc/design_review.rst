@@ -180,8 +180,8 @@ These findings were read from the netlists, block figures and run records of the
    * - L11
      - The settling run at tt, 1.6 GHz dithered over three codes from update 9 on, where R2 expects two.
      - medium
-     - Traced in the note loop-three-code-dither.
-     - Loop bench settling run at every corner, which prints its dither (dither_low, dither_high). At ss it was two codes at both frequencies (``bash bench/loop ss 1.2e9`` and ``ss 1.6e9``). With the divider's load on ref added to the settling deck, the run at tt, 1.6 GHz dithered over 110 to 112 with a hold at a coarse boundary and its lock flag never set (note loop-settle-divider-load, clean-clone CI run of commit 5f0f7f9); the change is not placed, and the lock rule is open in that note.
+     - Traced in the note loop-three-code-dither: the stand-in's timing error and the detector's hysteresis put a code inside the detector's flip band. A three-code dither with its upper or lower code on a coarse boundary also held one update there, because the free selector had already moved ahead, and then the lock flag never set. In tracking the free selector now stays on the tap the code came from unless three decisions went the same way (note dll_ctrl-boundary-reversal), and the settling deck loads ref with the divider's first stage (note loop-settle-divider-load).
+     - Logic bench case boundary_dither at tt, ss and ff, 1.2 and 1.6 GHz (fails on the earlier logic, passes now). Loop bench settling run at every corner and both frequencies in CI, which prints its dither (dither_low, dither_high) and needs the lock flag set and held.
    * - L12
      - The whole-IP run was not started in the settled state. Only the pump outputs and the bias were preset, so the pump's common mode fell from 0.34 to 0.22 V in 2 ns and the output duty was 40% through the run.
      - high

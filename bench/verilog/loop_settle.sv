@@ -2,7 +2,7 @@
 
 module loop_settle (
     input  logic [3:0]  pins,
-    output logic [14:0] drive
+    output logic [15:0] drive
 );
 
     logic ref_clk, line_in, pd_late, cmp_high;
@@ -11,12 +11,34 @@ module loop_settle (
     `include "loop_ctl.svh"
 
     assign {ref_clk, line_in, pd_late, cmp_high} = pins;
-    assign drive = {line_out, ld, inv, gate_en, pump_eq, dac, cmp_clk, cmp_az, gate_stby, frozen};
+    logic done = 1'b0;
+    assign drive = {line_out, ld, inv, gate_en, pump_eq, dac, cmp_clk, cmp_az, gate_stby, frozen, done};
 
     line_beh line (.in(line_in), .sel_even, .sel_odd, .therm, .out(line_out));
     div8_beh #(.DELAY(`DIV_DELAY)) div (.clk(ref_clk), .lclk, .ld);
 
     `include "preset.vh"
     `include "loop_log.svh"
+
+`ifdef STOP_CYCLE_PS
+    // done for the settling run: once the lock flag has been read high at three updates in a row (set and
+    // held for two), done rises so that its ramp, 1 ps of co-simulation delay and 20 ps of bridge, ends at
+    // the end of that divider cycle, a whole number of STOP_CYCLE_PS (eight input periods) from time 0,
+    // where the deck stops. The run's presets start the divider at count 7, so it ends at count 7 too
+    integer locked_updates = 0;
+    real    stop_at = 0.0;
+    integer done_file;
+    initial done_file = $fopen("done.txt");
+    always @(posedge lclk) begin
+        #2;
+        locked_updates = lock ? locked_updates + 1 : 0;
+        if (locked_updates == 3 && stop_at == 0.0) begin
+            stop_at = $ceil(($realtime + 25.0) / `STOP_CYCLE_PS) * `STOP_CYCLE_PS;
+            $fdisplay(done_file, "done_s = %0.9e", stop_at * 1e-12);
+            $fflush(done_file);
+            #(stop_at - $realtime - 21.0) done = 1'b1;
+        end
+    end
+`endif
 
 endmodule

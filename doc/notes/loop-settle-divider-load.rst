@@ -18,4 +18,6 @@ A detector near its flip point with noise on the edges visits three codes as wel
 
 The deck change is therefore not placed: it would have failed a row whose cause is in the logic's lock rule.
 What remains to be done, in the logic first: a lock rule that a three-code dither with a boundary hold meets (for example reversals counted over the codes visited, or the code spread of the last eight updates), with logic bench cases for both patterns, and then the divider load in the settling deck.
-It is not on signoff/pending, because with the committed deck no row fails for it; this note holds it.
+
+Placed after the logic was changed: in tracking the free selector stays on the tap the code came from unless three decisions went the same way, so the reversal at 112 steps at the next update and the dither of 110 to 112 reads early, early, late, late, which meets four reversals among eight decisions (see the note on a reversal at a coarse boundary).
+The settling deck loads ref with the divider's first stage again.
