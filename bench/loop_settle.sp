@@ -39,15 +39,18 @@ adrive [d_ld d_inv d_gate_en d_pump_eq d_dac5 d_dac4 d_dac3 d_dac2 d_dac1 d_dac0
 .model ctl d_cosim simulation="ivlng" sim_args=["ctl"] delay=1e-12
 .include bridges.sp
 
-* done ends the settling run: its ramp ends on a breakpoint, the end of a divider cycle, and the first time
-* point above 0.99 V is that breakpoint (bench/verilog/loop_settle.sv). It drives nothing
+* end of the settling run: done from the logic, and a grid whose 1 ps ramps end exactly on every eighth
+* input period, where the divider is at count 7. A bridge ramp sets no breakpoint at its end, so done alone
+* stopped the run up to one time step late. Neither drives anything
 astop [d_done] [done] to_stop
 .model to_stop dac_bridge(out_low=0 out_high=1 t_rise=20p t_fall=20p)
+Vgrid grid 0 pulse(0 1 {8/fin-1p} 1p 1p {4/fin} {8/fin})
+Rgrid grid 0 1k
 
-.save v(ckp) v(ckn) v(dqs) v(ref) v(line_in) v(xcore.fb) v(xcore.vp) v(xcore.vn) v(line_out) v(pd_late) v(cmp_clk) v(done)
+.save v(ckp) v(ckn) v(dqs) v(ref) v(line_in) v(xcore.fb) v(xcore.vp) v(xcore.vn) v(line_out) v(pd_late) v(cmp_clk) v(done) v(grid)
 .tran 1p {tstop} uic
 .control
-stop when v(done) > 0.99
+stop when v(done) > 0.99 when v(grid) > 0.99
 run
 set wr_singlescale
 set wr_vecnames

@@ -21,10 +21,10 @@ module loop_settle (
     `include "loop_log.svh"
 
 `ifdef STOP_CYCLE_PS
-    // done for the settling run: once the lock flag has been read high at three updates in a row (set and
-    // held for two), done rises so that its ramp, 1 ps of co-simulation delay and 20 ps of bridge, ends at
-    // the end of that divider cycle, a whole number of STOP_CYCLE_PS (eight input periods) from time 0,
-    // where the deck stops. The run's presets start the divider at count 7, so it ends at count 7 too
+    // done for the settling run, once the lock flag has been read high at three updates in a row (set and
+    // held for two). The deck stops at the next end of a divider cycle, a whole number of STOP_CYCLE_PS
+    // (eight input periods) from time 0, after done is high; the run's presets start the divider at count 7,
+    // so it ends at count 7 too. done rises 30 ps before that end, clear of the cycle ends on either side
     integer locked_updates = 0;
     real    stop_at = 0.0;
     integer done_file;
@@ -33,10 +33,10 @@ module loop_settle (
         #2;
         locked_updates = lock ? locked_updates + 1 : 0;
         if (locked_updates == 3 && stop_at == 0.0) begin
-            stop_at = $ceil(($realtime + 25.0) / `STOP_CYCLE_PS) * `STOP_CYCLE_PS;
+            stop_at = $ceil(($realtime + 40.0) / `STOP_CYCLE_PS) * `STOP_CYCLE_PS;
             $fdisplay(done_file, "done_s = %0.9e", stop_at * 1e-12);
             $fflush(done_file);
-            #(stop_at - $realtime - 21.0) done = 1'b1;
+            #(stop_at - $realtime - 30.0) done = 1'b1;
         end
     end
 `endif
