@@ -165,8 +165,8 @@ These findings were read from the netlists, block figures and run records of the
    * - L8
      - On a 2-core machine the loop bench alone was about 108 CPU minutes and the plan's benches would take CI past 120 minutes.
      - high
-     - A CPU line for every bench in the plan. Each bench prints its CPU time and CI prints the total.
-     - CI's printed total (closing record of each landing).
+     - A CPU line for every bench in the plan. Each bench prints its CPU time and CI prints the total, the fault reruns included.
+     - CI's printed total: 448 CPU minutes in the clean-clone CI run of commit 13575b9 (389 in that of commit e65ccf9 on a less loaded machine) against about 270 in the plan, so not met; the loop bench took 212 (179) minutes of it against its 93 (doc/notes/loop_bench-cpu-time.rst and the other benches' CPU notes).
    * - L9
      - The DAC was 126 unit devices, about a third of the settling run's transistors, for no electrical gain in a schematic simulation.
      - low
@@ -216,7 +216,7 @@ One reviewer with the specification, the plan as changed and the earlier finding
      - The CPU table was short by about 80 minutes.
      - high
      - Table recomputed at about 270 CPU minutes, and the model's benches split (line, dcc, blocks) so that each fault reruns a short bench.
-     - CI's printed CPU total.
+     - CI's printed CPU total, over the table (see L8).
    * - C4
      - In lock the pump rested at the comparator's threshold, so the analog path carried gm times the comparator offset, which standby dropped. On entry the gate closed 20 to 30 cycles before the logic equalised the pump.
      - medium

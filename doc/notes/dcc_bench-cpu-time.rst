@@ -60,3 +60,5 @@ The bench stays about four times over its line.
 The adjuster and pump decks hold about three quarters of the time and were not shortened.
 The adjuster's 64 codes feed the edge check (adj_meas_failed) and the ramp margins at every code, and the pump's 16 released cycles feed the fit of its leak.
 The adjuster deck alone takes more than twice the minute that the plan allows.
+
+In the clean-clone CI run of commit e65ccf9 the dcc bench took 566 s over tt, ss and ff against 684 s in the CI run of commit 915d8c1, with duty_cycles 81, 84 and 501 as before, and is still about three times its line.

@@ -63,6 +63,8 @@ Its decks are those of the CI runs, and it gave their figures to every printed d
 It took 1,302 CPU seconds (sweeps 54 to 85 s, closed runs 118 to 167 s), against 1,154 s and 1,339 s in the CI runs of commits 915d8c1 and 5f0f7f9.
 No run of duty_mismatch was made before the change.
 
+In the clean-clone CI run of commit e65ccf9, with every other bench beside it, duty took 1,781 s over tt, ss and ff against 2,401 s in the CI run of commit 915d8c1, and duty_mismatch 1,071 s against 1,154 s, with the same figures (duty 49.41 to 50.81% over the three corners, mismatch 13.78 and 61.55%).
+
 Not met
 -------
 

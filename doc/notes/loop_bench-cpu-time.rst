@@ -22,7 +22,26 @@ Where it goes:
 
 * The fits are the detector, line, interpolator, divider, gate, replica and receiver decks, which the event model's run of the same phase step needs. The detector deck alone is 87 to 95 s.
 * The probe was 48 cycles, 230 to 310 s in CI. It now names vdd and runs 20 cycles (see the note on the duty adjuster after a static line output), 103 to 148 s.
-* The settling run is 144 cycles, not about 100. Its lock flag, which must be set and held for two updates, set at the 15th to 17th of its 18 updates in every run above: three updates are ignored, the walk from a start five or more codes away takes five or more, and the flag then needs four reversals within eight updates, which takes eight where the dither spans three codes (tt and ff, 1.6 GHz; see the note on the three-code dither). It cannot be shortened without a stop on the logic's done that ends at a whole number of divider cycles, which the whole-IP run's presets need; that is not built.
+* The settling run is 144 cycles, not about 100. Its lock flag, which must be set and held for two updates, set at the 15th to 17th of its 18 updates in every run above: three updates are ignored, the walk from a start five or more codes away takes five or more, and the flag then needs four reversals within eight updates, which takes eight where the dither spans three codes (tt and ff, 1.6 GHz; see the note on the three-code dither). It could not be shortened without a stop on the logic's done that ends at a whole number of divider cycles, which the whole-IP run's presets need, and that was not built yet.
 * The whole-IP run is 468 s where it starts in its own dither (ss, 1.6 GHz) and 697 to 1,144 s where it first walks two or three codes (see the note on the lock point of the settling run against the whole IP).
 
-Not met: the bench stays over its line in the plan by about a factor of two. The stand-in's remaining offset is traced to the divider's load on ref (see the note on the divider load in the settling deck); with that load placed, once the lock rule meets a three-code dither, the whole-IP runs start in their own dither and stop after 20 to 28 cycles, as all six did there.
+Then three changes went in together: the settling deck loads ref with the divider's first stage (see the note on the divider load in the settling deck), dll_ctrl lets a dither reverse at a coarse boundary at the next update (see the note on a reversal at a coarse boundary), and the settling run stops at the end of the divider cycle in which the lock flag has been read at three updates in a row, at 160 cycles at most, from a start 4 or more fine steps away (see the note on the stop of the settling run).
+In the clean-clone CI run of commit e65ccf9, with every other bench beside it, the runs took:
+
+=========  ====  =====  ==============  ==========  =====  =====
+Case       fits  probe  settle          line_start  whole  total
+=========  ====  =====  ==============  ==========  =====  =====
+tt 1.2     260   126    957 (160 cyc.)  80          645    2070
+tt 1.6     241   94     720 (152 cyc.)  66          486    1607
+ss 1.2     258   120    829 (136 cyc.)  79          594    1881
+ss 1.6     236   103    720 (144 cyc.)  66          446    1570
+ff 1.2     267   125    787 (128 cyc.)  79          706    1963
+ff 1.6     239   100    671 (136 cyc.)  71          543    1625
+=========  ====  =====  ==============  ==========  =====  =====
+
+The six took 10,715 s (179 minutes) against 13,338 s in the CI run of commit 915d8c1.
+Every whole-IP run started in its own two-code dither and stopped at its third update, about 20 cycles in, so the walk of two or three codes is gone; the whole-IP runs took 446 to 706 s against 468 to 1,144 s.
+The settling runs gained little, because the lock flag needs eight updates with decisions both ways where the dither spans three codes (tt, 1.6 GHz) and the start at tt, 1.2 GHz lay 8 codes from its planned lock point of 360 (368, the nearest start with a coarse boundary on the way), so that run went to its bound.
+
+Not met: the bench is still about twice its line in the plan (66 to 108 minutes).
+The plan's 5 to 7 minutes for a settling run of about 100 cycles and 4 to 9 minutes for the whole IP hold for those lengths at the measured rate, but the settling runs need 128 to 160 cycles for the three ignored updates, the walk and the lock flag, and the fits and probe take 330 to 390 s a run against the plan's 120 s.

@@ -103,9 +103,11 @@ tt 1.6 GHz wire 2  0.730, 0.731    50.271, 50.267    50.273, 50.269
 The first value is of commit 904388d and the second of commit 79f802f.
 The shift moves with the dither offset, which is half the interpolator step from the 1.6 GHz line fit, and the duty with the duty corrector's start state.
 
+In the clean-clone CI run of commit e65ccf9 (every corner, with every other bench beside it) the twelve cases took 3,951 s against 6,079 s in the CI run of commit 915d8c1: 382 to 440 s at 1.2 GHz, whose cases ran the line runs, and 225 to 276 s at 1.6 GHz, whose cases copied them.
+Every dac code fell inside the short sweep, every exit window held four output edges, and every row was met (standby_phase 0.36 to 0.51 ps, 0.42 to 1.20 ps at wire = 2, duty 49.77 to 50.06%).
+
 Open items
 ----------
 
-A case still takes more than the plan allows, because the exit run alone is above 280 s at 1.2 GHz.
-Neither ss nor ff was run with these changes, so the dac code inside the short sweep and the four output edges in the window of the shortened exit run are not yet seen there, and neither is KLU on the exit deck.
-The mismatch seed was not run.
+A case at 1.2 GHz still takes more than the plan allows: its exit run took 214 to 268 s in that CI run, and the case also runs the line runs for both frequencies. The bench took 66 minutes against the 50 of the plan.
+The mismatch seed, which runs outside CI, was not run with these changes.

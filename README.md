@@ -25,38 +25,54 @@ The pump swaps its loads and tails between its two sides every output cycle, so 
 
 signoff judges every row in one configuration, signoff/strobe_dll.toml, through the command benches listed below, and the last line of `signoff run` gives the verdict. Only a `signoff run` whose last line is SIGNOFF PASS is signed off. Rows not met yet are listed in signoff/pending with their reasons and best figures, and CI prints that list. The last sign-off run with the repaired blocks and its figures are recorded in doc/runs/signoff_repaired.rst. Block figures and the runs that made them are in doc/blocks.rst, the loop records in doc/runs/, and each design failure met on the way has a note in doc/notes/. Every figure is a schematic figure with wire loads at their stated values unless it says wire = 2, or a model figure where it says so.
 
-Figures of the last clean-clone CI run (`bash .ci/run` with an empty HOME in a fresh clone of commit 915d8c1, exit 0, SIGNOFF OPEN, 26 of 31 rows met, faults 3 of 3, 4,062 s of wall time and 28,926 CPU seconds on 8 cores). Each cell gives tt / ss / ff; where a row runs at two frequencies, 1.2 GHz then 1.6 GHz. "model" marks a figure of the event model, whose blocks were measured on transistors in the same bench run; every other figure is from a transistor run.
+Figures of the last clean-clone CI run (`bash .ci/run` with an empty HOME in a fresh clone of commit 13575b9, exit 0, SIGNOFF OPEN, 26 of 31 rows met, faults 3 of 3, 3,690 s of wall time and 26,855 CPU seconds on 8 cores, fault reruns included; the run of commit e65ccf9 gave the same row figures). Each cell gives tt / ss / ff; where a row runs at two frequencies, 1.2 GHz then 1.6 GHz. "model" marks a figure of the event model, whose blocks were measured on transistors in the same bench run; every other figure is from a transistor run.
 
 | Row | Limit | Bench | tt / ss / ff | Met |
 |---|---|---|---|---|
 | lock, lock_tt | locked | loop | 1, 1 / 1, 1 / 1, 1 | yes |
-| phase_error | 6 ps or less | loop | 0.40, 0.64 / 0.75, 0.42 / 1.17, 1.36 ps | yes |
-| model_agree | 20% or less | loop | 0.21, 0.28 / 0.21, 0.28 / 0.20, 0.27% | yes |
+| phase_error | 6 ps or less | loop | 0.40, 0.67 / 0.73, 0.42 / 1.18, 1.37 ps | yes |
+| model_agree | 20% or less | loop | 0.16, 0.28 / 0.22, 2.78 / 0.21, 0.21% | yes |
 | line_range | 1 cell or more | line | 13.9 / 23.5 / 2.03 cells | yes |
 | line_range_wire2 | 1 cell or more | line, wire = 2 | 23.8 / 31.2 / 14.5 cells | yes |
-| lock_cycles | 1,024 or fewer | blocks (model) | 539 / 537 / 659 | yes |
-| lock_cycles_wire2 | 1,024 or fewer | blocks, wire = 2 (model) | 571 / 426 / 576 | yes |
-| s1_lock (own row) | 1,024 or fewer | blocks (model) | 525 / 470 / 585 | yes |
+| lock_cycles | 1,024 or fewer | blocks (model) | 560 / 561 / 659 | yes |
+| lock_cycles_wire2 | 1,024 or fewer | blocks, wire = 2 (model) | 518 / 417 / 613 | yes |
+| s1_lock (own row) | 1,024 or fewer | blocks (model) | 525 / 474 / 585 | yes |
 | duty_cycles | 2,048 or fewer | dcc (model) | 81 / 84 / 501 | yes |
 | lol_cycles | 8 or fewer | blocks (model) | 7 / 7 / 7 | yes |
 | lol_false_alarms | 0 | blocks (model) | 0 / 0 / 0 | yes |
-| model_phase_error | 6 ps or less | blocks (model) | 0.58 / 2.53 / 2.57 ps | yes |
-| phase_error_wire2 | 6 ps or less | blocks, wire = 2 (model) | 2.01 / 5.60 / 1.66 ps | yes |
-| duty_low, duty_high | 48 to 52% | duty | 49.78-50.53 / 49.40-50.78 / 49.68-50.81% | yes |
+| model_phase_error | 6 ps or less | blocks (model) | 0.45 / 2.43 / 2.47 ps | yes |
+| phase_error_wire2 | 6 ps or less | blocks, wire = 2 (model) | 1.89 / 5.38 / 1.61 ps | yes |
+| duty_low, duty_high | 48 to 52% | duty | 49.78-50.53 / 49.41-50.78 / 49.68-50.81% | yes |
 | duty_mismatch_low, duty_mismatch_high | 48 to 52% | duty_mismatch, tt, six seeds | 13.78-61.55% | no, pending |
-| standby_phase | 6 ps or less | standby | 0.43, 0.37 / 0.50, 0.53 / 0.36, 0.38 ps | yes |
-| standby_phase_wire2 | 6 ps or less | standby, wire = 2 | 0.63, 0.73 / 0.87, 1.20 / 0.45, 0.45 ps | yes |
+| standby_phase | 6 ps or less | standby | 0.44, 0.49 / 0.48, 0.51 / 0.36, 0.38 ps | yes |
+| standby_phase_wire2 | 6 ps or less | standby, wire = 2 | 0.64, 0.73 / 0.88, 1.20 / 0.42, 0.44 ps | yes |
 | standby_duty_low, standby_duty_high | 48 to 52% | standby | 49.77-50.06% over the six runs | yes |
 | tap_pulse | 45% or more | tapchange | 49.3, 49.0 / 49.0, 48.7 / 49.4, 49.1% | yes |
 | tap_pulse_wire2 | 45% or more | tapchange, wire = 2 | 47.8, 48.4 / 48.3, 45.4 / 48.5, 48.0% | yes |
-| power | 3 mW or less | power, tt, 1.6 GHz | 0.627 mW | yes |
-| power_wire2 | 3 mW or less | power, wire = 2 | 0.712 mW | yes |
+| power | 3 mW or less | power, tt, 1.6 GHz | 0.637 mW | yes |
+| power_wire2 | 3 mW or less | power, wire = 2 | 0.708 mW | yes |
 | logic_bench | 0 failures | logic | 0 | yes |
 | logic_reset | 0 unknown | logic | 0 | yes |
 | flow_setup, flow_hold, flow_route | | flow | not built | no, pending |
 | jitter (stretch) | | | not built | pending under jitter_estimate |
 
-That commit holds the line fits with the duty adjuster as the interpolator's load, the loop's stand-in without its own lag, and probes that name vdd in the loop, standby and power benches (doc/notes/loop-stand-in-offset.rst, loop-step-agree-turn.rst, dcc_adj-start-mode.rst and standby_bench-coarse-boundary.rst). Where the CPU goes, against the plan's table, is in doc/notes/loop_bench-cpu-time.rst and the other benches' CPU notes. The settling deck now loads ref with the divider's first stage as the IP does, and dll_ctrl keeps the free selector on the tap the code came from in tracking, so that a dither at a coarse boundary reverses at the next update (doc/notes/loop-settle-divider-load.rst and dll_ctrl-boundary-reversal.rst).
+That commit holds the line fits with the duty adjuster as the interpolator's load, the loop's stand-in without its own lag, and probes that name vdd in the loop, standby and power benches (doc/notes/loop-stand-in-offset.rst, loop-step-agree-turn.rst, dcc_adj-start-mode.rst and standby_bench-coarse-boundary.rst). Where the CPU goes, against the plan's table, is in doc/notes/loop_bench-cpu-time.rst and the other benches' CPU notes. CPU minutes of that CI run against the plan's table, not met in all:
+
+| Bench | Runs | CPU minutes | Plan |
+|---|---|---|---|
+| loop | 6 | 211.7 | 93 |
+| standby | 12 | 74.9 | 50 |
+| tapchange | 12 | 33.1 | 26 |
+| duty | 3 | 29.8 | 24 |
+| blocks | 6 | 25.3 | 18 |
+| duty_mismatch | 1 | 21.8 | 12 |
+| power | 2 | 13.3 | 6 |
+| dcc | 3 | 11.4 | 3 |
+| line | 6 | 10.3 | 9 |
+| logic | 1 | 0.0 | 10 |
+| fault reruns | 7 | 15.9 | 17 |
+| total | | 447.6 | about 270 |
+ The settling deck now loads ref with the divider's first stage as the IP does, and dll_ctrl keeps the free selector on the tap the code came from in tracking, so that a dither at a coarse boundary reverses at the next update (doc/notes/loop-settle-divider-load.rst and dll_ctrl-boundary-reversal.rst).
 
 ## Use
 
