@@ -22,6 +22,7 @@ unit: tools rtl model
 	$(MAKE) -C meas test
 	$(MAKE) -C model test
 	bash bench/logic/reset_check
+	bash bench/run_deck_test
 
 signoff: all
 	signoff run $(CONFIG)

@@ -166,7 +166,7 @@ These findings were read from the netlists, block figures and run records of the
      - On a 2-core machine the loop bench alone was about 108 CPU minutes and the plan's benches would take CI past 120 minutes.
      - high
      - A CPU line for every bench in the plan. Each bench prints its CPU time and CI prints the total, the fault reruns included.
-     - CI's printed total: 448 CPU minutes in the clean-clone CI run of commit 13575b9 (389 in that of commit e65ccf9 on a less loaded machine) against about 270 in the plan, so not met; the loop bench took 212 (179) minutes of it against its 93 (doc/notes/loop_bench-cpu-time.rst and the other benches' CPU notes).
+     - CI's printed total: 333 CPU minutes in the clean-clone CI run of commit 6d64e2a, where the block decks that several benches need run once a corner and wire (doc/notes/shared-block-runs.rst), against 448 in that of commit 13575b9 and about 270 in the plan, so not met and listed in signoff/pending (ci_cpu); the loop bench took 156 minutes of it against its 93 (doc/notes/loop_bench-cpu-time.rst and the other benches' CPU notes).
    * - L9
      - The DAC was 126 unit devices, about a third of the settling run's transistors, for no electrical gain in a schematic simulation.
      - low

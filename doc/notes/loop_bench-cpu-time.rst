@@ -45,3 +45,24 @@ The settling runs gained little, because the lock flag needs eight updates with 
 
 Not met: the bench is still about twice its line in the plan (66 to 108 minutes).
 The plan's 5 to 7 minutes for a settling run of about 100 cycles and 4 to 9 minutes for the whole IP hold for those lengths at the measured rate, but the settling runs need 128 to 160 cycles for the three ignored updates, the walk and the lock flag, and the fits and probe take 330 to 390 s a run against the plan's 120 s.
+
+Then the block decks of the fits went to 1.6 GHz for both frequencies and are shared with the blocks, standby and power benches of the same signoff run (see the note on block runs shared between benches), and the settling bound went to 192 cycles for a three-code dither that the changed fit gave at tt, 1.2 GHz.
+In the clean-clone CI run of commit 6d64e2a, with every other bench beside it, the runs took:
+
+======  ==================  =====  ===============  ==========  =====  =====
+Case    fits (own, shared)  probe  settle           line_start  whole  total
+======  ==================  =====  ===============  ==========  =====  =====
+tt 1.2  29, 188             128    1018 (184 cyc.)  79          608    1862
+tt 1.6  186, 30             100    658 (152 cyc.)   52          485    1481
+ss 1.2  187, 30             127    733 (136 cyc.)   76          555    1678
+ss 1.6  28, 188             103    647 (144 cyc.)   53          435    1266
+ff 1.2  98, 124             131    699 (128 cyc.)   76          678    1682
+ff 1.6  124, 98             102    606 (136 cyc.)   51          524    1408
+======  ==================  =====  ===============  ==========  =====  =====
+
+The total counts only the fits that ran in the case itself; "shared" are those it copied from the other frequency or from the blocks bench, which count where they ran.
+The six took 9,377 s (156 minutes) against 12,700 s in the CI run of 13575b9, and the blocks bench 654 s against 1,518 s; part of that is a lighter load on the machine, since the benches that did not change took 8 to 23% less as well.
+The settling run at tt, 1.2 GHz dithered over 358, 359 and 360 and stopped at 184 cycles, 24 past the bound of 160 before.
+
+Not met: the bench is still over its line (93 minutes in the plan, or 111 with the blocks bench's fits that it now runs), by the settling runs (606 to 1,018 s against 300 to 420 s) and the whole-IP runs (435 to 678 s against 240 to 540 s).
+The settling runs are 128 to 184 cycles against about 100 in the plan, for the reasons above, and their deck has about 560 transistors against the plan's 320: the adjuster (126), the pump (80), the detector (69) and the two standby gates (46 each) make most of it.

@@ -33,6 +33,7 @@ The folder shared beside the case folders holds every such run under a hash of i
 A case that finds its hash there copies the figures, and a case that arrives while another case is running the deck waits for it on a file lock.
 A copied run counts 0 s in the cpu_s of the case that copied it, and its CPU time is printed as cpu_shared_s.
 If the run fails, no entry is written, and the waiting case runs the deck itself.
+Since commit 6d64e2a the shared folder serves every bench of a signoff run and sits beside the bench folders (see the note on block runs shared between benches), so a standby case copies line_taps and pi_steps from the blocks or loop bench of its corner and wire; in the clean-clone CI run of 6d64e2a the twelve cases took 3,139 s against 4,494 s in that of 13575b9.
 
 Dac sweep
 ---------

@@ -25,12 +25,12 @@ The pump swaps its loads and tails between its two sides every output cycle, so 
 
 signoff judges every row in one configuration, signoff/strobe_dll.toml, through the command benches listed below, and the last line of `signoff run` gives the verdict. Only a `signoff run` whose last line is SIGNOFF PASS is signed off. Rows not met yet are listed in signoff/pending with their reasons and best figures, and CI prints that list. The last sign-off run with the repaired blocks and its figures are recorded in doc/runs/signoff_repaired.rst. Block figures and the runs that made them are in doc/blocks.rst, the loop records in doc/runs/, and each design failure met on the way has a note in doc/notes/. Every figure is a schematic figure with wire loads at their stated values unless it says wire = 2, or a model figure where it says so.
 
-Figures of the last clean-clone CI run (`bash .ci/run` with an empty HOME in a fresh clone of commit 13575b9, exit 0, SIGNOFF OPEN, 26 of 31 rows met, faults 3 of 3, 3,690 s of wall time and 26,855 CPU seconds on 8 cores, fault reruns included; the run of commit e65ccf9 gave the same row figures). Each cell gives tt / ss / ff; where a row runs at two frequencies, 1.2 GHz then 1.6 GHz. "model" marks a figure of the event model, whose blocks were measured on transistors in the same bench run; every other figure is from a transistor run.
+Figures of the last clean-clone CI run (`bash .ci/run` with an empty HOME in a fresh clone of commit 6d64e2a, exit 0, SIGNOFF OPEN, 26 of 31 rows met, faults 3 of 3, 2,739 s of wall time and 19,987 CPU seconds on 8 cores, fault reruns included; the run of commit 13575b9 gave the same row figures to the digits below, except phase_error at tt, 1.2 GHz, 0.40 ps there). Each cell gives tt / ss / ff; where a row runs at two frequencies, 1.2 GHz then 1.6 GHz. "model" marks a figure of the event model, whose blocks were measured on transistors in the same bench run; every other figure is from a transistor run.
 
 | Row | Limit | Bench | tt / ss / ff | Met |
 |---|---|---|---|---|
 | lock, lock_tt | locked | loop | 1, 1 / 1, 1 / 1, 1 | yes |
-| phase_error | 6 ps or less | loop | 0.40, 0.67 / 0.73, 0.42 / 1.18, 1.37 ps | yes |
+| phase_error | 6 ps or less | loop | 0.43, 0.67 / 0.73, 0.42 / 1.18, 1.37 ps | yes |
 | model_agree | 20% or less | loop | 0.16, 0.28 / 0.22, 2.78 / 0.21, 0.21% | yes |
 | line_range | 1 cell or more | line | 13.9 / 23.5 / 2.03 cells | yes |
 | line_range_wire2 | 1 cell or more | line, wire = 2 | 23.8 / 31.2 / 14.5 cells | yes |
@@ -56,23 +56,26 @@ Figures of the last clean-clone CI run (`bash .ci/run` with an empty HOME in a f
 | flow_setup, flow_hold, flow_route | | flow | not built | no, pending |
 | jitter (stretch) | | | not built | pending under jitter_estimate |
 
-That commit holds the line fits with the duty adjuster as the interpolator's load, the loop's stand-in without its own lag, and probes that name vdd in the loop, standby and power benches (doc/notes/loop-stand-in-offset.rst, loop-step-agree-turn.rst, dcc_adj-start-mode.rst and standby_bench-coarse-boundary.rst). Where the CPU goes, against the plan's table, is in doc/notes/loop_bench-cpu-time.rst and the other benches' CPU notes. CPU minutes of that CI run against the plan's table, not met in all:
+That commit holds the line fits with the duty adjuster as the interpolator's load, the loop's stand-in without its own lag, and probes that name vdd in the loop, standby and power benches (doc/notes/loop-stand-in-offset.rst, loop-step-agree-turn.rst, dcc_adj-start-mode.rst and standby_bench-coarse-boundary.rst). Since 6d64e2a the block decks that several benches need run once a corner and wire in a signoff run (doc/notes/shared-block-runs.rst), and the loop bench pays for most of them, so the blocks bench's line below holds little. Where the CPU goes, against the plan's table, is in doc/notes/loop_bench-cpu-time.rst and the other benches' CPU notes. CPU minutes of that CI run against the plan's table, not met in all (signoff/pending, ci_cpu):
 
 | Bench | Runs | CPU minutes | Plan |
 |---|---|---|---|
-| loop | 6 | 211.7 | 93 |
-| standby | 12 | 74.9 | 50 |
-| tapchange | 12 | 33.1 | 26 |
-| duty | 3 | 29.8 | 24 |
-| blocks | 6 | 25.3 | 18 |
-| duty_mismatch | 1 | 21.8 | 12 |
-| power | 2 | 13.3 | 6 |
-| dcc | 3 | 11.4 | 3 |
-| line | 6 | 10.3 | 9 |
+| loop | 6 | 156.3 | 93 |
+| standby | 12 | 52.3 | 50 |
+| tapchange | 12 | 29.1 | 26 |
+| duty | 3 | 27.3 | 24 |
+| duty_mismatch | 1 | 16.7 | 12 |
+| blocks | 6 | 10.9 | 18 |
+| dcc | 3 | 10.0 | 3 |
+| power | 2 | 8.7 | 6 |
+| line | 6 | 8.2 | 9 |
 | logic | 1 | 0.0 | 10 |
-| fault reruns | 7 | 15.9 | 17 |
-| total | | 447.6 | about 270 |
- The settling deck now loads ref with the divider's first stage as the IP does, and dll_ctrl keeps the free selector on the tap the code came from in tracking, so that a dither at a coarse boundary reverses at the next update (doc/notes/loop-settle-divider-load.rst and dll_ctrl-boundary-reversal.rst).
+| fault reruns | 7 | 13.6 | 17 |
+| total | | 333.1 | about 270 |
+
+The benches whose scripts did not change between the CI runs of 13575b9 and 6d64e2a took 8 to 23% less CPU in the second (tapchange 33.1 and 29.1 minutes, duty_mismatch 21.8 and 16.7), so a CPU minute here moves with the load on the machine by that much.
+
+The settling deck now loads ref with the divider's first stage as the IP does, and dll_ctrl keeps the free selector on the tap the code came from in tracking, so that a dither at a coarse boundary reverses at the next update (doc/notes/loop-settle-divider-load.rst and dll_ctrl-boundary-reversal.rst).
 
 ## Use
 
