@@ -15,11 +15,11 @@ Fix
 
 bench/run_deck runs one block deck and, with ``--shared DIR``, keys the run by the content of everything it reads: the header without comment lines and without fin, the parameters, the leaf cells and levels, the deck, the .spiceinit, the model file and the OSDI file.
 Paths and comment lines are left out, because signoff gives each bench its own .spiceinit folder and writes the bench's name at the top of its netlist; with the paths in the key, no run was shared (the first trial run, outside CI).
-The folder is ``shared`` beside the bench folders of one signoff run, which signoff empties at the start of a run, so that nothing is taken from an earlier run.
+The folder is ``shared`` beside the bench folders of one signoff run, which signoff empties at the start of a run, so that nothing is taken from an earlier run; a bench run outside signoff shares only where DLL_SHARED names a folder.
 A bench that finds the key copies the figures and writes ``shared_from``; a bench that arrives while the run is in progress waits on a file lock.
 A copied run counts 0 s in that bench's cpu_s and is printed as cpu_shared_s, so the CI total counts each run once.
 The dcc bench runs its decks through bench/run_deck as well, without sharing, in place of its own copy of the same procedure.
-bench/run_deck_test, part of make unit, runs it on an RC step with a known delay: a bench whose inputs differ only in comment lines and fin copies the run, a changed resistor runs again with twice the delay, and a missing levels file or an ngspice error fails and leaves no shared entry.
+bench/run_deck_test, part of make unit, runs it on an RC step with a known delay: outside signoff without DLL_SHARED nothing is shared, under signoff the folder lies beside the bench folders, a bench whose inputs differ only in comment lines and fin copies the run, a changed resistor runs again with twice the delay, and a missing levels file or an ngspice error fails and leaves no shared entry.
 
 The loop bench now runs all seven decks at 1.6 GHz for both frequencies with the 1.7 ns line window of the blocks and standby benches.
 In the CI run of 13575b9 at tt the loop's own decks at 1.2 GHz gave line taps within 0.22 ps, interpolator steps within 0.08 ps and gate, receiver and replica delays within 0.03 ps of the blocks bench's at 1.6 GHz.
