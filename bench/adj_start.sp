@@ -32,8 +32,8 @@ Vfrozen frozen 0 0
 
 * duty corrector and output, connected as in dll_core
 xbias nbias pbias vdd vss bias
-xadj line_out adj_out vp vn idac nbias pbias vdd vss dcc_adj
-xdac dac0 dac1 dac2 dac3 dac4 dac5 idac nbias vdd vss dcc_dac
+xadj line_out adj_out vp vn idac vdd vss dcc_adj
+xdac dac0 dac1 dac2 dac3 dac4 dac5 idac vdd vss dcc_dac
 xpump dqs pump_eq vp vn nbias pbias vdd vss dcc_pump
 xogate adj_out obuf_in gate_stby frozen vdd vss ogate
 xobuf obuf_in dqs vdd vss obuf

@@ -3,14 +3,11 @@ dcc_adj pulse width over every dac code and the analog range
 .param fin=1.6e9 duty=0.5
 .include header.sp
 .include cells.sp
-.param per={1/fin} edge=20p t_first=200p ncyc=74
+.param per={1/fin} edge=20p t_first=200p ncyc=104
 
 Vdd vdd 0 {vdd}
 Vdd_adj vdd_adj 0 {vdd}
 
-xbias nbias pbias vdd 0 bias
-Cw_nbias nbias 0 {1f*wire}
-Cw_pbias pbias 0 {1f*wire}
 
 * clock through 50 ohm and two inverters
 Vclk src 0 pulse({vdd} 0 {t_first} {edge} {edge} {(1-duty)*per-edge} {per})
@@ -22,8 +19,8 @@ Ndrv2n in clkb 0 0 nmos_rvt l=20n nfin=4
 Cw_clkb clkb 0 {0.15f*wire}
 
 * pump outputs and dac code, rewritten cycle by cycle below
-Vvp vp 0 pwl(0 {vdd/2})
-Vvn vn 0 pwl(0 {vdd/2})
+Vvp vp 0 pwl(0 {0.48*vdd})
+Vvn vn 0 pwl(0 {0.48*vdd})
 Vd0 d0 0 pwl(0 0)
 Vd1 d1 0 pwl(0 0)
 Vd2 d2 0 pwl(0 0)
@@ -31,8 +28,8 @@ Vd3 d3 0 pwl(0 0)
 Vd4 d4 0 pwl(0 0)
 Vd5 d5 0 pwl(0 0)
 
-xdut in out vp vn idac nbias pbias vdd_adj 0 dcc_adj
-xdac d0 d1 d2 d3 d4 d5 idac nbias vdd 0 dcc_dac
+xdut in out vp vn idac vdd_adj 0 dcc_adj
+xdac d0 d1 d2 d3 d4 d5 idac vdd 0 dcc_dac
 
 * both output buffers, as in the core
 xobuf out dqs vdd 0 obuf
@@ -41,45 +38,51 @@ xrep out rep_dqs vdd 0 obuf
 Cdummy rep_dqs 0 50f
 Cw_out out 0 {0.15f*wire}
 
-* start from the settled bias of the corner, start-up branch included, instead of an
-* operating point, which does not converge at ff with the latches of both ramps
-* uic holds every node not named here at 0 v, supplies included, and a supply that steps
-* at t = 0 kicks pbias through its decoupling, so the widths drift for about 10 ns
-.func pick(typical, slow, fast) {vdd > 0.72 ? fast : (vdd < 0.68 ? slow : typical)}
-.ic v(vdd)={vdd} v(vdd_adj)={vdd} v(nbias)={pick(0.2952, 0.2835, 0.3056)} v(pbias)={pick(0.3860, 0.3775, 0.3983)}
-+ v(xbias.ptat_n)={pick(0.2654, 0.2572, 0.2749)} v(xbias.ptat_p)={pick(0.4298, 0.4198, 0.4419)}
-+ v(xbias.ptat_s)={pick(0.0526, 0.0653, 0.0437)} v(xbias.vgs_a)={pick(0.4926, 0.4553, 0.5205)}
-+ v(xbias.vgs_b)={pick(0.2719, 0.2544, 0.2852)} v(xbias.vgs_p)={pick(0.4084, 0.4100, 0.4154)}
-+ v(xbias.ptat_st1)={pick(0.6636, 0.6237, 0.7012)} v(xbias.ptat_st2)={pick(0.6106, 0.5641, 0.6517)}
-+ v(xbias.ptat_sense)={pick(0.0188, 0.0156, 0.0245)} v(xbias.vgs_st1)={pick(0.6647, 0.6233, 0.7031)}
-+ v(xbias.vgs_st2)={pick(0.6130, 0.5631, 0.6556)} v(xbias.vgs_sense)={pick(0.0148, 0.0170, 0.0149)}
+* vdd is named, so that uic does not step it and kick the adjuster's references through their decoupling
+.ic v(vdd)={vdd} v(vdd_adj)={vdd} v(xdut.common)={0.48*vdd} v(xdut.xfall.vg)={vdd*40/65} v(xdut.xrise.vg)={vdd*40/65}
++ v(idac)={0.79*vdd} v(xdut.ref_level)={0.66*vdd}
 
 .options method=trap
 .csparam per={per} t_first={t_first} ncyc={ncyc} vsup={vdd}
 
 .control
 let half = vsup/2
+let vcm = 0.48*vsup
 set half = "$&half"
 
-* cycle plan: two cycles at code 32, codes 0 to 63, five analog points at code 32,
-* then both corners of the range and one cycle to close the last pulse
+* cycle plan: twelve cycles at code 0, the start from uic included, codes 1 to 63 a cycle each, three more at 63, four at 32, the
+* analog points at code 32 three cycles each, both corners of the range three cycles each, one to close
+* the levels settle with a time constant under one cycle, so a code is read where it follows a jump by
+* three cycles or more, and the one-cycle steps of the sweep lag the code by under one step
 let nc = ncyc
 let code = vector(nc)*0 + 32
 let vdiff = vector(nc)*0
 let j = 0
-while j < 64
-  let code[j+2] = j
+while j < 75
+  let code[j] = j - 11
   let j = j + 1
 end
 let j = 0
-while j < 5
-  let vdiff[66+j] = 0.075*j - 0.15
+while j < 11
+  let code[j] = 0
   let j = j + 1
 end
-let code[71] = 0
-let vdiff[71] = -0.15
-let code[72] = 63
-let vdiff[72] = 0.15
+let code[75] = 63
+let code[76] = 63
+let code[77] = 63
+let j = 0
+while j < 15
+  let vdiff[82+j] = 0.075*floor(j/3) - 0.15
+  let j = j + 1
+end
+let j = 97
+while j < 100
+  let code[j] = 0
+  let vdiff[j] = -0.15
+  let code[j+3] = 63
+  let vdiff[j+3] = 0.15
+  let j = j + 1
+end
 
 * sources change 0.3 periods after the previous input fall, when the window has closed
 let np = 1 + 2*(nc - 1)
@@ -113,8 +116,8 @@ while j < nc
     let w3[2*p+1] = (floor(c/8) - 2*floor(c/16))*vsup
     let w4[2*p+1] = (floor(c/16) - 2*floor(c/32))*vsup
     let w5[2*p+1] = (floor(c/32) - 2*floor(c/64))*vsup
-    let wp[2*p+1] = vsup/2 + vdiff[j-1]/2
-    let wn[2*p+1] = vsup/2 - vdiff[j-1]/2
+    let wp[2*p+1] = vcm + vdiff[j-1]/2
+    let wn[2*p+1] = vcm - vdiff[j-1]/2
     let p = p + 1
   end
   let w0[2*p] = t_new
@@ -124,8 +127,8 @@ while j < nc
   let w3[2*p+1] = b3*vsup
   let w4[2*p+1] = b4*vsup
   let w5[2*p+1] = b5*vsup
-  let wp[2*p+1] = vsup/2 + vdiff[j]/2
-  let wn[2*p+1] = vsup/2 - vdiff[j]/2
+  let wp[2*p+1] = vcm + vdiff[j]/2
+  let wn[2*p+1] = vcm - vdiff[j]/2
   let p = p + 1
   let j = j + 1
 end
@@ -199,7 +202,7 @@ while j < nc - 1
   let t_fall_trip[j] = m_ftrip
   let t_rise_trip[j] = m_rtrip
   if m_inf < 0 | m_inr < 0 | m_outf < 0 | m_outr < 0 | m_dqsf < 0 | m_dqsr < 0 | m_ftrip < 0 | m_rtrip < 0
-    if j < 71
+    if j < 97
       let failed = failed + 1
     else
       let corner_failed = corner_failed + 1
@@ -235,18 +238,23 @@ let w_code = vector(64)
 let d_code = vector(64)
 let i = 0
 while i < 64
-  let w_code[i] = width[i]
-  let d_code[i] = width_dqs[i]/(per*1e12)
+  let w_code[i] = width[i+9]
+  let d_code[i] = width_dqs[i+9]/(per*1e12)
   let i = i + 1
 end
+* code 63 read in its fourth cycle, code 32 in its fourth cycle back from 63
+let w_code[63] = width[75]
+let d_code[63] = width_dqs[75]/(per*1e12)
+let w_code[32] = width[79]
+let d_code[32] = width_dqs[79]/(per*1e12)
 let adj_dac_up_ps = w_code[0] - w_code[32]
 let adj_dac_down_ps = w_code[63] - w_code[32]
 let adj_dac_asym_ps = adj_dac_up_ps + adj_dac_down_ps
-let adj_lsb_ps = (w_code[0] - w_code[63])/63
+let adj_lsb_ps = (width[9] - width[72])/63
 let steps = vector(63)
 let i = 0
 while i < 63
-  let steps[i] = w_code[i] - w_code[i+1]
+  let steps[i] = width[i+9] - width[i+10]
   let i = i + 1
 end
 let adj_step_min_ps = vecmin(steps)
@@ -255,8 +263,13 @@ let adj_dnl_lsb = vecmax(abs(steps/adj_lsb_ps - 1))
 let adj_mid_error_ps = w_code[32] - mean(in_width[0,63])
 let adj_in_duty_pct = mean(in_width[0,63])/(per*1e12)*100
 
-* analog range at code 32, vp - vn from -0.15 to +0.15 v
-let w_analog = width[64,68]
+* analog range at code 32, vp - vn from -0.15 to +0.15 v, each point read in its third cycle
+let w_analog = vector(5)
+let j = 0
+while j < 5
+  let w_analog[j] = width[82+3*j]
+  let j = j + 1
+end
 let adj_analog_span_ps = w_analog[0] - w_analog[4]
 let adj_analog_half_ps = adj_analog_span_ps/2
 
@@ -277,21 +290,21 @@ while i < 63
   let i = i + 1
 end
 
-* every code at vp = vn and the analog sweep at code 32, cycles 2 to 70
-let rise_range = rise_delay[0,68]
+* every code at vp = vn and the analog sweep at code 32, cycles 11 to 96
+let rise_range = rise_delay[9,94]
 let adj_rise_shift_ps = vecmax(rise_range) - vecmin(rise_range)
 let adj_rise_delay_ps = mean(rise_range)
-let adj_ramp_margin_ps = vecmin(fall_margin[0,68])
-let adj_rise_ramp_margin_ps = vecmin(rise_margin[0,68])
-let adj_past_in_rise_ps = vecmax(past_in_rise[0,68])
+let adj_ramp_margin_ps = vecmin(fall_margin[9,94])
+let adj_rise_ramp_margin_ps = vecmin(rise_margin[9,94])
+let adj_past_in_rise_ps = vecmax(past_in_rise[9,94])
 let adj_meas_failed = failed
 
 * both ends of the range at once, code 0 with the widest and code 63 with the narrowest analog setting
-let adj_corner_ramp_margin_ps = fall_margin[69]
-let adj_corner_rise_ramp_margin_ps = rise_margin[70]
+let adj_corner_ramp_margin_ps = fall_margin[97]
+let adj_corner_rise_ramp_margin_ps = rise_margin[100]
 let adj_corner_failed = corner_failed
-let t_from = t_inf[2]
-let t_to = t_inf[65]
+let t_from = t_inf[11]
+let t_to = t_inf[74]
 set t_from = "$&t_from"
 set t_to = "$&t_to"
 meas tran i_adj avg i(vdd_adj) from=$t_from to=$t_to

@@ -20,7 +20,7 @@ Vd2 d2 0 0
 Vd3 d3 0 0
 Vd4 d4 0 0
 Vd5 d5 0 0
-xdut d0 d1 d2 d3 d4 d5 iout nbias vdd_dac 0 dcc_dac
+xdut d0 d1 d2 d3 d4 d5 iout vdd_dac 0 dcc_dac
 
 .csparam vsup={vdd}
 

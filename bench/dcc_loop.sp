@@ -30,8 +30,8 @@ Vd3 d3 0 {floor(code/8) - 2*floor(code/16) > 0.5 ? vdd : 0}
 Vd4 d4 0 {floor(code/16) - 2*floor(code/32) > 0.5 ? vdd : 0}
 Vd5 d5 0 {floor(code/32) - 2*floor(code/64) > 0.5 ? vdd : 0}
 
-xadj in adj_out vp vn idac nbias pbias vdd 0 dcc_adj
-xdac d0 d1 d2 d3 d4 d5 idac nbias vdd 0 dcc_dac
+xadj in adj_out vp vn idac vdd 0 dcc_adj
+xdac d0 d1 d2 d3 d4 d5 idac vdd 0 dcc_dac
 xobuf adj_out dqs vdd 0 obuf
 Cload dqs 0 50f
 xrep adj_out rep_dqs vdd 0 obuf

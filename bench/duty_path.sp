@@ -16,8 +16,8 @@ Cw_line_out line_out vss {0.15f*wire}
 
 xbias nbias pbias vdd vss bias
 
-xadj line_out adj_out vp vn idac nbias pbias vdd vss dcc_adj
-xdac dac0 dac1 dac2 dac3 dac4 dac5 idac nbias vdd vss dcc_dac
+xadj line_out adj_out vp vn idac vdd vss dcc_adj
+xdac dac0 dac1 dac2 dac3 dac4 dac5 idac vdd vss dcc_dac
 xpump dqs pump_eq vp vn nbias pbias vdd vss dcc_pump
 .include cmp.sp
 

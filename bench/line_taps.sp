@@ -47,19 +47,15 @@ Xodd t1 t3 t5 t7 t9 t11 t13 t15 t17 t19 t21 t23 t25
 Xpi ev od th0 th1 th2 th3 th4 th5 th6 th7 th8 th9 th10 th11 th12 th13 th14 th15 out vdd
 + 0 pi
 
-* the duty corrector's adjuster as the load, connected as in dll_core with its bias, the DAC at code 32
-* and the pump outputs at their common mode: its input inverter and the set and reset stages of its two
-* ramps put ten fins and three wires on out, and a lighter load made the interpolator about 6 ps fast at ss
-xbias nbias pbias vdd 0 bias
-xadj out adj_out vcm_p vcm_n idac nbias pbias vdd 0 dcc_adj
-xdac 0 0 0 0 0 vdd idac nbias vdd 0 dcc_dac
-Vvp vcm_p 0 0.35
-Vvn vcm_n 0 0.35
+* the duty corrector's adjuster as the load, connected as in dll_core, the DAC at code 32 and the pump
+* outputs at their common mode: a lighter load made the interpolator about 6 ps fast at ss
+xadj out adj_out vcm_p vcm_n idac vdd 0 dcc_adj
+xdac 0 0 0 0 0 vdd idac vdd 0 dcc_dac
+Vvp vcm_p 0 {0.48*vdd}
+Vvn vcm_n 0 {0.48*vdd}
 Cw_out out 0 {0.15f*wire}
 Cw_adj_out adj_out 0 {0.15f*wire}
 Cw_idac idac 0 {0.15f*wire}
-Cw_nbias nbias 0 {1f*wire}
-Cw_pbias pbias 0 {1f*wire}
 
 * selector outputs carry their wire in the parent level
 Cw_ev ev 0 {0.15f*wire}
@@ -148,7 +144,7 @@ Vth13 th13 0 {(w>13+0.5)?vdd:0}
 Vth14 th14 0 {(w>14+0.5)?vdd:0}
 Vth15 th15 0 {(w>15+0.5)?vdd:0}
 
-* vdd is named, so that uic does not step it and kick the bias through its decoupling
+* vdd is named, so that uic does not step it and kick the adjuster's references through their decoupling
 .ic v(vdd)={vdd}
 .options method=trap abstol=1e-10
 .tran 1p {100p+1.5/fin+tline} uic

@@ -38,8 +38,8 @@ xline vdd vss line_in line_out se0 se1 se2 se3 se4 se5 se6 se7 se8 se9 se10 se11
 + th13 th14 th15 dll_line
 
 * duty corrector
-xadj line_out adj_out vp vn idac nbias pbias vdd vss dcc_adj
-xdac dac0 dac1 dac2 dac3 dac4 dac5 idac nbias vdd vss dcc_dac
+xadj line_out adj_out vp vn idac vdd vss dcc_adj
+xdac dac0 dac1 dac2 dac3 dac4 dac5 idac vdd vss dcc_dac
 xpump dqs pump_eq vp vn nbias pbias vdd vss dcc_pump
 .include cmp.sp
 

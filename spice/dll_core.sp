@@ -7,8 +7,8 @@ xrx ckp ckn ref refb nbias vdd vss rx
 xgate ref refb inv gate_en line_in vdd vss gate
 
 * duty corrector
-xadj line_out adj_out vp vn idac nbias pbias vdd vss dcc_adj
-xdac dac0 dac1 dac2 dac3 dac4 dac5 idac nbias vdd vss dcc_dac
+xadj line_out adj_out vp vn idac vdd vss dcc_adj
+xdac dac0 dac1 dac2 dac3 dac4 dac5 idac vdd vss dcc_dac
 xpump dqs pump_eq vp vn nbias pbias vdd vss dcc_pump
 xcmp vp vn cmp_clk cmp_az cmp_high vdd vss dcc_cmp
 
