@@ -23,7 +23,9 @@ Adjuster::Adjuster(const Params& params)
 {
 }
 
-// the dac is taken as linear on each side of code 32, because its span is not symmetric.
+// the falling ramp starts from a level that the dac's resistor cells and the transconductor set as a
+// divider of vdd, so the width is linear in the code; each side of code 32 keeps its own slope, because
+// the draw of the ramp's precharge on the level makes the upper side a few ps longer.
 // a positive differential narrows the pulse
 double Adjuster::width_change(double pump_differential, int dac) const
 {

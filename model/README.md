@@ -9,7 +9,7 @@ dllmodel simulates the DLL as a sequence of clock edges around the Verilated con
 | receiver | receiver.cpp | ref follows each pin edge by rx_delay_rise or rx_delay_fall, refb by outn_delay_rise or outn_delay_fall. fb follows the output rising edge by rx_delay_rise plus replica_mismatch_ps. |
 | gate | gate.cpp | the line input follows ref (inv 0) or refb (inv 1) by the gate's own rising or falling delay. A change of inv or gate_en that changes the selected level gives an edge after the non-inverted delay. |
 | line | line.cpp | delay = base + t(even) + (t(odd) - t(even)) x share(w), with t the tap table of the edge's direction, share(w) = (pi_w - pi_0) / cell for w legs on the odd selector, and base = out - t(32). The code in force is the one applied when the edge reaches the lower tap. |
-| adjuster and DAC | adjuster.cpp | width change = adj_mid_error_ps + obuf_width_shift_ps - (adj_analog_half_ps / 0.15 V) x vdiff + DAC term, with vdiff held at +-0.15 V. The DAC term is linear on each side of code 32, adj_dac_up_ps at code 0 and adj_dac_down_ps at code 63. Only the falling edge moves. |
+| adjuster and DAC | adjuster.cpp | width change = adj_mid_error_ps + obuf_width_shift_ps - (adj_analog_half_ps / 0.15 V) x vdiff + DAC term, with vdiff held at +-0.15 V. The DAC term is linear on each side of code 32, adj_dac_up_ps at code 0 and adj_dac_down_ps at code 63, as the adjuster's falling ramp starts from a level that is a divider of vdd set by the DAC's resistor cells. Only the falling edge moves. |
 | pump | pump.cpp | vdiff steps by pump_gain_mv_per_pct x (duty - 50% - pump_offset_pct) x 1.6 GHz / fin at each output falling edge, is held at 0 while pump_eq is asserted, and is limited to twice pump_cm_mv. |
 | comparator | comparator.cpp | on each rising edge of cmp_clk, unless cmp_az is asserted, cmp_high = vdiff > cmp_offset_mv +- half of cmp_resolution_mv (the last step of the deck's threshold search), so the previous decision is held within that band. |
 | detector | detector.cpp | at each fb rising edge ref is sampled at fb minus pd_offset_ps. Within half a window of a ref edge the result is a seeded draw, and the window is the spread of pd_flip_rising_ps and pd_flip_falling_ps plus the 0.2 ps sweep step. The result is retimed on the ref falling edge and loaded pd_load_edges_before_lclk reference edges before lclk rises. |
