@@ -39,8 +39,8 @@ Cdummy rep_dqs 0 50f
 Cw_out out 0 {0.15f*wire}
 
 * vdd is named, so that uic does not step it and kick the adjuster's references through their decoupling
-.ic v(vdd)={vdd} v(vdd_adj)={vdd} v(xdut.common)={0.48*vdd} v(xdut.xfall.vg)={vdd*40/65} v(xdut.xrise.vg)={vdd*40/65}
-+ v(idac)={0.79*vdd} v(xdut.ref_level)={0.66*vdd}
+.ic v(vdd)={vdd} v(vdd_adj)={vdd} v(xdut.xfall.vg)={vdd*40/65} v(xdut.xrise.vg)={vdd*40/65}
++ v(idac)={0.79*vdd} v(xdut.ref_level)={0.66*vdd} v(xdut.cm_ref)={0.48*vdd} v(xdut.tail_ref)={0.41*vdd}
 
 .options method=trap
 .csparam per={per} t_first={t_first} ncyc={ncyc} vsup={vdd}

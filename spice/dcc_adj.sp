@@ -19,13 +19,24 @@ Rref_top vdd ref_level {1/(1/9.8k+31.5/1.43meg)*rscale}
 Rref_bot ref_level vss {1/(1/109k+31.5/1.43meg)*rscale}
 Cref ref_level vdd {100f*cscale}
 
-* transconductor, vp into idac against the pump's common mode into ref_level
-Rcm_p vp common {2meg*rscale} $ 37 na of differential leak, under 2% of the pump current
-Rcm_n vn common {2meg*rscale}
-Ngm idac vp gm_s vss nmos_lvt l=20n nfin=32 $ 12 ua, 32 fins for 3.5 ps of offset
-Rgm gm_s vss {10k*rscale} $ +-50 ps for +-0.15 v differential
-Ngm_ref ref_level common gm_ref_s vss nmos_lvt l=20n nfin=32
-Rgm_ref gm_ref_s vss {10k*rscale}
+* transconductor, a degenerated pair whose vp side sinks from idac, and a copy of that side at zero
+* differential into ref_level, so the common mode of the pump moves neither level
+Rt_hi vdd cm_ref {36.5k*rscale} $ cm_ref 0.48 vdd, the pump's common mode
+Rt_mid cm_ref tail_ref {5k*rscale}
+Rt_lo tail_ref vss {28.5k*rscale} $ tail_ref 0.41 vdd, 60 mv across each tail's resistor
+Ccm_ref cm_ref vss {20f*cscale}
+Ctail_ref tail_ref vss {20f*cscale}
+Ngm_p idac vp gm_sp vss nmos_slvt l=20n nfin=32
+Ngm_n gm_dummy vn gm_sn vss nmos_slvt l=20n nfin=32
+Rgm_dummy vdd gm_dummy {20k*rscale} $ holds the idle side's drain near idac
+Rgm gm_sp gm_sn {18k*rscale} $ +-50 ps for +-0.15 v differential
+Ngm_tp gm_sp tail_ref gm_tpr vss nmos_lvt l=20n nfin=64 $ 8 ua, 3 ps of offset
+Rgm_tp gm_tpr vss {7.5k*rscale}
+Ngm_tn gm_sn tail_ref gm_tnr vss nmos_lvt l=20n nfin=64
+Rgm_tn gm_tnr vss {7.5k*rscale}
+Ncopy ref_level cm_ref copy_s vss nmos_slvt l=20n nfin=32
+Ncopy_t copy_s tail_ref copy_r vss nmos_lvt l=20n nfin=64
+Rcopy copy_r vss {7.5k*rscale}
 
 * output latch, set by the rising ramp and cleared by the falling ramp
 Nq1_p q_x fall_trip vdd vdd pmos_rvt l=20n nfin=2
@@ -49,9 +60,15 @@ Cw_idac idac vss {0.15f*wire}
 Cw_ref_level ref_level vss {0.15f*wire}
 Cw_vp vp vss {0.15f*wire}
 Cw_vn vn vss {0.15f*wire}
-Cw_common common vss {0.15f*wire}
-Cw_gm_s gm_s vss {0.15f*wire}
-Cw_gm_ref_s gm_ref_s vss {0.15f*wire}
+Cw_cm_ref cm_ref vss {0.15f*wire}
+Cw_tail_ref tail_ref vss {0.15f*wire}
+Cw_gm_sp gm_sp vss {0.15f*wire}
+Cw_gm_sn gm_sn vss {0.15f*wire}
+Cw_gm_dummy gm_dummy vss {0.15f*wire}
+Cw_gm_tpr gm_tpr vss {0.15f*wire}
+Cw_gm_tnr gm_tnr vss {0.15f*wire}
+Cw_copy_s copy_s vss {0.15f*wire}
+Cw_copy_r copy_r vss {0.15f*wire}
 Cw_fall_trip fall_trip vss {0.15f*wire}
 Cw_rise_trip rise_trip vss {0.15f*wire}
 Cw_q q vss {0.15f*wire}
