@@ -19,15 +19,23 @@ Cload dqs vss 50f
 xrep_gate adj_out rep_in vss vss vdd vss ogate
 xrep_obuf rep_in rep_dqs vdd vss obuf
 Cdummy rep_dqs vss 50f
+xrep_sense rep_dqs vdd vss dcc_pump_sense
 xpad rep_dqs padp padn vdd vss padnet
 xrep_rx padp padn fb fbb nbias vdd vss rx
 xpd ref refb fb ld pd_late vdd vss pd
 
-* ref and refb run beside the line to the detector and divider
+* fb and fbb carry copies of the loads on ref and refb, the divider's first stage standing for the
+* divider in dll_top. the detector copy takes fb on its ref inputs, so ref carries a copy of the fb input
+xfb_gate fb fbb inv vdd vss gate_load
+xfb_pd fb fbb ref vss fb_dec vdd vss pd
+xfb_div fb fb_div vdd vss div8_tspc
+
+* ref and refb run beside the line to the detector and divider, fb and fbb beside them
 Cw_ref ref vss {1f*wire}
 Cw_refb refb vss {1f*wire}
 Cw_fb fb vss {1f*wire}
-Cw_fbb fbb vss {0.15f*wire}
+Cw_fbb fbb vss {1f*wire}
+Cw_fb_div fb_div vss {0.15f*wire}
 Cw_adj_out adj_out vss {0.15f*wire}
 Cw_rep_dqs rep_dqs vss {0.15f*wire}
 Cw_padp padp vss {0.15f*wire}
