@@ -1,9 +1,12 @@
 .subckt padnet in outp outn vdd vss
 
 * true side, in scaled into 0.375 vdd to vdd
-Rin in outp {7.8k*rscale}
-Rup_p vdd outp {13k*rscale}
-Cedge_p outp vss {1.45f*cscale} $ slows the buffer edge toward the pad edge
+Rin in outp {3.9k*rscale}
+Rup_p vdd outp {6.5k*rscale}
+Ncap_p vss outp vss vss nmos_slvt l=20n nfin=68 $ slows the buffer edge toward the pad edge
+* a mos capacitor, because its gate capacitance at the crossing moves against the resistors (3.2 ff at
+* ss, 3.9 at tt, 4.9 at ff), so the network's rc holds over the corners. a designed capacitor moved with
+* them and spread the replica delay by 3 ps from ff to ss
 
 * complement side held at mid-supply, the pad common mode
 * the sides cross at a fifth of the in swing, earlier on a slower edge, which cancels most of the
