@@ -41,6 +41,7 @@ Cload dqs vss 50f
 xrep_gate adj_out rep_in vss vss vdd vss ogate
 xrep_obuf rep_in rep_dqs vdd vss obuf
 Cdummy rep_dqs vss 50f
+xrep_sense rep_dqs vdd vss dcc_pump_sense
 xpad rep_dqs padp padn vdd vss padnet
 
 Cw_adj_out adj_out vss {0.15f*wire}

@@ -36,6 +36,7 @@ xobuf adj_out dqs vdd 0 obuf
 Cload dqs 0 50f
 xrep adj_out rep_dqs vdd 0 obuf
 Crep rep_dqs 0 50f
+xrep_sense rep_dqs vdd 0 dcc_pump_sense
 Veq eq 0 pwl(0 {vdd} {2*per} {vdd} {2*per+20p} 0)
 xpump dqs eq vp vn nbias pbias vdd 0 dcc_pump
 

@@ -50,6 +50,7 @@ xobuf gated dqs vdd vss obuf
 Cload dqs vss 50f
 xrep_obuf twin_out rep_dqs vdd vss obuf
 Cdummy rep_dqs vss 50f
+xrep_sense rep_dqs vdd vss dcc_pump_sense
 xpad rep_dqs padp padn vdd vss padnet
 
 Cw_ref ref vss {1f*wire}
