@@ -60,12 +60,12 @@ Figure                                 tt             ss             ff         
 bias current (uA, budget 5 +-35%)      4.86           4.08           6.14           3.83           6.10
 rx delay, rise / fall (ps)             24.2 / 24.5    29.3 / 29.4    20.7 / 21.3    26.3 / 25.8    23.6 / 24.9
 rx output duty at 1.6 GHz (%)          50.05          50.02          50.08          49.91          50.22
-replica mismatch (ps, budget 2)        -0.18          +1.29          -1.58          +1.59          -1.17
+replica mismatch (ps, budget 1)        +0.17          -0.25          +0.16          +0.53          +0.17
 gate delay, rise / fall (ps)           27.9 / 27.8    37.9 / 37.6    20.9 / 20.9    33.9 / 33.6    27.1 / 27.0
 gate shortest pulse (% of period)      49.97          49.88          49.92          49.77          49.79
 =====================================  =============  =============  =============  =============  =============
 
-With every wire load doubled the replica mismatch is +0.92 ps at tt, +3.03 ps at ss and -0.88 ps at ff. The ss figure is over the 2 ps budget, mostly because of the wire on the replica network's output behind its 4.9 kohm source.
+The replica mismatch is the delay from dqs to fb less that from the pins to ref, with both output buffers, both receivers and their loads as in dll_core, fb and fbb carrying copies of the loads on ref and refb and rep_dqs a copy of the pump's sense input. With every wire load doubled it is +0.65 ps at tt, +0.72 ps at ss and +0.37 ps at ff, against 2 ps, and at 1.2 GHz the tt, ss and ff figures are within 0.01 ps of those at 1.6 GHz. The pad network's capacitor is a MOS capacitor of 68 fins behind resistors half the earlier values, because a designed capacitor moved with rscale and cscale together and spread the figure by 3 ps from ff to ss (note Replica path loads). The network draws 45 uA at tt, 36 uA at ss and 59 uA at ff. With these figures the blocks bench gives model_phase_error 0.54, 0.90 and 0.74 ps and phase_error_wire2 1.62, 3.07 and 0.36 ps at tt, ss and ff.
 
 Duty corrector and output buffer
 --------------------------------
