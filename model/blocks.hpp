@@ -95,6 +95,7 @@ struct Pump {
 struct Comparator {
     double offset = 0;          // V
     double hysteresis = 0;      // V
+    int polarity = 1;           // +1 when cmp_high means vp above vn
 
     explicit Comparator(const Params& params);
     Comparator() = default;

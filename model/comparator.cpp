@@ -16,18 +16,28 @@ double band(const Params& params)
     throw Error("parameter cmp_resolution_mv (or cmp_hysteresis_mv) missing from the block figures");
 }
 
+int sign(const Params& params)
+{
+    double value = params.get("cmp_polarity");
+    if (value != 1 && value != -1)
+        throw Error("cmp_polarity is " + std::to_string(value) + ", expected +1 or -1");
+    return static_cast<int>(value);
+}
+
 }
 
 Comparator::Comparator(const Params& params)
     : offset(params.get("cmp_offset_mv") * 1e-3),
-      hysteresis(band(params))
+      hysteresis(band(params)),
+      polarity(sign(params))
 {
 }
 
+// a reversed comparator goes high below its threshold and holds high up to half the band above it
 bool Comparator::decide(double differential, bool previous) const
 {
-    double threshold = offset + (previous ? -hysteresis / 2 : hysteresis / 2);
-    return differential > threshold;
+    double distance = polarity * (differential - offset);
+    return distance > (previous ? -hysteresis / 2 : hysteresis / 2);
 }
 
 }

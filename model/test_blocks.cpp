@@ -114,21 +114,46 @@ void test_duty_blocks()
 
     params.set("cmp_offset_mv", 4);
     params.set("cmp_resolution_mv", 2);
+    params.set("cmp_polarity", 1);
     model::Comparator comparator(params);
     check::that(!comparator.decide(4.5e-3, false), "below offset plus half the resolution");
     check::that(comparator.decide(5.5e-3, false), "above offset plus half the resolution");
     check::that(comparator.decide(3.5e-3, true), "high holds down to offset less half the resolution");
     check::that(!comparator.decide(2.5e-3, true), "and falls below it");
 
+    // reversed inputs: high below the threshold, with the same band
+    model::Params swapped;
+    swapped.set("cmp_offset_mv", 4);
+    swapped.set("cmp_resolution_mv", 2);
+    swapped.set("cmp_polarity", -1);
+    model::Comparator reversed(swapped);
+    check::that(reversed.decide(2.5e-3, false), "reversed, high below offset less half the resolution");
+    check::that(!reversed.decide(3.5e-3, false), "reversed, low within the band from low");
+    check::that(reversed.decide(4.5e-3, true), "reversed, high holds up to offset plus half the resolution");
+    check::that(!reversed.decide(5.5e-3, true), "reversed, and falls above it");
+    check::that(reversed.decide(-20e-3, false) && !comparator.decide(-20e-3, true), "the two signs disagree far out");
+
     model::Params ramp_bench;
     ramp_bench.set("cmp_offset_mv", 4);
     ramp_bench.set("cmp_hysteresis_mv", 2);
+    ramp_bench.set("cmp_polarity", 1);
     model::Comparator from_ramp(ramp_bench);
     check::that(!from_ramp.decide(4.5e-3, false) && from_ramp.decide(5.5e-3, false),
                 "hysteresis of the ramp bench read as the band");
     model::Params no_band;
     no_band.set("cmp_offset_mv", 4);
+    no_band.set("cmp_polarity", 1);
     fails([&] { model::Comparator{no_band}; }, "comparator without resolution or hysteresis");
+
+    model::Params no_sign;
+    no_sign.set("cmp_offset_mv", 4);
+    no_sign.set("cmp_resolution_mv", 2);
+    fails([&] { model::Comparator{no_sign}; }, "comparator without polarity");
+    for (double value : {0.0, 2.0, 0.5, -0.99}) {
+        model::Params odd = no_sign;
+        odd.set("cmp_polarity", value);
+        fails([&] { model::Comparator{odd}; }, "polarity " + std::to_string(value));
+    }
 }
 
 void test_timing_blocks()

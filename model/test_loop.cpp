@@ -106,6 +106,16 @@ void test_duty()
     blocks.adjuster.dac_down = -blocks.adjuster.dac_down;
     cycles = model::duty_cycles(blocks, run);
     check::that(cycles > 2048, "reversed dac never settles", std::to_string(cycles) + " cycles");
+
+    // comparator inputs swapped: the counter runs away from 40% and from 60% input
+    model::Blocks swapped = model::Blocks::duty(tt_params);
+    swapped.comparator.polarity = -1;
+    for (double duty : {0.4, 0.6}) {
+        run.duty = duty;
+        cycles = model::duty_cycles(swapped, run);
+        std::string name = "reversed comparator never settles from " + std::to_string(std::lround(duty * 100)) + "%";
+        check::that(cycles > 2048, name, std::to_string(cycles) + " cycles");
+    }
 }
 
 void test_step(const model::Blocks& blocks)

@@ -11,7 +11,7 @@ dllmodel simulates the DLL as a sequence of clock edges around the Verilated con
 | line | line.cpp | delay = base + t(even) + (t(odd) - t(even)) x share(w), with t the tap table of the edge's direction, share(w) = (pi_w - pi_0) / cell for w legs on the odd selector, and base = out - t(32). The code in force is the one applied when the edge reaches the lower tap. |
 | adjuster and DAC | adjuster.cpp | width change = adj_mid_error_ps + obuf_width_shift_ps - (adj_analog_half_ps / 0.15 V) x vdiff + DAC term, with vdiff held at +-0.15 V. The DAC term is linear on each side of code 32, adj_dac_up_ps at code 0 and adj_dac_down_ps at code 63. Only the falling edge moves. |
 | pump | pump.cpp | vdiff steps by pump_gain_mv_per_pct x (duty - 50% - pump_offset_pct) x 1.6 GHz / fin at each output falling edge, is held at 0 while pump_eq is asserted, and is limited to twice pump_cm_mv. |
-| comparator | comparator.cpp | on each rising edge of cmp_clk, unless cmp_az is asserted, cmp_high = vdiff > cmp_offset_mv +- half of cmp_resolution_mv (the last step of the deck's threshold search), so the previous decision is held within that band. |
+| comparator | comparator.cpp | on each rising edge of cmp_clk, unless cmp_az is asserted, cmp_high = vdiff > cmp_offset_mv +- half of cmp_resolution_mv (the last step of the deck's threshold search), so the previous decision is held within that band. With cmp_polarity -1, a comparator whose inputs are reversed, cmp_high is asserted below the threshold instead. |
 | detector | detector.cpp | at each fb rising edge ref is sampled at fb minus pd_offset_ps. Within half a window of a ref edge the result is a seeded draw, and the window is the spread of pd_flip_rising_ps and pd_flip_falling_ps plus the 0.2 ps sweep step. The result is retimed on the ref falling edge and loaded pd_load_edges_before_lclk reference edges before lclk rises. |
 | divider | divider.cpp | counts ref rising edges from 0. lclk rises at count 0 and falls at count 4, lclk_delay_ps after the edge (the larger of the two printed). |
 | synchroniser | synchroniser.cpp | an lclk rising edge within 25 ps of a reg_clk rising edge is seen by that edge or not by a seeded draw (`--sync-window`, 50 ps by default). |
@@ -40,6 +40,7 @@ The program reads one or more files of `name = value` lines, in the units printe
 | obuf_width_shift_ps | bench/obuf.sp | ps | dcc |
 | pump_gain_mv_per_pct, pump_offset_pct, pump_cm_mv | bench/dcc_pump.sp (at its default 1.6 GHz) | mV, % | dcc |
 | cmp_offset_mv, cmp_resolution_mv (cmp_hysteresis_mv in the test set typed from the earlier ramp deck) | bench/dcc_cmp.sp | mV | dcc |
+| cmp_polarity, +1 where dec is high for vp above vn and -1 where it is reversed; any other value fails | bench/dcc_cmp.sp | | dcc |
 
 ## Use
 
@@ -72,4 +73,4 @@ The adjuster's rising-edge shift (adj_rise_shift_ps) is not modelled, so the dut
 
 ## Tests
 
-`make -C model test` builds test_model from model/test_*.cpp and runs it on tests/cases/model_tt.dat, a parameter set typed from doc/blocks.rst at tt with the figures that page lacks set by hand (listed in its first lines). It checks each block equation against a known answer, the worst-case selection with unequal values in both orders, missing and garbled parameter files, lock at 1.6 GHz with both code delays, the S1 start phase, the sign of the replica mismatch in the phase error, the duty loop from 40 and 60% input with the DAC reversed as a case that must fail, and the step run from preset codes. The closing line gives the counts passed and failed.
+`make -C model test` builds test_model from model/test_*.cpp and runs it on tests/cases/model_tt.dat, a parameter set typed from doc/blocks.rst at tt with the figures that page lacks set by hand (listed in its first lines). It checks each block equation against a known answer, the worst-case selection with unequal values in both orders, missing and garbled parameter files, lock at 1.6 GHz with both code delays, the S1 start phase, the sign of the replica mismatch in the phase error, the duty loop from 40 and 60% input with the DAC reversed and with the comparator reversed as cases that must fail, and the step run from preset codes. The closing line gives the counts passed and failed.
