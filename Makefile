@@ -23,6 +23,7 @@ unit: tools rtl model
 	$(MAKE) -C model test
 	bash bench/logic/reset_check
 	bash bench/run_deck_test
+	bash bench/dcc_cmp_test
 
 signoff: all
 	signoff run $(CONFIG)

@@ -1,4 +1,4 @@
-dcc_cmp offset after auto-zero, decision time, kickback and hold
+dcc_cmp polarity and offset after auto-zero, decision time, kickback and hold
 * defaults, overridden by values given to the header
 * the search spans +-8 mV, about three sigma of the auto-zeroed offset under mismatch, and a wider
 * one takes sar_step=16m nstrobe=10
@@ -30,13 +30,21 @@ Nn2 clk clk_mid vss vss nmos_rvt l=20n nfin=2
 Cw_clk_mid clk_mid vss {0.15f*wire}
 Cw_clk clk vss {1f*wire}
 
-* offset by successive approximation: after each decision the differential
-* input moves against it by a step that halves every strobe, from sar_step
+* polarity: the first strobe sees vp 20 mV above vn, and its decision is kept on pol
+* as +1 V for dec high, -1 V for dec low and 0 V for a dec that never left mid-supply
+Vpol pol_in 0 pwl(0 0 {t_az+1n} 0 {t_az+2n} 20m {t_first+1.5n} 20m {t_first+2n} 0)
+Vwin_pol win_pol 0 pwl(0 0 {t_first+0.5n} 0 {t_first+0.55n} 1 {t_first+1.35n} 1 {t_first+1.4n} 0)
+Cpol pol 0 1p
+Bpol 0 pol i=v(win_pol)*(v(dec_sar) > {0.75*vdd} ? 1 : (v(dec_sar) < {0.25*vdd} ? -1 : 0))*1p/0.9n
+
+* offset by successive approximation from the second strobe on: after each decision the
+* differential input moves against it by a step that halves every strobe, from sar_step.
+* The step takes the sign of the polarity, so that a reversed comparator is searched as well
 Csar vtest 0 1p
-Vwin win 0 pulse(0 1 {t_first+0.5n} 50p 50p 0.85n {tstrobe})
-Bsar 0 vtest i=v(win)*(v(dec_sar) > {vdd/2} ? -1 : 1)*1p*{sar_step}/0.9n*pow(0.5, max(0, floor((time - {t_first})/{tstrobe})))
-Bsp sp 0 v={vcm} + v(disturb) + v(vtest)/2
-Bsn sn 0 v={vcm} - v(vtest)/2
+Vwin win 0 pulse(0 1 {t_first+tstrobe+0.5n} 50p 50p 0.85n {tstrobe})
+Bsar 0 vtest i=v(win)*(v(dec_sar) > {vdd/2} ? -1 : 1)*(v(pol) > 0 ? 1 : -1)*1p*{sar_step}/0.9n*pow(0.5, max(0, floor((time - {t_first} - {tstrobe})/{tstrobe})))
+Bsp sp 0 v={vcm} + v(disturb) + v(pol_in)/2 + v(vtest)/2
+Bsn sn 0 v={vcm} - v(pol_in)/2 - v(vtest)/2
 Rsp sp vp_sar 5k
 Rsn sn vn_sar 5k
 Cp_sar vp_sar vss {32f*cscale}
@@ -70,7 +78,7 @@ Nn4 dec_del_load dec_del vss vss nmos_rvt l=20n nfin=2
 Np5 dec_kick_load dec_kick vdd vdd pmos_rvt l=20n nfin=2
 Nn5 dec_kick_load dec_kick vss vss nmos_rvt l=20n nfin=2
 
-.ic v(vtest)=0 v(vp_kick)={vcm+0.5m} v(vn_kick)={vcm-0.5m}
+.ic v(vtest)=0 v(pol)=0 v(vp_kick)={vcm+0.5m} v(vn_kick)={vcm-0.5m}
 .options method=trap
 .csparam seed={seed} hold={hold} t_az={t_az} t_first={t_first} tstrobe={tstrobe} nstrobe={nstrobe}
 .csparam sar_step={sar_step}
@@ -115,7 +123,7 @@ if hold > 0
 end
 
 * the run ends once the last step is in and the last decision has been read
-let tstop = t_first + (nstrobe - 1)*tstrobe + 2n
+let tstop = t_first + nstrobe*tstrobe + 2n
 tran 1p $&tstop
 let half = v(vdd)[0]/2
 
@@ -127,6 +135,17 @@ let cmp_resolution_mv = sar_step*1e3*(0.5^(nstrobe - 1))
 
 * every decision the same way leaves the input at the sum of the steps, and the threshold lies beyond it
 let cmp_search_railed = abs(cmp_offset_mv) gt sar_step*1e3*(2 - 0.5^(nstrobe - 2))
+
+* +1 for dec high with vp above vn, -1 for a reversed comparator, 0 where the first decision never came
+let t_pol = t_first + 2n
+meas tran pol_end find v(pol) at=$&t_pol
+let cmp_polarity = 0
+if pol_end gt 0.5
+  let cmp_polarity = 1
+end
+if pol_end lt -0.5
+  let cmp_polarity = -1
+end
 
 * residual of the 20 mV disturbance on the latch inputs when az falls
 let lat_sar = v(xsar.lat_p) - v(xsar.lat_n)
@@ -203,6 +222,7 @@ let cmp_kick_az_diff_mv = (kaz_after - kaz_before)*1e3
 echo "cmp_offset_mv = $&cmp_offset_mv"
 echo "cmp_resolution_mv = $&cmp_resolution_mv"
 echo "cmp_search_railed = $&cmp_search_railed"
+echo "cmp_polarity = $&cmp_polarity"
 echo "cmp_az_settle_mv = $&cmp_az_settle_mv"
 echo "cmp_pre_gain = $&cmp_pre_gain"
 echo "cmp_delay_ps = $&cmp_delay_ps"
