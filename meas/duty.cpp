@@ -151,6 +151,88 @@ double high_time_after(const Signal& out, double level, double t)
     return falls.front() - rises.front();
 }
 
+double pulse_within(const Signal& out, double level, double from, double rise_within, double until)
+{
+    if (!(rise_within > 0) || !(until > from))
+        throw Error("pulse window " + format(from) + ", " + format(rise_within) + ", " + format(until) + " is empty");
+    until = std::min(until, out.time.back());
+    std::vector<double> rises = crossings(out, level, Edge::Rise, from, std::min(from + rise_within, until));
+    if (rises.empty())
+        return -1;
+    std::vector<double> falls = crossings(out, level, Edge::Fall, rises.front(), until);
+    if (falls.empty())
+        return -1;
+    return falls.front() - rises.front();
+}
+
+double average(const Signal& signal, double from, double to)
+{
+    if (!(from < to))
+        throw Error("empty window " + format(from) + ":" + format(to));
+    const auto& time = signal.time;
+    if (time.size() < 2 || from < time.front() || to > time.back())
+        throw Error(signal.name + ": " + format(from) + ":" + format(to) + " is not inside the record");
+
+    double area = 0;
+    double t = from;
+    double v = value_at(signal, from);
+    std::size_t i = std::upper_bound(time.begin(), time.end(), from) - time.begin();
+    for (; i < time.size() && time[i] < to; ++i) {
+        area += 0.5 * (v + signal.value[i]) * (time[i] - t);
+        t = time[i];
+        v = signal.value[i];
+    }
+    area += 0.5 * (v + value_at(signal, to)) * (to - t);
+    return area / (to - from);
+}
+
+Walk judge_walk(int start, const std::vector<Update>& updates, int target, int tolerance, std::size_t min_updates)
+{
+    if (tolerance < 0)
+        throw Error("tolerance must not be negative");
+    Walk walk;
+    int code = start;
+    for (std::size_t k = 0; k < updates.size(); ++k) {
+        int next = updates[k].code;
+        if (std::abs(next - code) > 1)
+            throw Error("update " + std::to_string(k + 1) + " jumps from code " + std::to_string(code) + " to " +
+                        std::to_string(next) + ", the counter steps by one");
+        Step step{code, next, std::abs(code - target) > tolerance, std::abs(next - target) < std::abs(code - target)};
+        if (step.judged) {
+            ++walk.judged;
+            if (!step.toward) {
+                ++walk.away;
+                if (walk.reason.empty())
+                    walk.reason = "update " + std::to_string(k + 1) + " goes from code " + std::to_string(code) +
+                                  " to " + std::to_string(next) + ", not toward " + std::to_string(target);
+            }
+        }
+        walk.steps.push_back(step);
+        code = next;
+    }
+    if (updates.size() < min_updates && walk.reason.empty())
+        walk.reason = "only " + std::to_string(updates.size()) + " counter updates, " + std::to_string(min_updates) +
+                      " needed";
+    return walk;
+}
+
+Differential pump_differential(const Signal& differential, const std::vector<Update>& updates, double period,
+                               double strobe_lead)
+{
+    if (!(period > 0) || !(strobe_lead >= 0))
+        throw Error("period must be positive and the strobe lead not negative");
+    if (updates.empty())
+        throw Error("no counter update");
+    Differential result;
+    for (const Update& update : updates) {
+        double strobe = update.time - strobe_lead;
+        result.at_strobes.push_back(average(differential, strobe - 2 * period, strobe));
+    }
+    double end = differential.time.back();
+    result.at_end = average(differential, end - 2 * period, end);
+    return result;
+}
+
 namespace {
 
 void check_sweep(const std::vector<int>& codes, const std::vector<double>& high_times)

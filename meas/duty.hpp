@@ -29,6 +29,40 @@ struct DutyRange {
 DutyRange duty_range(const Signal& out, double level, double t_from, double t_to);
 double high_time_after(const Signal& out, double level, double t);
 
+// high time of the pulse that rises within [from, from + rise_within) and falls before until, or a negative
+// value where no such pulse is found
+double pulse_within(const Signal& out, double level, double from, double rise_within, double until);
+
+// time mean of a signal over [from, to], samples joined by straight lines
+double average(const Signal& signal, double from, double to);
+
+// the counter's walk from its preset code under the logged updates, against a target code
+struct Step {
+    int from;
+    int to;
+    bool judged;
+    bool toward;
+};
+
+struct Walk {
+    std::vector<Step> steps;
+    int judged = 0;
+    int away = 0;
+    std::string reason;
+};
+
+Walk judge_walk(int start, const std::vector<Update>& updates, int target, int tolerance, std::size_t min_updates);
+
+// pump differential as the comparator sees it on average: over the two input periods before each strobe
+// and over the last two of the record
+struct Differential {
+    std::vector<double> at_strobes;
+    double at_end;
+};
+
+Differential pump_differential(const Signal& differential, const std::vector<Update>& updates, double period,
+                               double strobe_lead);
+
 // output high time swept over a few dac codes, read between them by straight lines
 double target_high_time(double sweep_period, double sweep_duty, double period, double duty);
 int settled_code(const std::vector<int>& codes, const std::vector<double>& high_times, double target);

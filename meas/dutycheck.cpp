@@ -16,6 +16,8 @@ const char* usage =
     "  dutycheck sweep WAVE --signal S --level V --from T --stride T --codes C0,C1,...\n"
     "  dutycheck code SWEEP --sweep-period T --sweep-duty D --period T --duty D\n"
     "  dutycheck case WAVE LOG --signal S --level V [--min-periods N]\n"
+    "  dutycheck walk WAVE LOG --plus S --minus S --start C --target C --tolerance N --min-updates N\n"
+    "                 --period T --strobe-cycles N --min-drop V\n"
     "  dutycheck worst CASE...\n"
     "  dutycheck mismatch --seed N --sigma V --netlist FILE [--netlist FILE ...] --instance NAME=SUBCKT ...\n"
     "times in seconds, levels in volts; SWEEP and CASE hold name = value lines\n";
@@ -121,22 +123,40 @@ void sweep(const Arguments& arguments)
     double stride = arguments.number("stride");
     double level = arguments.number("level");
 
-    std::vector<double> highs;
-    for (std::size_t k = 0; k < codes.size(); ++k)
-        highs.push_back(meas::high_time_after(out, level, from + static_cast<double>(k) * stride));
     if (codes.size() < 2)
         throw meas::Error("--codes needs at least two codes");
+    if (!(stride > 0))
+        throw meas::Error("--stride must be positive");
 
-    for (std::size_t k = 0; k < codes.size(); ++k)
-        print("high_code_" + std::to_string(codes[k]) + "_s", highs[k]);
-    print("mean_step_s", (highs.back() - highs.front()) / (codes.back() - codes.front()));
-    print("monotonic", meas::monotonic(highs) ? 1 : 0);
+    // a code's pulse rises within half a stride of its read time and falls within the stride
+    std::vector<double> highs;
+    int lost = 0, first_lost = -1;
+    for (std::size_t k = 0; k < codes.size(); ++k) {
+        double start = from + static_cast<double>(k) * stride;
+        double high = meas::pulse_within(out, level, start, stride / 2, start + stride);
+        if (high < 0) {
+            if (lost++ == 0)
+                first_lost = codes[k];
+            continue;
+        }
+        highs.push_back(high);
+        print("high_code_" + std::to_string(codes[k]) + "_s", high);
+    }
+    print("lost_pulses", lost);
+    print("first_lost_code", first_lost);
+    if (lost == 0) {
+        print("mean_step_s", (highs.back() - highs.front()) / (codes.back() - codes.front()));
+        print("monotonic", meas::monotonic(highs) ? 1 : 0);
+    }
 }
 
 void code(const Arguments& arguments)
 {
     const std::string& path = arguments.positional[0];
     std::map<std::string, double> values = meas::read_named(path);
+    if (figure(values, "lost_pulses", path) != 0)
+        throw meas::Error(path + ": the sweep lost a pulse at code " +
+                          std::to_string(static_cast<int>(figure(values, "first_lost_code", path))));
     std::vector<int> codes;
     std::vector<double> highs;
     for (int c = 0; c < 64; ++c) {
@@ -175,6 +195,53 @@ void one_case(const Arguments& arguments)
     print("first_update_s", from);
     print("updates", static_cast<double>(updates.size()));
     print("settled_code", updates.back().code);
+}
+
+void walk(const Arguments& arguments)
+{
+    meas::Table table = meas::Table::read(arguments.positional[0]);
+    meas::Signal differential =
+        meas::difference(table.signal(arguments.text("plus")), table.signal(arguments.text("minus")));
+    std::vector<meas::Update> updates = meas::read_updates(arguments.positional[1]);
+    long start = arguments.whole("start");
+    long target = arguments.whole("target");
+    long tolerance = arguments.whole("tolerance");
+    long min_updates = arguments.whole("min-updates");
+    long strobe_cycles = arguments.whole("strobe-cycles");
+    double period = arguments.number("period");
+    double min_drop = arguments.number("min-drop");
+    if (start < 0 || start > 63 || target < 0 || target > 63)
+        throw meas::Error("--start and --target must be codes from 0 to 63");
+    if (min_updates < 1 || strobe_cycles < 1 || !(min_drop >= 0))
+        throw meas::Error("--min-updates and --strobe-cycles must be 1 or more, --min-drop not negative");
+
+    meas::Walk path = meas::judge_walk(static_cast<int>(start), updates, static_cast<int>(target),
+                                       static_cast<int>(tolerance), static_cast<std::size_t>(min_updates));
+    meas::Differential pump =
+        meas::pump_differential(differential, updates, period, static_cast<double>(strobe_cycles) * period);
+
+    print("walk_start", start);
+    print("walk_target", target);
+    print("updates", static_cast<double>(updates.size()));
+    for (std::size_t k = 0; k < updates.size(); ++k)
+        print("code_after_update_" + std::to_string(k + 1), updates[k].code);
+    print("steps_judged", path.judged);
+    print("steps_away", path.away);
+    for (std::size_t k = 0; k < pump.at_strobes.size(); ++k)
+        print("diff_strobe_" + std::to_string(k + 1) + "_mv", 1e3 * pump.at_strobes[k]);
+    print("diff_end_mv", 1e3 * pump.at_end);
+
+    // the last step, where it was judged, must have taken the differential toward zero by min_drop
+    double drop = std::fabs(pump.at_strobes.back()) - std::fabs(pump.at_end);
+    print("diff_drop_mv", 1e3 * drop);
+    std::string reason = path.reason;
+    if (reason.empty() && path.steps.back().judged && drop < min_drop)
+        reason = "the pump differential ended at " + std::to_string(1e3 * pump.at_end) + " mV against " +
+                 std::to_string(1e3 * pump.at_strobes.back()) + " mV at the last strobe, less than " +
+                 std::to_string(1e3 * min_drop) + " mV nearer zero";
+    print("converging", reason.empty() ? 1 : 0);
+    if (!reason.empty())
+        std::cerr << "dutycheck walk: " << reason << "\n";
 }
 
 void worst(const Arguments& arguments)
@@ -223,6 +290,8 @@ int run(int argc, char** argv)
         code(parse(argc, argv, 1));
     else if (command == "case")
         one_case(parse(argc, argv, 2));
+    else if (command == "walk")
+        walk(parse(argc, argv, 2));
     else if (command == "worst")
         worst(parse(argc, argv, 1, true));
     else if (command == "mismatch")

@@ -178,6 +178,115 @@ void test_code()
     fails([] { meas::target_high_time(1e-9, 0.5, 1e-9, 40); }, "duty given in percent");
 }
 
+// the samples of one period of a clock made by clock() pulled low, which loses its pulse
+meas::Signal lose_pulse(meas::Signal signal, double period, double first_rise, std::size_t index)
+{
+    double from = first_rise + period * static_cast<double>(index) - period / 4;
+    for (std::size_t i = 0; i < signal.time.size(); ++i)
+        if (signal.time[i] >= from && signal.time[i] < from + period)
+            signal.value[i] = 0;
+    return signal;
+}
+
+void test_pulse_within()
+{
+    const double period = 625 * ps;
+    meas::Signal out = clock(period, {300 * ps, 310 * ps, 320 * ps, 330 * ps}, 100 * ps);
+    near(meas::pulse_within(out, 0.35, 700 * ps, period / 2, 700 * ps + period) / ps, 310, 0.01, "pulse in its window");
+    near(meas::pulse_within(out, 0.35, 50 * ps, period / 2, 50 * ps + period) / ps, 300, 0.01, "first pulse");
+    check::that(meas::pulse_within(out, 0.35, 500 * ps, 100 * ps, 500 * ps + period) < 0,
+                "a pulse rising after the window is not taken");
+    meas::Signal lost = lose_pulse(out, period, 100 * ps, 1);
+    check::that(meas::pulse_within(lost, 0.35, 700 * ps, period / 2, 700 * ps + period) < 0, "lost pulse");
+    near(meas::pulse_within(lost, 0.35, 1325 * ps, period / 2, 1325 * ps + period) / ps, 320, 0.01,
+         "the pulse after a lost one");
+    fails([&] { meas::pulse_within(out, 0.35, 700 * ps, 0, 800 * ps); }, "empty rise window");
+}
+
+void test_average()
+{
+    meas::Signal ramp{"ramp", {0, 1e-9}, {0, 1}};
+    near(meas::average(ramp, 0.25e-9, 0.75e-9), 0.5, 1e-12, "mean of a ramp between samples");
+    near(meas::average(ramp, 0, 0.5e-9), 0.25, 1e-12, "mean of its first half");
+
+    // 10 mV under a 30 mV square ripple of two input periods, as the chopped pump gives
+    const double period = 625 * ps;
+    meas::Signal chopped{"diff", {}, {}};
+    for (int i = 0; i <= 8000; ++i) {
+        double t = i * 1 * ps;
+        chopped.time.push_back(t);
+        chopped.value.push_back(10e-3 + (std::fmod(t, 2 * period) < period ? 30e-3 : -30e-3));
+    }
+    near(meas::average(chopped, 1000 * ps, 1000 * ps + 2 * period), 10e-3, 0.05e-3, "ripple averages out");
+    near(meas::average(chopped, 0, period), 40e-3, 0.05e-3, "one period holds the ripple");
+    fails([&] { meas::average(ramp, 0.5e-9, 1.5e-9); }, "window past the record");
+    fails([&] { meas::average(ramp, 0.5e-9, 0.5e-9); }, "empty window");
+}
+
+std::vector<meas::Update> walk_of(const std::vector<int>& codes)
+{
+    std::vector<meas::Update> updates;
+    for (std::size_t k = 0; k < codes.size(); ++k)
+        updates.push_back({(16 + 48 * static_cast<double>(k)) * 625 * ps, codes[k], 1});
+    return updates;
+}
+
+void test_walk()
+{
+    meas::Walk up = meas::judge_walk(13, walk_of({14, 15}), 16, 1, 2);
+    check::that(up.reason.empty() && up.judged == 2 && up.away == 0, "two steps up toward the code", up.reason);
+    meas::Walk down = meas::judge_walk(19, walk_of({18, 17}), 16, 1, 2);
+    check::that(down.reason.empty() && down.judged == 2, "two steps down toward the code", down.reason);
+
+    meas::Walk away = meas::judge_walk(13, walk_of({12, 11}), 16, 1, 2);
+    check::that(!away.reason.empty() && away.away == 2, "a walk away fails");
+    meas::Walk turned = meas::judge_walk(13, walk_of({14, 13}), 16, 1, 2);
+    check::that(!turned.reason.empty() && turned.away == 1, "a step back outside the tolerance fails");
+    meas::Walk stuck = meas::judge_walk(63, walk_of({63, 63}), 58, 1, 2);
+    check::that(!stuck.reason.empty(), "a counter held at its end fails");
+
+    meas::Walk arrived = meas::judge_walk(15, walk_of({16, 17}), 16, 1, 2);
+    check::that(arrived.reason.empty() && arrived.judged == 0, "steps within the tolerance are not judged");
+    meas::Walk wide = meas::judge_walk(13, walk_of({14, 13}), 16, 3, 2);
+    check::that(wide.reason.empty() && wide.judged == 0, "a wider tolerance judges nothing here");
+
+    meas::Walk short_run = meas::judge_walk(13, walk_of({14}), 16, 1, 2);
+    check::that(!short_run.reason.empty(), "one update where two are needed fails");
+    fails([] { meas::judge_walk(13, walk_of({15}), 16, 1, 1); }, "a jump of two codes");
+    fails([] { meas::judge_walk(13, walk_of({14}), 16, -1, 1); }, "negative tolerance");
+}
+
+void test_differential()
+{
+    // 20 mV until the first update settles, 15 mV after it, 11 mV after the second, under the ripple
+    const double period = 625 * ps;
+    std::vector<meas::Update> updates = walk_of({14, 15});
+    meas::Signal diff{"diff", {}, {}};
+    for (int i = 0; i <= 68 * 625; ++i) {
+        double t = i * 1 * ps;
+        double level = t < 30 * period ? 20e-3 : t < 66 * period ? 15e-3 : 11e-3;
+        diff.time.push_back(t);
+        diff.value.push_back(level + (std::fmod(t, 2 * period) < period ? 30e-3 : -30e-3));
+    }
+    meas::Differential pump = meas::pump_differential(diff, updates, period, 8 * period);
+    check::that(pump.at_strobes.size() == 2, "one reading a strobe");
+    near(pump.at_strobes.at(0), 20e-3, 0.05e-3, "before the first strobe");
+    near(pump.at_strobes.at(1), 15e-3, 0.05e-3, "before the second strobe");
+    near(pump.at_end, 11e-3, 0.05e-3, "at the end");
+
+    // the same with the sign reversed
+    meas::Signal negative = diff;
+    for (double& v : negative.value)
+        v = -v;
+    meas::Differential reversed = meas::pump_differential(negative, updates, period, 8 * period);
+    near(reversed.at_strobes.at(1), -15e-3, 0.05e-3, "negative differential before the second strobe");
+    near(reversed.at_end, -11e-3, 0.05e-3, "negative differential at the end");
+
+    std::vector<meas::Update> early{{4 * period, 14, 1}};
+    fails([&] { meas::pump_differential(diff, early, period, 8 * period); }, "strobe before the record");
+    fails([&] { meas::pump_differential(diff, {}, period, 8 * period); }, "no update");
+}
+
 void test_updates()
 {
     std::vector<meas::Update> updates = meas::read_updates(cases + "/duty_log.txt");
@@ -286,6 +395,86 @@ void test_cli()
                         .status != 0,
                 "code from a flat sweep fails");
 
+    // a sweep of five codes, two periods each, read from the third pulse on
+    std::vector<double> swept{250 * ps, 260 * ps, 270 * ps, 280 * ps, 290 * ps, 300 * ps, 310 * ps, 320 * ps,
+                              330 * ps, 340 * ps, 350 * ps, 360 * ps};
+    meas::Signal sweep_wave = clock(period, swept, 100 * ps);
+    std::string sweep_path = scratch + "/duty_sweep_wave.dat";
+    write_wave(sweep_path, sweep_wave);
+    std::string sweep_options = " --signal dqs --level 0.35 --from 1.3e-9 --stride 1.25e-9 --codes 0,8,16,24,32";
+    Result full = cli("sweep '" + sweep_path + "'" + sweep_options);
+    check::that(full.status == 0, "sweep runs");
+    near(value_of(full, "high_code_0_s") / ps, 270, 0.01, "sweep, first code");
+    near(value_of(full, "high_code_8_s") / ps, 290, 0.01, "sweep, second code two pulses later");
+    near(value_of(full, "high_code_32_s") / ps, 350, 0.01, "sweep, last code");
+    near(value_of(full, "lost_pulses"), 0, 0, "sweep, no pulse lost");
+
+    write_wave(sweep_path, lose_pulse(sweep_wave, period, 100 * ps, 4));
+    Result lost = cli("sweep '" + sweep_path + "'" + sweep_options);
+    check::that(lost.status == 0, "sweep with a lost pulse still prints");
+    near(value_of(lost, "lost_pulses"), 1, 0, "one pulse lost");
+    near(value_of(lost, "first_lost_code"), 8, 0, "at code 8");
+    check::that(std::isnan(value_of(lost, "high_code_8_s")), "no high time for the lost code");
+    std::string lost_figures = scratch + "/duty_sweep_lost.txt";
+    std::ofstream(lost_figures) << "high_code_0_s = 2.9e-10\nhigh_code_16_s = 3.3e-10\nhigh_code_32_s = 3.5e-10\n"
+                                   "lost_pulses = 1\nfirst_lost_code = 8\n";
+    check::that(cli("code '" + lost_figures + "' --sweep-period 6.25e-10 --sweep-duty 0.4 --period 6.25e-10 --duty 0.4")
+                        .status != 0,
+                "code from a sweep with a lost pulse fails");
+    std::string old_figures = scratch + "/duty_sweep_old.txt";
+    std::ofstream(old_figures) << "high_code_0_s = 2.9e-10\nhigh_code_32_s = 3.5e-10\n";
+    check::that(cli("code '" + old_figures + "' --sweep-period 6.25e-10 --sweep-duty 0.4 --period 6.25e-10 --duty 0.4")
+                        .status != 0,
+                "code from a sweep that does not say whether it lost a pulse fails");
+
+    // walk of the counter, with vp - vn at 20, 15 and 11 mV under a 30 mV ripple
+    std::string walk_wave = scratch + "/duty_walk.dat";
+    {
+        std::ofstream output(walk_wave);
+        output << "time v(dqs) v(vp) v(vn)\n";
+        for (int i = 0; i <= 68 * 625; i += 2) {
+            double t = i * 1 * ps;
+            double level = t < 30 * period ? 20e-3 : t < 66 * period ? 15e-3 : 11e-3;
+            double ripple = std::fmod(t, 2 * period) < period ? 30e-3 : -30e-3;
+            output << t << " 0 " << 0.35 + (level + ripple) / 2 << " " << 0.35 - (level + ripple) / 2 << "\n";
+        }
+    }
+    auto log_of = [&](const std::string& name, const std::vector<int>& codes) {
+        std::string path = scratch + "/" + name;
+        std::ofstream output(path);
+        for (std::size_t k = 0; k < codes.size(); ++k)
+            output << (16 + 48 * k) * 625 << ".0 " << codes[k] << " 1\n";
+        return path;
+    };
+    std::string walk_options = " --plus vp --minus vn --start 13 --target 16 --tolerance 1 --min-updates 2"
+                               " --period 6.25e-10 --strobe-cycles 8 --min-drop 0.5e-3";
+    Result toward = cli("walk '" + walk_wave + "' '" + log_of("walk_up.txt", {14, 15}) + "'" + walk_options);
+    check::that(toward.status == 0, "walk runs");
+    near(value_of(toward, "converging"), 1, 0, "two steps toward the code converge");
+    near(value_of(toward, "steps_judged"), 2, 0, "both steps judged");
+    near(value_of(toward, "diff_strobe_2_mv"), 15, 0.05, "differential at the second strobe");
+    near(value_of(toward, "diff_end_mv"), 11, 0.05, "differential at the end");
+    near(value_of(toward, "diff_drop_mv"), 4, 0.1, "drop after the last step");
+    near(value_of(toward, "code_after_update_2"), 15, 0, "code after the second update");
+
+    Result away = cli("walk '" + walk_wave + "' '" + log_of("walk_down.txt", {12, 11}) + "'" + walk_options);
+    check::that(away.status == 0 && value_of(away, "converging") == 0 && value_of(away, "steps_away") == 2,
+                "a walk away does not converge");
+    Result flat = cli("walk '" + walk_wave + "' '" + log_of("walk_up2.txt", {14, 15}) + "'" +
+                      " --plus vp --minus vn --start 13 --target 16 --tolerance 1 --min-updates 2"
+                      " --period 6.25e-10 --strobe-cycles 8 --min-drop 5e-3");
+    near(value_of(flat, "converging"), 0, 0, "a drop under the bound does not converge");
+    Result one = cli("walk '" + walk_wave + "' '" + log_of("walk_one.txt", {14}) + "'" + walk_options);
+    near(value_of(one, "converging"), 0, 0, "one update where two are needed does not converge");
+    check::that(cli("walk '" + walk_wave + "' " + in_cases("duty_log_garbled.txt") + walk_options).status != 0,
+                "walk with a garbled log fails");
+    check::that(cli("walk '" + wave + "' '" + log_of("walk_up3.txt", {14, 15}) + "'" + walk_options).status != 0,
+                "walk on a record without vp fails");
+    check::that(cli("walk '" + walk_wave + "' '" + log_of("walk_up4.txt", {14, 15}) + "' --plus vp --minus vn"
+                    " --start 13 --target 16 --min-updates 2 --period 6.25e-10 --strobe-cycles 8 --min-drop 0.5e-3")
+                        .status != 0,
+                "walk without a tolerance fails");
+
     check::that(cli("mismatch --seed 2 --sigma 0.03 --netlist " + in_cases("duty_cells.sp") + " --instance xa=pair")
                         .status == 0,
                 "mismatch runs");
@@ -309,6 +498,10 @@ int main(int argc, char** argv)
     test_worst();
     test_code();
     test_updates();
+    test_pulse_within();
+    test_average();
+    test_walk();
+    test_differential();
     test_mismatch();
     test_cli();
     return check::summary();
