@@ -17,7 +17,7 @@ Vaz cmp_az 0 {vdd}
 .include duty_codes.sp
 
 .save v(dqs) v(dac0) v(dac5)
-.tran 1p {tstop} uic
+.tran 1p {tstop} 0 2.5p uic
 .control
 .include mismatch.inc
 run
