@@ -231,14 +231,17 @@ void walk(const Arguments& arguments)
         print("diff_strobe_" + std::to_string(k + 1) + "_mv", 1e3 * pump.at_strobes[k]);
     print("diff_end_mv", 1e3 * pump.at_end);
 
-    // the last step, where it was judged, must have taken the differential toward zero by min_drop
-    double drop = std::fabs(pump.at_strobes.back()) - std::fabs(pump.at_end);
+    // the last step, where it was judged, must move the differential against the decision that made it by
+    // min_drop: down after a high decision, up after a low one
+    bool high = updates.back().decision == 1;
+    double drop = high ? pump.at_strobes.back() - pump.at_end : pump.at_end - pump.at_strobes.back();
     print("diff_drop_mv", 1e3 * drop);
     std::string reason = path.reason;
     if (reason.empty() && path.steps.back().judged && drop < min_drop)
-        reason = "the pump differential ended at " + std::to_string(1e3 * pump.at_end) + " mV against " +
-                 std::to_string(1e3 * pump.at_strobes.back()) + " mV at the last strobe, less than " +
-                 std::to_string(1e3 * min_drop) + " mV nearer zero";
+        reason = "the pump differential went from " + std::to_string(1e3 * pump.at_strobes.back()) +
+                 " mV at the last strobe to " + std::to_string(1e3 * pump.at_end) + " mV at the end, less than " +
+                 std::to_string(1e3 * min_drop) + " mV " + (high ? "down after a high" : "up after a low") +
+                 " decision";
     print("converging", reason.empty() ? 1 : 0);
     if (!reason.empty())
         std::cerr << "dutycheck walk: " << reason << "\n";

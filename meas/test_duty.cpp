@@ -439,11 +439,11 @@ void test_cli()
             output << t << " 0 " << 0.35 + (level + ripple) / 2 << " " << 0.35 - (level + ripple) / 2 << "\n";
         }
     }
-    auto log_of = [&](const std::string& name, const std::vector<int>& codes) {
+    auto log_of = [&](const std::string& name, const std::vector<int>& codes, int decision = 1) {
         std::string path = scratch + "/" + name;
         std::ofstream output(path);
         for (std::size_t k = 0; k < codes.size(); ++k)
-            output << (16 + 48 * k) * 625 << ".0 " << codes[k] << " 1\n";
+            output << (16 + 48 * k) * 625 << ".0 " << codes[k] << " " << decision << "\n";
         return path;
     };
     std::string walk_options = " --plus vp --minus vn --start 13 --target 16 --tolerance 1 --min-updates 2"
@@ -456,6 +456,21 @@ void test_cli()
     near(value_of(toward, "diff_end_mv"), 11, 0.05, "differential at the end");
     near(value_of(toward, "diff_drop_mv"), 4, 0.1, "drop after the last step");
     near(value_of(toward, "code_after_update_2"), 15, 0, "code after the second update");
+
+    // from above the code, low decisions stepping down must raise the differential, which here falls
+    Result wrong_way = cli("walk '" + walk_wave + "' '" + log_of("walk_from_above.txt", {18, 17}, 0) + "'" +
+                           " --plus vp --minus vn --start 19 --target 16 --tolerance 1 --min-updates 2"
+                           " --period 6.25e-10 --strobe-cycles 8 --min-drop 0.5e-3");
+    near(value_of(wrong_way, "diff_drop_mv"), -4, 0.1, "drop against a low decision");
+    near(value_of(wrong_way, "converging"), 0, 0, "a differential moving with the decision does not converge");
+
+    // the same walk seen with vp and vn exchanged: low decisions, a rising negative differential
+    Result negative = cli("walk '" + walk_wave + "' '" + log_of("walk_negative.txt", {14, 15}, 0) + "'" +
+                          " --plus vn --minus vp --start 13 --target 16 --tolerance 1 --min-updates 2"
+                          " --period 6.25e-10 --strobe-cycles 8 --min-drop 0.5e-3");
+    near(value_of(negative, "diff_end_mv"), -11, 0.05, "negative differential at the end");
+    near(value_of(negative, "diff_drop_mv"), 4, 0.1, "drop after a low decision");
+    near(value_of(negative, "converging"), 1, 0, "a negative differential rising after low decisions converges");
 
     Result away = cli("walk '" + walk_wave + "' '" + log_of("walk_down.txt", {12, 11}) + "'" + walk_options);
     check::that(away.status == 0 && value_of(away, "converging") == 0 && value_of(away, "steps_away") == 2,

@@ -101,7 +101,7 @@ signoff runs these command benches, each at tt, ss and ff unless its rows say ot
 | tapchange | tap_pulse, tap_pulse_wire2 | the line and interpolator on transistors with the selector sequence of the logic, both directions |
 | blocks | lock_cycles, lol_cycles, lol_false_alarms, model_phase_error, s1_lock and the wire = 2 rows | receiver, replica, gate, detector, divider, line and interpolator decks, then the event model |
 | dcc | duty_cycles | adjuster, pump, comparator (offset and polarity) and output buffer decks, then the event model's duty runs from reset |
-| duty | duty_low, duty_high | bias, adjuster, DAC, pump, comparator and both output buffers on transistors, with the logic's counter in d_cosim, started three codes below the code of a DAC sweep and run for two counter updates (1.2 and 1.6 GHz, 40 and 60% input). A case whose counter steps away from the sweep's code, whose last step does not take the pump differential toward zero, or whose sweep lost a pulse fails both rows |
+| duty | duty_low, duty_high | bias, adjuster, DAC, pump, comparator and both output buffers on transistors, with the logic's counter in d_cosim, started three codes below the code of a DAC sweep and run for two counter updates (1.2 and 1.6 GHz, 40 and 60% input). A case whose counter steps away from the sweep's code, whose last step does not move the pump differential against its decision, or whose sweep lost a pulse fails both rows |
 | duty_mismatch | duty_mismatch_low, duty_mismatch_high | the duty bench at tt over six fixed seeds of threshold offsets |
 | standby | standby_phase, standby_duty_low, standby_duty_high | line, interpolator, duty corrector, ogate, bias and obuf on transistors with the logic in d_cosim, stby counted from the port |
 | power | power, power_wire2 | the whole IP in lock at 1.6 GHz, and the logic's power from OpenSTA on its Yosys netlist with the activity of a gate-level run |
