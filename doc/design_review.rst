@@ -227,3 +227,63 @@ One reviewer with the specification, the plan as changed and the earlier finding
      - medium
      - A sticky loss flag carried into lclk, with the sequencer alone deciding. A flag seen in standby or within 16 updates after exit leads only to the lock check.
      - Logic bench case standby_loss, with stby dropped 0 to 200 ns after the reference returns.
+
+Review of the corner benches
+----------------------------
+
+These findings were read from the netlists, benches, measurement code and notes with 26 of 31 rows met, and from runs made for the review in copies. Each held against the design as then built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 6 28 34
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - With threshold offsets the duty_mismatch bench gave 13.78 to 61.55% over six seeds. The first adjuster built both edges from two ramp cells whose delays were differences of currents on a capacitor, so offsets moved the edges about 125 ps rms apart against a DAC span of +-130 ps, and the 2-fin beta multiplier moved nbias from 0.265 to 0.383 V.
+     - high
+     - Level-shift adjuster: both ramp cells run the same fixed current from the same kind of start level, a divider of vdd, and the width moves with the difference of the two levels alone. The DAC is binary-weighted resistor cells on the falling level. The bias block is rebuilt for matching (doc/sizing.rst, Bias matching).
+     - Offset budget in doc/sizing.rst (hand estimate, one device at a time, 24 seeds: sigma 11.6 ps against 21.7 ps). duty_mismatch rows in CI, six seeds. The 24-seed sweep of the duty bench at all four cases (make duty-mismatch-sweep) was not run yet, and standby with mismatch on three seeds was not run yet.
+   * - D2
+     - At ss, 0.665 V, -40 C, 1.6 GHz the first adjuster lost or merged edges at codes 0 to 5.
+     - high
+     - The run latch of each cell keeps its ramp going past the next input edge, and the falling ramp always trips before the rising one; no edge is lost while the falling delay stays under the low phase plus the rising delay.
+     - dcc_adj bench at the five crossings (doc/runs/crossings_dcc.rst): every edge kept at every code. The span falls to -72 ps at ff hot, listed in signoff/pending.
+   * - D3
+     - The duty bench started at the code its own sweep found and made one counter step, so a comparator of the wrong sign still passed duty_low and duty_high.
+     - high
+     - The bench starts three codes below the sweep's code and judges two counter updates and the pump differential after the last step. The comparator deck measures the polarity, the model takes it, and fault cmp_swap fails duty_cycles.
+     - duty rows at tt, ss and ff; fault cmp_swap in CI; doc/runs/duty_cmp_swap.rst (the duty bench with the fault, failing both rows).
+   * - D4
+     - standby_phase is read against the run's own last output edge, so a constant error after exit cancels.
+     - medium
+     - Not fixed yet: the exit is to be read against the pins with the lock offset from the same deck without standby.
+     - Not built yet; on signoff/pending.
+   * - D5
+     - bench/run_deck --shared let one bench copy another bench's block figures.
+     - high
+     - Not fixed yet: every bench is to run its own decks.
+     - Not built yet; on signoff/pending.
+   * - D6
+     - CI took 333 to 382 CPU minutes, over what a 2-core machine can run in 120 minutes.
+     - medium
+     - Not fixed yet: the run is to be held to 200 CPU minutes without sharing.
+     - ci_cpu on signoff/pending.
+   * - D7
+     - The replica path lacked the real path's loads, and phase_error_wire2 was 5.38 ps at ss.
+     - medium
+     - fb and fbb carry copies of the loads on ref and refb, rep_dqs a copy of the pump's sense input, and the pad network a MOS capacitor.
+     - Replica deck (doc/blocks.rst): +0.17, -0.25, +0.16 ps at tt, ss, ff, and under 0.72 ps at wire = 2. Blocks bench: phase_error_wire2 3.07 ps at ss.
+   * - D8
+     - The duty bench's DAC sweep stopped with a time step too small at a frequency other than the two it was written for.
+     - low
+     - Code changes and stop times on whole picoseconds, with a largest step of 2.5 ps.
+     - doc/runs/duty_other_frequencies.rst (1.33 and 1.47 GHz at tt), made with the earlier adjuster.
+   * - D9
+     - At ss, -40 C, 0.665 V, 1.6 GHz the loop bench's whole-IP run ended without convergence at its done stop.
+     - medium
+     - Not traced yet.
+     - Not run yet; on signoff/pending.
