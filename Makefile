@@ -2,7 +2,7 @@
 CONFIG := signoff/strobe_dll.toml
 FIN ?= 1.6e9
 
-.PHONY: all tools rtl model test unit signoff lock loop-full clean
+.PHONY: all tools rtl model test unit signoff lock loop-full duty-mismatch-sweep clean
 
 all: tools rtl model
 
@@ -38,6 +38,11 @@ lock: all
 # the whole loop on transistors, settling from the same start at tt
 loop-full: all
 	bash bench/loop_full tt $(FIN)
+
+# the duty bench at tt over 24 seeds beyond the six of CI, every seed at all four cases
+SWEEP_SEEDS ?= $(shell seq 7 30)
+duty-mismatch-sweep: all
+	DUTY_MODE=mismatch DUTY_EVERY_CASE=1 DUTY_SEEDS="$(SWEEP_SEEDS)" bash bench/duty tt
 
 clean:
 	rm -rf build

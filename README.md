@@ -19,7 +19,7 @@ natstrobedll is the DQS clock DLL of a DRAM interface: a digital DLL for 1.2 to 
  bias (beta multiplier) --> rx, dcc_adj, dcc_pump, dcc_dac, dcc_cmp
 ```
 
-The pump swaps its loads and tails between its two sides every output cycle, so their mismatch averages out, and the comparator is auto-zeroed against the equalised pump during the sync step and in standby. In standby the output is gated low at the output buffer's input by ogate, whose two-flop synchroniser of stby runs on the clock it gates, while the line and the duty corrector keep running. The control logic is SystemVerilog (rtl/dll_ctrl.sv), run in ngspice through d_cosim and Icarus, and in the event model (model/) through Verilator.
+The duty adjuster times each output edge with a ramp cell of its own: both cells pull a capacitor down with the same fixed current from a start level that is a divider of vdd, and the falling cell's level moves with the DAC's binary-weighted resistor cells and the pump's transconductor, so the pulse width follows the difference of the two levels and the cells' common spread cancels. The pump swaps its loads and tails between its two sides every output cycle, so their mismatch averages out, and the comparator is auto-zeroed against the equalised pump during the sync step and in standby. In standby the output is gated low at the output buffer's input by ogate, whose two-flop synchroniser of stby runs on the clock it gates, while the line and the duty corrector keep running. The control logic is SystemVerilog (rtl/dll_ctrl.sv), run in ngspice through d_cosim and Icarus, and in the event model (model/) through Verilator.
 
 ## Results
 
@@ -42,8 +42,8 @@ Figures of the last clean-clone CI run (`bash .ci/run` with an empty HOME in a f
 | lol_false_alarms | 0 | blocks (model) | 0 / 0 / 0 | yes |
 | model_phase_error | 6 ps or less | blocks (model) | 0.45 / 2.43 / 2.47 ps | yes |
 | phase_error_wire2 | 6 ps or less | blocks, wire = 2 (model) | 1.89 / 5.38 / 1.61 ps | yes |
-| duty_low, duty_high | 48 to 52% | duty | 49.78-50.53 / 49.41-50.78 / 49.68-50.81% | yes |
-| duty_mismatch_low, duty_mismatch_high | 48 to 52% | duty_mismatch, tt, six seeds | 13.78-61.55% | no, pending |
+| duty_low, duty_high | 48 to 52% | duty | 49.95-50.90% at tt (see below) | yes at tt |
+| duty_mismatch_low, duty_mismatch_high | 48 to 52% | duty_mismatch, tt, six seeds | 49.97-51.67% (see below) | yes |
 | standby_phase | 6 ps or less | standby | 0.44, 0.49 / 0.48, 0.51 / 0.36, 0.38 ps | yes |
 | standby_phase_wire2 | 6 ps or less | standby, wire = 2 | 0.64, 0.73 / 0.88, 1.20 / 0.42, 0.44 ps | yes |
 | standby_duty_low, standby_duty_high | 48 to 52% | standby | 49.77-50.06% over the six runs | yes |
@@ -55,6 +55,8 @@ Figures of the last clean-clone CI run (`bash .ci/run` with an empty HOME in a f
 | logic_reset | 0 unknown | logic | 0 | yes |
 | flow_setup, flow_hold, flow_route | | flow | not built | no, pending |
 | jitter (stretch) | | | not built | pending under jitter_estimate |
+
+The duty rows above changed with the level-shift duty adjuster and the duty bench that starts three codes below its sweep's code: the figures in those two rows are from `signoff sim signoff/strobe_dll.toml duty --corner tt` and `... duty_mismatch --corner tt` on the commit that placed them (schematic, wire = 1), every case converging in two counter updates, and every other cell of the table is still that of the CI run of 6d64e2a. With the same adjuster the standby bench gave standby_phase 0.91 ps and duty 50.13 to 50.14% at tt, 1.6 GHz, and 1.18 ps at wire = 2. The adjuster's offsets and range are budgeted in doc/sizing.rst (Duty adjuster) and its crossings in doc/runs/crossings_dcc.rst.
 
 That commit holds the line fits with the duty adjuster as the interpolator's load, the loop's stand-in without its own lag, and probes that name vdd in the loop, standby and power benches (doc/notes/loop-stand-in-offset.rst, loop-step-agree-turn.rst, dcc_adj-start-mode.rst and standby_bench-coarse-boundary.rst). Since 6d64e2a the block decks that several benches need run once a corner and wire in a signoff run (doc/notes/shared-block-runs.rst), and the loop bench pays for most of them, so the blocks bench's line below holds little. Where the CPU goes, against the plan's table, is in doc/notes/loop_bench-cpu-time.rst and the other benches' CPU notes. CPU minutes of that CI run against the plan's table, not met in all (signoff/pending, ci_cpu):
 
