@@ -5,13 +5,10 @@ dcc_dac output current for every code, into the adjuster
 Vdd vdd 0 {vdd}
 Vdd_dac vdd_dac 0 {vdd}
 
-xbias nbias pbias vdd 0 bias
-Cw_nbias nbias 0 {1f*wire}
-Cw_pbias pbias 0 {1f*wire}
-
-* the adjuster's sum diode, which also carries the pair's share at vp = vn
-Nsum idac idac vdd vdd pmos_lvt l=20n nfin=12
-Npair idac nbias 0 0 nmos_lvt l=20n nfin=5
+* the adjuster's level divider, and the transconductor's share at vp = vn as a fixed sink
+Rtop vdd idac {9.8k*rscale}
+Rbot idac 0 {109k*rscale}
+Ipair idac 0 8u
 Vmeas idac iout 0
 
 Vd0 d0 0 0
@@ -22,6 +19,8 @@ Vd4 d4 0 0
 Vd5 d5 0 0
 xdut d0 d1 d2 d3 d4 d5 iout vdd_dac 0 dcc_dac
 
+* the default tolerances left a few codes' operating points off by several steps after gmin stepping
+.options reltol=1e-6 abstol=1e-14 vntol=1e-9
 .csparam vsup={vdd}
 
 .control

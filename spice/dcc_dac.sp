@@ -8,12 +8,12 @@ Ni1_p b1 d1 vdd vdd pmos_rvt l=20n nfin=1
 Ni1_n b1 d1 vss vss nmos_rvt l=20n nfin=1
 Ni2_p b2 d2 vdd vdd pmos_rvt l=20n nfin=1
 Ni2_n b2 d2 vss vss nmos_rvt l=20n nfin=1
-Ni3_p b3 d3 vdd vdd pmos_rvt l=20n nfin=1
-Ni3_n b3 d3 vss vss nmos_rvt l=20n nfin=1
-Ni4_p b4 d4 vdd vdd pmos_rvt l=20n nfin=2
-Ni4_n b4 d4 vss vss nmos_rvt l=20n nfin=2
-Ni5_p b5 d5 vdd vdd pmos_rvt l=20n nfin=4 $ on-resistance under 3% of its cell
-Ni5_n b5 d5 vss vss nmos_rvt l=20n nfin=4
+Ni3_p b3 d3 vdd vdd pmos_rvt l=20n nfin=2
+Ni3_n b3 d3 vss vss nmos_rvt l=20n nfin=2
+Ni4_p b4 d4 vdd vdd pmos_rvt l=20n nfin=4
+Ni4_n b4 d4 vss vss nmos_rvt l=20n nfin=4
+Ni5_p b5 d5 vdd vdd pmos_rvt l=20n nfin=8 $ on-resistance about 3% of its cell, as for bits 3 and 4
+Ni5_n b5 d5 vss vss nmos_rvt l=20n nfin=8
 R0 b0 iout {1.43meg*rscale} $ 4.1 ps of pulse width with rtop in dcc_adj
 R1 b1 iout {1.43meg/2*rscale}
 R2 b2 iout {1.43meg/4*rscale}
