@@ -88,7 +88,7 @@ Two commands do all the set-up and checking on a fresh machine:
 | `make lock` | builds the tools and runs the loop bench at tt, 1.2 and 1.6 GHz, printing its figures |
 | `make test` | builds everything, runs the unit tests and the reset test, then `signoff run signoff/strobe_dll.toml` whole |
 
-`make loop-full` runs the whole loop on transistors at tt, 1.6 GHz (46 minutes of CPU once with the first-cut blocks, doc/runs/loop_full_tt.rst). Each bench of signoff also runs alone outside it, for example `bash bench/duty tt` or `bash bench/standby tt 1.6e9`, and `bench/run DECK CORNER DIR` runs one block testbench.
+`make duty-mismatch-sweep` runs the duty bench at tt over seeds 7 to 30, each at all four cases, outside CI (not run yet). `make loop-full` runs the whole loop on transistors at tt, 1.6 GHz (46 minutes of CPU once with the first-cut blocks, doc/runs/loop_full_tt.rst). Each bench of signoff also runs alone outside it, for example `bash bench/duty tt` or `bash bench/standby tt 1.6e9`, and `bench/run DECK CORNER DIR` runs one block testbench.
 
 The tools the project needs, which CI expects on the machine: `signoff` (the project's sign-off command), ngspice 45 with its d_cosim and Icarus bridge, Icarus Verilog, Verilator, Yosys and OpenSTA (`sta`), g++ and make, the ASAP7 kit under `$PDK_ROOT`, and the stock OpenROAD flow's asap7 platform under `$FLOW_HOME` (its standard-cell Liberty and Verilog, read by the power bench for the logic).
 
