@@ -13,7 +13,7 @@ xrise in_b ref_level rise_trip vdd vss dcc_adj_ramp
 * start levels, each a divider of vdd, so the pulse width moves with their difference alone
 * idac: rtop and rbot against the dac cells (1.43 meg unit, dcc_dac); ref_level: the same divider at code 31.5
 Rtop vdd idac {9.8k*rscale} $ 6.1 k with the dac and rbot, settles in 0.7 ns
-Rbot idac vss {109k*rscale} $ code 63 sits 40 mv above the trip at tt
+Rbot idac vss {109k*rscale} $ code 63 sits about 70 mv above the trip at tt
 Ctop idac vdd {100f*cscale}
 Rref_top vdd ref_level {1/(1/9.8k+31.5/1.43meg)*rscale}
 Rref_bot ref_level vss {1/(1/109k+31.5/1.43meg)*rscale}
