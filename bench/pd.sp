@@ -6,38 +6,41 @@ pd aperture offset, decision time and capture window
 .param period={1/freq} fbperiod={1/freq+step}
 Vdd vdd 0 {vdd}
 Vss vss 0 0
+Vload vload 0 {vdd}
 
-* ref, refb and fb through receiver output stages
-Vref src_ref 0 pulse(0 {vdd} 0.3n 40p 40p {duty*period-40p} {period})
-Vrefb src_refb 0 pulse({vdd} 0 0.3n 40p 40p {duty*period-40p} {period})
-Vfb src_fb 0 pulse(0 {vdd} {0.3n+start} 40p 40p {0.5*fbperiod-40p} {fbperiod})
-Rref src_ref ref_r 50
-Rrefb src_refb refb_r 50
-Rfb src_fb fb_r 50
-Np1 ref_d ref_r vdd vdd pmos_rvt l=20n nfin=2
-Nn1 ref_d ref_r vss vss nmos_rvt l=20n nfin=2
-Np2 ref ref_d vdd vdd pmos_rvt l=20n nfin=5
-Nn2 ref ref_d vss vss nmos_rvt l=20n nfin=5
-Np3 refb_d refb_r vdd vdd pmos_rvt l=20n nfin=2
-Nn3 refb_d refb_r vss vss nmos_rvt l=20n nfin=2
-Np4 refb refb_d vdd vdd pmos_rvt l=20n nfin=5
-Nn4 refb refb_d vss vss nmos_rvt l=20n nfin=5
-Np5 fb_d fb_r vdd vdd pmos_rvt l=20n nfin=2
-Nn5 fb_d fb_r vss vss nmos_rvt l=20n nfin=2
-Np6 fb fb_d vdd vdd pmos_rvt l=20n nfin=5
-Nn6 fb fb_d vss vss nmos_rvt l=20n nfin=5
-Cw_ref_d ref_d vss {0.15f*wire}
-Cw_refb_d refb_d vss {0.15f*wire}
-Cw_fb_d fb_d vss {0.15f*wire}
+* bias emulation
+Ibias vload nbias 5u
+Nbias nbias nbias vss vss nmos_lvt l=20n nfin=2
+
+* logic levels, inversion off and the line gate open
+Vinv inv 0 0
+Vgate_en gate_en 0 {vdd}
+
+* ref and refb from the pins, fb and fbb from a second receiver whose pins run a little slower
+Vckp srcp 0 pulse(0.2 0.5 0.3n 40p 40p {duty*period-40p} {period})
+Vckn srcn 0 pulse(0.5 0.2 0.3n 40p 40p {duty*period-40p} {period})
+Vfbp srcfp 0 pulse(0.2 0.5 {0.3n+start} 40p 40p {0.5*fbperiod-40p} {fbperiod})
+Vfbn srcfn 0 pulse(0.5 0.2 {0.3n+start} 40p 40p {0.5*fbperiod-40p} {fbperiod})
+Rckp srcp ckp 50
+Rckn srcn ckn 50
+Rfbp srcfp fbp 50
+Rfbn srcfn fbn 50
+Xrx ckp ckn ref refb nbias vdd vss rx
+Xrep fbp fbn fb fbb nbias vdd vss rx
+
+* loads as in dll_core and dll_top, the line's input stage behind the gate
+xgate ref refb inv gate_en line_in vdd vss gate
+xload_cell1 line_in load_t1 vdd vdd vss dcell
+xload_cell2 load_t1 load_t2 vdd vdd vss dcell
+xload_leaf line_in vss load_leaf vdd vss tapsel_leaf
+xfb_gate fb fbb inv vdd vss gate_load
+xfb_pd fb fbb ref vss fb_dec vdd vss pd
+xfb_div fb fb_div vdd vss div8_tspc
+Cw_fb_div fb_div vss {0.15f*wire}
 Cw_ref ref vss {1f*wire}
 Cw_refb refb vss {1f*wire}
 Cw_fb fb vss {1f*wire}
-
-* gate block inputs on ref and refb
-Np7 ref_load ref vdd vdd pmos_rvt l=20n nfin=3
-Nn7 ref_load ref vss vss nmos_rvt l=20n nfin=3
-Np8 refb_load refb vdd vdd pmos_rvt l=20n nfin=3
-Nn8 refb_load refb vss vss nmos_rvt l=20n nfin=3
+Cw_fbb fbb vss {1f*wire}
 
 Xdiv ref lclk ld vdd vss div8
 Xdut ref refb fb ld dec vdd vss pd

@@ -32,11 +32,13 @@ Cw_skeep_n skeep_n vss {0.15f*wire}
 .subckt pd ref refb fb ld dec vdd vss
 
 * data delay, cancels the sampling lag after the fb edge
-Nb1 ref_mid ref vdd vdd pmos_rvt l=20n nfin=3 $ first stage sets most of the delay
+* one lvt fin in the pull-ups, because fb rises as slowly as ref, and the sense amplifier samples about
+* 1.7 ps later after that edge. three rvt fins left the threshold 2.6 ps early at tt
+Nb1 ref_mid ref vdd vdd pmos_lvt l=20n nfin=1 $ first stage sets most of the delay
 Nb2 ref_mid ref vss vss nmos_rvt l=20n nfin=3
 Nb3 ref_late ref_mid vdd vdd pmos_rvt l=20n nfin=1 $ small, light load on ref_mid
 Nb4 ref_late ref_mid vss vss nmos_rvt l=20n nfin=1
-Nb5 refb_mid refb vdd vdd pmos_rvt l=20n nfin=3
+Nb5 refb_mid refb vdd vdd pmos_lvt l=20n nfin=1
 Nb6 refb_mid refb vss vss nmos_rvt l=20n nfin=3
 Nb7 ref_early refb_mid vdd vdd pmos_rvt l=20n nfin=1
 Nb8 ref_early refb_mid vss vss nmos_rvt l=20n nfin=1
