@@ -60,12 +60,12 @@ Figure                                 tt             ss             ff         
 bias current (uA, budget 5 +-35%)      4.86           4.08           6.14           3.83           6.10
 rx delay, rise / fall (ps)             24.2 / 24.5    29.3 / 29.4    20.7 / 21.3    26.3 / 25.8    23.6 / 24.9
 rx output duty at 1.6 GHz (%)          50.05          50.02          50.08          49.91          50.22
-replica mismatch (ps, budget 1)        +0.17          -0.25          +0.16          +0.53          +0.17
+replica mismatch (ps, budget 1)        +0.32          -0.25          +0.15          +0.52          +0.17
 gate delay, rise / fall (ps)           27.9 / 27.8    37.9 / 37.6    20.9 / 20.9    33.9 / 33.6    27.1 / 27.0
 gate shortest pulse (% of period)      49.97          49.88          49.92          49.77          49.79
 =====================================  =============  =============  =============  =============  =============
 
-The replica mismatch is the delay from dqs to fb less that from the pins to ref, with both output buffers, both receivers and their loads as in dll_core, fb and fbb carrying copies of the loads on ref and refb and rep_dqs a copy of the pump's sense input. With every wire load doubled it is +0.65 ps at tt, +0.72 ps at ss and +0.37 ps at ff, against 2 ps, and at 1.2 GHz the tt, ss and ff figures are within 0.01 ps of those at 1.6 GHz. The pad network's capacitor is a MOS capacitor of 68 fins behind resistors half the earlier values, because a designed capacitor moved with rscale and cscale together and spread the figure by 3 ps from ff to ss (note Replica path loads). The network draws 45 uA at tt, 36 uA at ss and 59 uA at ff. With these figures the blocks bench gives model_phase_error 0.54, 0.90 and 0.74 ps and phase_error_wire2 1.62, 3.07 and 0.36 ps at tt, ss and ff.
+The replica mismatch is the delay from dqs to fb less that from the pins to ref, with both output buffers, both receivers and their loads as in dll_core, fb and fbb carrying copies of the loads on ref and refb and rep_dqs a copy of the pump's sense input. With every wire load doubled it is +0.66 ps at tt, +0.71 ps at ss and +0.50 ps at ff, against 2 ps, and at 1.2 GHz the tt, ss and ff figures are within 0.02 ps of those at 1.6 GHz. The pad network's capacitor is a MOS capacitor of 68 fins behind resistors half the earlier values, because a designed capacitor moved with rscale and cscale together and spread the figure by 3 ps from ff to ss (note Replica path loads). The network draws 45 uA at tt, 36 uA at ss and 59 uA at ff. With these figures and the detector's below, the blocks bench gives model_phase_error 0.97, 0.78 and 0.35 ps and phase_error_wire2 0.53, 0.80 and 0.82 ps at tt, ss and ff.
 
 Duty corrector and output buffer
 --------------------------------
@@ -124,11 +124,11 @@ Run: bench/pd.sp (1.6 GHz), bench/div8.sp (1.0 and 1.8 GHz) and bench/dcc_cmp.sp
 Figure                                 tt      ss      ff      ss, -40 C   ff, 105 C,     Budget
                                                                            0.665 V
 =====================================  ======  ======  ======  ==========  =============  ==========
-detector aperture offset (ps)          -0.06   -0.84   +0.645  -0.275      -0.42          under 1.5
+detector aperture offset (ps)          -0.29   -0.70   +0.09   -1.65       +0.28          under 1.5
 divider count at 1.0 and 1.8 GHz       8       8       8       8           8              8
 lclk delay from the ref edge (ps)      71.7    99.0    52.9    85.4        70.0
 comparator offset (mV)                 0.22    0.59    0.03                               under 5
 comparator delay at 1 mV (ps)          59.4    80.6    50.0
 =====================================  ======  ======  ======  ==========  =============  ==========
 
-The detector figures at ss and ff and at the crossings were taken with the first divider, which has the same load edge. The comparator is a preamplifier with resistor loads (gain 5.6 to 7.3) into the StrongARM latch through two 10 fF storage capacitors, whose latch sides are reset while cmp_az is high and the pump is equalised. Its offset includes what is left of a 20 mV input step applied at the start of a 10 ns auto-zero. With threshold offsets over seeds 1 to 8 at tt the residual offset has a sigma of 2.5 mV, down from 26 mV in the first cut. Leakage at the latch inputs at ss, 105 C moves the stored difference by 0.015 mV at the input over 20,000 cycles. The comparator was not run at the crossings after the change.
+The detector testbench drives ref and refb from the pins through a receiver, and fb and fbb through a second receiver from pins whose period differs by 0.2 ps, with the loads of dll_core and dll_top on all four, so its offset is the threshold the loop sees (note Detector threshold with fb loaded like ref). With doubled wire loads the offset is +0.86, +0.49 and +1.08 ps at tt, ss and ff, and the slow cold crossing is 0.15 ps outside the budget. The comparator is a preamplifier with resistor loads (gain 5.6 to 7.3) into the StrongARM latch through two 10 fF storage capacitors, whose latch sides are reset while cmp_az is high and the pump is equalised. Its offset includes what is left of a 20 mV input step applied at the start of a 10 ns auto-zero. With threshold offsets over seeds 1 to 8 at tt the residual offset has a sigma of 2.5 mV, down from 26 mV in the first cut. Leakage at the latch inputs at ss, 105 C moves the stored difference by 0.015 mV at the input over 20,000 cycles. The comparator was not run at the crossings after the change.

@@ -151,7 +151,7 @@ These findings were read from the netlists, block figures and run records of the
      - In the whole-IP run at tt, 1.6 GHz the detector saw the feedback 0.06 ps early while the output was 1.76 ps late of the pins, where the replica bench gave -0.18 ps. The ss offset of +2.8 ps was untraced.
      - high
      - Traced in the note loop-replica-offset, with the start transient of L12 as part of it.
-     - The note loop-replica-offset splits the 1.8 ps at tt, 1.6 GHz into 0.56 ps of start transient, 0.18 ps of replica mismatch, 0.61 ps of receiver loads and 0.47 ps of the output buffer pair. fb and fbb now carry copies of the loads on ref and refb and rep_dqs a copy of the pump's sense input, the replica bench measures from dqs with both paths loaded so, and the pad network's capacitor is a MOS capacitor (note Replica path loads). Replica mismatch +0.17, -0.25 and +0.16 ps at tt, ss and ff, and +0.65, +0.72 and +0.37 ps at wire = 2. Rows model_phase_error (0.54, 0.90 and 0.74 ps) and phase_error_wire2 (1.62, 3.07 and 0.36 ps) in the blocks bench. The loop bench was not rerun at ss.
+     - The note loop-replica-offset splits the 1.8 ps at tt, 1.6 GHz into 0.56 ps of start transient, 0.18 ps of replica mismatch, 0.61 ps of receiver loads and 0.47 ps of the output buffer pair. fb and fbb now carry copies of the loads on ref and refb and rep_dqs a copy of the pump's sense input, the replica bench measures from dqs with both paths loaded so, and the pad network's capacitor is a MOS capacitor (note Replica path loads). The slower fb edge moved the detector's threshold, so its data stage was changed and its bench now drives it as the loop does (note Detector threshold with fb loaded like ref). Replica mismatch +0.32, -0.25 and +0.15 ps at tt, ss and ff, and +0.66, +0.71 and +0.50 ps at wire = 2. Rows model_phase_error (0.97, 0.78 and 0.35 ps) and phase_error_wire2 (0.53, 0.80 and 0.82 ps) in the blocks bench. The loop bench was rerun at tt, 1.6 GHz only.
    * - L6
      - In four of six corner runs both whole-IP codes read the same way, so the printed phase error was the mean of two codes that did not bracket the transistor loop's lock point.
      - medium

@@ -20,6 +20,8 @@ rep_dqs carries dcc_pump_sense, the pump's sense inverter and steering gates wit
 
 The copies were checked in two scratch decks at tt, ss and ff, 1.6 GHz, wire = 1.
 Two receivers driven from the same pins, one loaded as ref and refb are in dll_core and dll_top and the other as fb and fbb, differed by less than 0.004 ps on either edge, also with inv high.
+With the detector's data stage changed as in the note Detector threshold with fb loaded like ref, they still differ by under 0.005 ps at ss and ff, but by 0.15 ps at tt (fb earlier on its rising edge and later on its falling edge), which was not traced.
+When the two receivers share one bias node, as in the testbenches, an edge of one moves the other by up to 0.3 ps within a few picoseconds of it.
 Two output buffers into 50 fF, one with the pump and the other with the copy, differed by less than 0.007 ps.
 The pump's gates add only 0.02 to 0.04 ps to what its 1 fF of wire on dqs gives.
 
@@ -73,22 +75,28 @@ Results
 Figure (ps)            tt     ss     ff     tt, wire 2  ss, wire 2  ff, wire 2  ss, -40 C,    ff, 105 C,
                                                                                 0.665 V       0.665 V
 =====================  =====  =====  =====  ==========  ==========  ==========  ============  ============
-replica_mismatch_ps    +0.17  -0.25  +0.16  +0.65       +0.72       +0.37       +0.53         +0.17
+replica_mismatch_ps    +0.32  -0.25  +0.15  +0.66       +0.71       +0.50       +0.52         +0.17
 obuf_pair_ps           -0.52  -0.97  -0.30  -0.48       -0.91       -0.27       -0.68         -0.55
-replica_path_ps        +0.68  +0.72  +0.46  +1.14       +1.63       +0.64       +1.21         +0.73
+replica_path_ps        +0.84  +0.72  +0.45  +1.14       +1.62       +0.77       +1.20         +0.72
 =====================  =====  =====  =====  ==========  ==========  ==========  ============  ============
 
+These figures are with the detector's data stage changed. Before that change they were the same within 0.01 ps except tt (+0.17) and ff at wire = 2 (+0.37), and the tries above were run before it.
 The replica buffer is 0.3 to 1.0 ps faster than the output buffer on its rising edge, because the network's pull-up helps it.
-At 1.2 GHz the figures at tt, ss and ff are within 0.01 ps of those at 1.6 GHz.
+At 1.2 GHz the figures at tt, ss and ff are within 0.02 ps of those at 1.6 GHz.
 
-The blocks bench (``signoff sim signoff/strobe_dll.toml blocks --corner C``, which runs wire = 1 and wire = 2) gave these model figures, against those of the last clean-clone CI run:
+The blocks bench (``signoff sim signoff/strobe_dll.toml blocks --corner C``, which runs wire = 1 and wire = 2) gave these model figures, against those of the last clean-clone CI run.
+The first run had only the loads and the network changed. The second also had the detector change, whose offset the detector testbench now measures with the receivers and loads of the loop.
 
-======================  ==================  ==================
-Row                     before (tt/ss/ff)   now (tt/ss/ff)
-======================  ==================  ==================
-model_phase_error       0.45 / 2.43 / 2.47  0.54 / 0.90 / 0.74
-phase_error_wire2       1.89 / 5.38 / 1.61  1.62 / 3.07 / 0.36
-======================  ==================  ==================
+======================  ==================  ==================  ==================
+Row                     before (tt/ss/ff)   loads and network   with the detector
+======================  ==================  ==================  ==================
+model_phase_error       0.45 / 2.43 / 2.47  0.54 / 0.90 / 0.74  0.97 / 0.78 / 0.35
+phase_error_wire2       1.89 / 5.38 / 1.61  1.62 / 3.07 / 0.36  0.53 / 0.80 / 0.82
+lock_cycles             560 / 561 / 659     560 / 561 / 659     613 / 561 / 677
+lock_cycles_wire2       518 / 417 / 613     518 / 417 / 613     540 / 454 / 552
+s1_lock                 525 / 474 / 585     525 / 474 / 585     499 / 474 / 591
+======================  ==================  ==================  ==================
 
-Its other figures (lock_cycles, s1_lock, lol_cycles and lol_false_alarms, at both wire factors) did not change, and the line bench at tt gave the same line_range figures (13.9 and 23.8 cells).
-The detector offset in the same runs was -0.06, -0.84 and +0.65 ps at wire = 1 and -0.50, -1.70 and +0.39 ps at wire = 2.
+lol_cycles (7) and lol_false_alarms (0) did not change, and the line bench at tt gave the same line_range figures (13.9 and 23.8 cells).
+The first run's model figures do not include the later sampling after the slower fb edge, because its detector testbench still drove fb with a sharp edge.
+In the second, the model's dither spans four codes at ff with wire = 1, where it spanned three.
