@@ -97,3 +97,20 @@ test-standby: $(BIN)/standbycheck $(BIN)/test_standby
 
 clean-standby:
 	rm -f $(BIN)/standbycheck $(BIN)/test_standby
+
+all: $(BIN)/biascheck $(BIN)/test_bias
+test: test-bias
+clean: clean-bias
+.PHONY: test-bias clean-bias
+
+$(BIN)/biascheck: $(OBJ)/biascheck.o $(OBJ)/bias.o $(OBJ)/duty.o $(OBJ)/wave.o | $(BIN)
+	$(CXX) $(CXXFLAGS) -o $@ $^
+
+$(BIN)/test_bias: $(OBJ)/test_bias.o $(OBJ)/bias.o $(OBJ)/duty.o $(OBJ)/wave.o | $(BIN)
+	$(CXX) $(CXXFLAGS) -o $@ $^
+
+test-bias: $(BIN)/biascheck $(BIN)/test_bias
+	$(BIN)/test_bias $(BIN)/biascheck $(CASES)
+
+clean-bias:
+	rm -f $(BIN)/biascheck $(BIN)/test_bias
