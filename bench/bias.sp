@@ -2,15 +2,19 @@ bias reference start-up and corner current
 .include header.sp
 .include cells.sp
 
-.param fkick=1.6e9
+.param fkick=1.6e9 tstep=2n tkick=14n
 
-* supply ramped from 0 in 1 ns; the second and third copies see the supply from t = 0
+* four copies: supply ramped from 0 in 1 ns, supply present at t = 0 with every node at 0 V, the same
+* from the zero-current state, and supply stepped from 0 in 10 ps at tstep
 Vramp vramp 0 pwl(0 0 1n {vdd})
-Vdd vdd 0 {vdd}
+Vzero vzero 0 {vdd}
+Vstuck vstuck 0 {vdd}
+Vstep vstep 0 pwl(0 0 {tstep} 0 {tstep+10p} {vdd})
 
 Xramp nb_ramp pb_ramp vramp 0 bias
-Xzero nb_zero pb_zero vdd 0 bias
-Xstuck nb_stuck pb_stuck vdd 0 bias
+Xzero nb_zero pb_zero vzero 0 bias
+Xstuck nb_stuck pb_stuck vstuck 0 bias
+Xstep nb_step pb_step vstep 0 bias
 
 * mirror probes with vds equal to vgs
 En_probe dn_probe 0 nb_ramp 0 1
@@ -26,13 +30,22 @@ Nprobe_nz dnz_mirror nb_zero 0 0 nmos_lvt l=20n nfin=2
 En_stuck dn_stuck 0 nb_stuck 0 1
 Vin_stuck dn_stuck dns_mirror 0
 Nprobe_ns dns_mirror nb_stuck 0 0 nmos_lvt l=20n nfin=2
+En_step dn_step 0 nb_step 0 1
+Vin_step dn_step dnt_mirror 0
+Nprobe_nt dnt_mirror nb_step 0 0 nmos_lvt l=20n nfin=2
 
 * bias runs to the other blocks
 Cw_nb_ramp nb_ramp 0 {1f*wire}
 Cw_pb_ramp pb_ramp 0 {1f*wire}
+Cw_nb_zero nb_zero 0 {1f*wire}
+Cw_pb_zero pb_zero 0 {1f*wire}
+Cw_nb_stuck nb_stuck 0 {1f*wire}
+Cw_pb_stuck pb_stuck 0 {1f*wire}
+Cw_nb_step nb_step 0 {1f*wire}
+Cw_pb_step pb_step 0 {1f*wire}
 
-* twenty mirror gates on each output, drains switched to couple kicks in
-Vkick kick 0 pulse(0 {vdd} 0.2n 20p 20p {0.5/fkick-20p} {1/fkick})
+* twenty mirror gates on each output of the first copy, drains switched to couple kicks in from tkick
+Vkick kick 0 pulse(0 {vdd} {tkick} 20p 20p {0.5/fkick-20p} {1/fkick})
 Nload_n1 kick nb_ramp 0 0 nmos_lvt l=20n nfin=2
 Nload_n2 kick nb_ramp 0 0 nmos_lvt l=20n nfin=2
 Nload_n3 kick nb_ramp 0 0 nmos_lvt l=20n nfin=2
@@ -74,28 +87,79 @@ Nload_p18 kick pb_ramp vramp vramp pmos_lvt l=20n nfin=2
 Nload_p19 kick pb_ramp vramp vramp pmos_lvt l=20n nfin=2
 Nload_p20 kick pb_ramp vramp vramp pmos_lvt l=20n nfin=2
 
-* the third copy starts in the zero-current state
-.ic v(nb_stuck)=0 v(pb_stuck)={vdd} v(xstuck.ptat_n)=0 v(xstuck.ptat_p)={vdd} v(xstuck.vgs_b)=0 v(xstuck.vgs_a)=0 v(xstuck.vgs_p)={vdd}
+* zero-current state of the third copy, the core and the pmos side at the supply and every other node
+* at 0 V
+.ic v(xstuck.core_drive)={vdd} v(xstuck.core_vgs)={vdd} v(xstuck.nsource_1)={vdd} v(xstuck.nsource_s)={vdd}
++ v(xstuck.nturn)={vdd} v(xstuck.nturn_1)={vdd} v(xstuck.nturn_s)={vdd} v(pb_stuck)={vdd}
++ v(xstuck.pbias_1)={vdd} v(xstuck.pbias_2)={vdd} v(xstuck.pbias_3)={vdd} v(xstuck.pbias_4)={vdd}
++ v(xstuck.pbias_5)={vdd} v(xstuck.pbias_6)={vdd} v(xstuck.pbias_7)={vdd} v(xstuck.pbias_8)={vdd}
++ v(xstuck.pbias_9)={vdd} v(xstuck.pbias_10)={vdd} v(xstuck.pbias_11)={vdd} v(xstuck.pbias_12)={vdd}
++ v(xstuck.pbias_13)={vdd} v(xstuck.pbias_14)={vdd} v(xstuck.start_1)={vdd} v(xstuck.start_2)={vdd}
++ v(xstuck.vgs_1)={vdd} v(xstuck.vgs_2)={vdd} v(xstuck.vgs_3)={vdd}
 
 .options method=trap
 .tran 1p 25n uic
 
-.meas tran bias_in_ua avg par('i(Vin_probe)*1e6') from=22n to=25n
-.meas tran bias_ip_ua avg par('i(Vip_probe)*1e6') from=22n to=25n
-.meas tran bias_in_zero_ua avg par('i(Vin_zero)*1e6') from=22n to=25n
-.meas tran bias_in_stuck_ua avg par('i(Vin_stuck)*1e6') from=22n to=25n
-.meas tran bias_start_ramp when par('i(Vin_probe)*1e6')=2.5 rise=1
-.meas tran bias_start_stuck when par('i(Vin_stuck)*1e6')=2.5 rise=1
-.meas tran nb_max max v(nb_ramp) from=22n to=25n
-.meas tran nb_min min v(nb_ramp) from=22n to=25n
-.meas tran pb_max max v(pb_ramp) from=22n to=25n
-.meas tran pb_min min v(pb_ramp) from=22n to=25n
-.meas tran nbias_v avg v(nb_ramp) from=22n to=25n
-.meas tran pbias_v avg v(pb_ramp) from=22n to=25n
-.meas tran bias_supply_ua avg par('-i(Vdd)*1e6/2') from=22n to=25n
+.control
+run
 
-.meas tran nbias_ripple_mv param='(nb_max-nb_min)*1000'
-.meas tran pbias_ripple_mv param='(pb_max-pb_min)*1000'
-.meas tran bias_start_ramp_ns param='bias_start_ramp*1e9'
-.meas tran bias_start_stuck_ns param='bias_start_stuck*1e9'
+* settled current and the last time each copy was more than 2% from it, the first copy before its kicks
+let in_ramp = i(vin_probe)
+let in_zero = i(vin_zero)
+let in_stuck = i(vin_stuck)
+let in_step = i(vin_step)
+meas tran in_ramp_end avg in_ramp from=22n to=25n
+meas tran in_ramp_calm avg in_ramp from=11n to=14n
+meas tran in_zero_end avg in_zero from=22n to=25n
+meas tran in_stuck_end avg in_stuck from=22n to=25n
+meas tran in_step_end avg in_step from=22n to=25n
+meas tran ip_ramp_end avg i(vip_probe) from=22n to=25n
+let off_ramp = abs(in_ramp / in_ramp_calm - 1) * (time lt 14e-9)
+let off_zero = abs(in_zero / in_zero_end - 1)
+let off_stuck = abs(in_stuck / in_stuck_end - 1)
+let off_step = abs(in_step / in_step_end - 1)
+meas tran settle_ramp when off_ramp=0.02 cross=last
+meas tran settle_zero when off_zero=0.02 cross=last
+meas tran settle_stuck when off_stuck=0.02 cross=last
+meas tran settle_step when off_step=0.02 cross=last
+
+meas tran nb_max max v(nb_ramp) from=22n to=25n
+meas tran nb_min min v(nb_ramp) from=22n to=25n
+meas tran pb_max max v(pb_ramp) from=22n to=25n
+meas tran pb_min min v(pb_ramp) from=22n to=25n
+meas tran nb_avg avg v(nb_ramp) from=22n to=25n
+meas tran pb_avg avg v(pb_ramp) from=22n to=25n
+meas tran supply avg i(vzero) from=22n to=25n
+
+let bias_in_ua = in_ramp_end * 1e6
+let bias_ip_ua = ip_ramp_end * 1e6
+let bias_in_zero_ua = in_zero_end * 1e6
+let bias_in_stuck_ua = in_stuck_end * 1e6
+let bias_in_step_ua = in_step_end * 1e6
+let bias_settle_ramp_ns = settle_ramp * 1e9
+let bias_settle_zero_ns = settle_zero * 1e9
+let bias_settle_stuck_ns = settle_stuck * 1e9
+let bias_settle_step_ns = (settle_step - 2e-9) * 1e9
+let nbias_v = nb_avg
+let pbias_v = pb_avg
+let nbias_ripple_mv = (nb_max - nb_min) * 1000
+let pbias_ripple_mv = (pb_max - pb_min) * 1000
+let bias_supply_ua = -supply * 1e6
+let tstop_reached = time[length(time)-1]
+echo "bias_in_ua = $&bias_in_ua"
+echo "bias_ip_ua = $&bias_ip_ua"
+echo "bias_in_zero_ua = $&bias_in_zero_ua"
+echo "bias_in_stuck_ua = $&bias_in_stuck_ua"
+echo "bias_in_step_ua = $&bias_in_step_ua"
+echo "bias_settle_ramp_ns = $&bias_settle_ramp_ns"
+echo "bias_settle_zero_ns = $&bias_settle_zero_ns"
+echo "bias_settle_stuck_ns = $&bias_settle_stuck_ns"
+echo "bias_settle_step_ns = $&bias_settle_step_ns"
+echo "nbias_v = $&nbias_v"
+echo "pbias_v = $&pbias_v"
+echo "nbias_ripple_mv = $&nbias_ripple_mv"
+echo "pbias_ripple_mv = $&pbias_ripple_mv"
+echo "bias_supply_ua = $&bias_supply_ua"
+echo "tstop_reached = $&tstop_reached"
+.endc
 .end

@@ -10,5 +10,6 @@ let nbias_v = v(nbias)
 print nbias_v
 let pbias_v = v(pbias)
 print pbias_v
+wrnodev bias.ic
 .endc
 .end

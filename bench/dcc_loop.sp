@@ -42,8 +42,23 @@ xpump dqs eq vp vn nbias pbias vdd 0 dcc_pump
 .options method=trap
 * the chopped pump and the adjuster have no operating point together, so the run starts from the
 * pump's tt bias and settles from there
-.ic v(vdd)={vdd} v(nbias)=0.2952 v(pbias)=0.3860 v(vp)=0.337 v(vn)=0.337
-+ v(xpump.cmfb)=0.387 v(xpump.cm_sum)=0.373 v(xpump.cm_mid)=0.659 v(xpump.load_am)=0.659
+.ic v(vdd)={vdd} v(vp)=0.337 v(vn)=0.337
+.ic v(nbias)=0.2953 v(pbias)=0.3852 v(xbias.core_vgs)=0.4137 v(xbias.vgs_1)=0.6851 v(xbias.vgs_2)=0.6659
++ v(xbias.vgs_3)=0.6357 v(xbias.core_drive)=0.2839 v(xbias.follower)=0.2047 v(xbias.diode_1)=0.0362
++ v(xbias.follower_s)=0.0269 v(xbias.diode_2)=0.0489 v(xbias.diode_3)=0.0695 v(xbias.feed_s)=0.0889
++ v(xbias.ncopy_1)=0.0851 v(xbias.ncopy_s)=0.0771 v(xbias.ncopy_2)=0.0964 v(xbias.ncopy_3)=0.1159
++ v(xbias.nturn)=0.2626 v(xbias.nturn_s)=0.4694 v(xbias.nturn_1)=0.4472 v(xbias.nsource_s)=0.4698
++ v(xbias.nsource_1)=0.4481 v(xbias.nbias_1)=0.0029 v(xbias.nbias_2)=0.0059 v(xbias.nbias_3)=0.0091
++ v(xbias.nbias_4)=0.0124 v(xbias.nbias_5)=0.0159 v(xbias.nbias_6)=0.0196 v(xbias.nbias_7)=0.0235
++ v(xbias.nbias_8)=0.0278 v(xbias.nbias_9)=0.0324 v(xbias.nbias_10)=0.0375 v(xbias.nbias_11)=0.0431
++ v(xbias.nbias_12)=0.0496 v(xbias.nbias_13)=0.0572 v(xbias.nbias_14)=0.0667 v(xbias.nbias_15)=0.0795
++ v(xbias.nbias_16)=0.1009 v(xbias.pcopy_1)=0.0858 v(xbias.pcopy_s)=0.0775 v(xbias.pcopy_2)=0.0976
++ v(xbias.pcopy_3)=0.1185 v(xbias.pbias_1)=0.6957 v(xbias.pbias_2)=0.6913 v(xbias.pbias_3)=0.6866
++ v(xbias.pbias_4)=0.6817 v(xbias.pbias_5)=0.6764 v(xbias.pbias_6)=0.6709 v(xbias.pbias_7)=0.6649
++ v(xbias.pbias_8)=0.6583 v(xbias.pbias_9)=0.6511 v(xbias.pbias_10)=0.6430 v(xbias.pbias_11)=0.6336
++ v(xbias.pbias_12)=0.6223 v(xbias.pbias_13)=0.6074 v(xbias.pbias_14)=0.5836 v(xbias.start_1)=0.6686
++ v(xbias.start_2)=0.6214 v(xbias.start_sense)=0.0037
+.ic v(xpump.cmfb)=0.387 v(xpump.cm_sum)=0.373 v(xpump.cm_mid)=0.659 v(xpump.load_am)=0.659
 + v(xpump.load_bm)=0.659 v(xpump.vref)=0.2975
 .tran 1p {t_stop} uic
 .csparam per={per} ncyc={ncyc} t_switch={t_switch}

@@ -38,11 +38,38 @@ xhi eq vp_hi vn_hi nbias pbias vdd vdd pump_lane duty=0.55
 * operating point, which does not converge reliably with the chopper flops.
 * the supplies are named too, since uic would otherwise step them from 0 V
 .func pick(typical, slow, fast) {vdd > 0.72 ? fast : (vdd < 0.68 ? slow : typical)}
-.ic v(vdd)={vdd} v(vdd_mid)={vdd} v(nbias)={pick(0.2952, 0.2835, 0.3056)} v(pbias)={pick(0.3860, 0.3775, 0.3983)}
-+ v(xbias.ptat_n)={pick(0.2654, 0.2572, 0.2749)} v(xbias.ptat_p)={pick(0.4298, 0.4198, 0.4419)}
-+ v(xbias.ptat_s)={pick(0.0526, 0.0653, 0.0437)} v(xbias.vgs_a)={pick(0.4926, 0.4553, 0.5205)}
-+ v(xbias.vgs_b)={pick(0.2719, 0.2544, 0.2852)} v(xbias.vgs_p)={pick(0.4084, 0.4100, 0.4154)}
-+ v(vp_lo)={pick(0.337, 0.331, 0.345)} v(vn_lo)={pick(0.337, 0.331, 0.345)}
+.ic v(vdd)={vdd} v(vdd_mid)={vdd}
+.ic v(nbias)={pick(0.2953, 0.2837, 0.3046)} v(pbias)={pick(0.3852, 0.3777, 0.3981)}
++ v(xbias.core_vgs)={pick(0.4137, 0.4102, 0.4235)} v(xbias.vgs_1)={pick(0.6851, 0.6467, 0.7226)}
++ v(xbias.vgs_2)={pick(0.6659, 0.6235, 0.7064)} v(xbias.vgs_3)={pick(0.6357, 0.5883, 0.6795)}
++ v(xbias.core_drive)={pick(0.2839, 0.3451, 0.2446)} v(xbias.follower)={pick(0.2047, 0.1726, 0.2291)}
++ v(xbias.diode_1)={pick(0.0362, 0.0349, 0.0372)} v(xbias.follower_s)={pick(0.0269, 0.0239, 0.0293)}
++ v(xbias.diode_2)={pick(0.0489, 0.0497, 0.0479)} v(xbias.diode_3)={pick(0.0695, 0.0737, 0.0654)}
++ v(xbias.feed_s)={pick(0.0889, 0.0950, 0.0829)} v(xbias.ncopy_1)={pick(0.0851, 0.0905, 0.0797)}
++ v(xbias.ncopy_s)={pick(0.0771, 0.0805, 0.0732)} v(xbias.ncopy_2)={pick(0.0964, 0.1046, 0.0888)}
++ v(xbias.ncopy_3)={pick(0.1159, 0.1285, 0.1047)} v(xbias.nturn)={pick(0.2626, 0.2702, 0.2673)}
++ v(xbias.nturn_s)={pick(0.4694, 0.4240, 0.5159)} v(xbias.nturn_1)={pick(0.4472, 0.3979, 0.4968)}
++ v(xbias.nsource_s)={pick(0.4698, 0.4243, 0.5163)} v(xbias.nsource_1)={pick(0.4481, 0.3985, 0.4979)}
++ v(xbias.nbias_1)={pick(0.0029, 0.0034, 0.0025)} v(xbias.nbias_2)={pick(0.0059, 0.0070, 0.0051)}
++ v(xbias.nbias_3)={pick(0.0091, 0.0108, 0.0078)} v(xbias.nbias_4)={pick(0.0124, 0.0147, 0.0106)}
++ v(xbias.nbias_5)={pick(0.0159, 0.0188, 0.0136)} v(xbias.nbias_6)={pick(0.0196, 0.0233, 0.0167)}
++ v(xbias.nbias_7)={pick(0.0235, 0.0280, 0.0201)} v(xbias.nbias_8)={pick(0.0278, 0.0330, 0.0237)}
++ v(xbias.nbias_9)={pick(0.0324, 0.0386, 0.0276)} v(xbias.nbias_10)={pick(0.0375, 0.0447, 0.0318)}
++ v(xbias.nbias_11)={pick(0.0431, 0.0515, 0.0366)} v(xbias.nbias_12)={pick(0.0496, 0.0593, 0.0419)}
++ v(xbias.nbias_13)={pick(0.0572, 0.0685, 0.0483)} v(xbias.nbias_14)={pick(0.0667, 0.0799, 0.0561)}
++ v(xbias.nbias_15)={pick(0.0795, 0.0955, 0.0667)} v(xbias.nbias_16)={pick(0.1009, 0.1211, 0.0845)}
++ v(xbias.pcopy_1)={pick(0.0858, 0.0913, 0.0803)} v(xbias.pcopy_s)={pick(0.0775, 0.0810, 0.0737)}
++ v(xbias.pcopy_2)={pick(0.0976, 0.1058, 0.0898)} v(xbias.pcopy_3)={pick(0.1185, 0.1313, 0.1071)}
++ v(xbias.pbias_1)={pick(0.6957, 0.6597, 0.7315)} v(xbias.pbias_2)={pick(0.6913, 0.6542, 0.7278)}
++ v(xbias.pbias_3)={pick(0.6866, 0.6484, 0.7240)} v(xbias.pbias_4)={pick(0.6817, 0.6423, 0.7199)}
++ v(xbias.pbias_5)={pick(0.6764, 0.6359, 0.7157)} v(xbias.pbias_6)={pick(0.6709, 0.6290, 0.7111)}
++ v(xbias.pbias_7)={pick(0.6649, 0.6216, 0.7062)} v(xbias.pbias_8)={pick(0.6583, 0.6135, 0.7008)}
++ v(xbias.pbias_9)={pick(0.6511, 0.6046, 0.6949)} v(xbias.pbias_10)={pick(0.6430, 0.5946, 0.6883)}
++ v(xbias.pbias_11)={pick(0.6336, 0.5830, 0.6806)} v(xbias.pbias_12)={pick(0.6223, 0.5691, 0.6713)}
++ v(xbias.pbias_13)={pick(0.6074, 0.5510, 0.6589)} v(xbias.pbias_14)={pick(0.5836, 0.5228, 0.6386)}
++ v(xbias.start_1)={pick(0.6686, 0.6279, 0.7064)} v(xbias.start_2)={pick(0.6214, 0.5734, 0.6628)}
++ v(xbias.start_sense)={pick(0.0037, 0.0042, 0.0037)}
+.ic v(vp_lo)={pick(0.337, 0.331, 0.345)} v(vn_lo)={pick(0.337, 0.331, 0.345)}
 + v(xlo.xpump.cmfb)={pick(0.387, 0.380, 0.399)} v(xlo.xpump.cm_sum)={pick(0.373, 0.360, 0.389)}
 + v(xlo.xpump.cm_mid)={pick(0.659, 0.616, 0.700)} v(xlo.xpump.load_am)={pick(0.659, 0.616, 0.700)}
 + v(xlo.xpump.load_bm)={pick(0.659, 0.616, 0.700)} v(xlo.xpump.vref)={0.425*vdd}
