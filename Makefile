@@ -2,7 +2,7 @@
 CONFIG := signoff/strobe_dll.toml
 FIN ?= 1.6e9
 
-.PHONY: all tools rtl model test unit signoff lock loop-full clean
+.PHONY: all tools rtl model test unit signoff lock loop-full bias-mismatch clean
 
 all: tools rtl model
 
@@ -37,6 +37,10 @@ lock: all
 # the whole loop on transistors, settling from the same start at tt
 loop-full: all
 	bash bench/loop_full tt $(FIN)
+
+# bias outputs over fixed seeds of the block's own threshold offsets, outside signoff
+bias-mismatch: tools
+	bash bench/bias_mismatch tt 60
 
 clean:
 	rm -rf build
