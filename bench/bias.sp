@@ -16,6 +16,11 @@ Xzero nb_zero pb_zero vzero 0 bias
 Xstuck nb_stuck pb_stuck vstuck 0 bias
 Xstep nb_step pb_step vstep 0 bias
 
+* a fifth copy starts with uic from the operating point that the other testbenches preset, which
+* holds only at tt, ss and ff
+Vpreset vpreset 0 {vdd}
+Xpreset nb_preset pb_preset vpreset 0 bias
+
 * mirror probes with vds equal to vgs
 En_probe dn_probe 0 nb_ramp 0 1
 Vin_probe dn_probe dn_mirror 0
@@ -43,6 +48,8 @@ Cw_nb_stuck nb_stuck 0 {1f*wire}
 Cw_pb_stuck pb_stuck 0 {1f*wire}
 Cw_nb_step nb_step 0 {1f*wire}
 Cw_pb_step pb_step 0 {1f*wire}
+Cw_nb_preset nb_preset 0 {1f*wire}
+Cw_pb_preset pb_preset 0 {1f*wire}
 
 * twenty mirror gates on each output of the first copy, drains switched to couple kicks in from tkick
 Vkick kick 0 pulse(0 {vdd} {tkick} 20p 20p {0.5/fkick-20p} {1/fkick})
@@ -97,6 +104,38 @@ Nload_p20 kick pb_ramp vramp vramp pmos_lvt l=20n nfin=2
 + v(xstuck.pbias_13)={vdd} v(xstuck.pbias_14)={vdd} v(xstuck.start_1)={vdd} v(xstuck.start_2)={vdd}
 + v(xstuck.vgs_1)={vdd} v(xstuck.vgs_2)={vdd} v(xstuck.vgs_3)={vdd}
 
+.func pick(typical, slow, fast) {vdd > 0.72 ? fast : (vdd < 0.68 ? slow : typical)}
+.ic v(vpreset)={vdd} v(nb_preset)={pick(0.2953, 0.2837, 0.3046)} v(pb_preset)={pick(0.3852, 0.3777, 0.3981)}
++ v(xpreset.core_vgs)={pick(0.4137, 0.4102, 0.4235)} v(xpreset.vgs_1)={pick(0.6851, 0.6467, 0.7226)}
++ v(xpreset.vgs_2)={pick(0.6659, 0.6235, 0.7064)} v(xpreset.vgs_3)={pick(0.6357, 0.5883, 0.6795)}
++ v(xpreset.core_drive)={pick(0.2839, 0.3451, 0.2446)} v(xpreset.follower)={pick(0.2047, 0.1726, 0.2291)}
++ v(xpreset.diode_1)={pick(0.0362, 0.0349, 0.0372)} v(xpreset.follower_s)={pick(0.0269, 0.0239, 0.0293)}
++ v(xpreset.diode_2)={pick(0.0489, 0.0497, 0.0479)} v(xpreset.diode_3)={pick(0.0695, 0.0737, 0.0654)}
++ v(xpreset.feed_s)={pick(0.0889, 0.0950, 0.0829)} v(xpreset.ncopy_1)={pick(0.0851, 0.0905, 0.0797)}
++ v(xpreset.ncopy_s)={pick(0.0771, 0.0805, 0.0732)} v(xpreset.ncopy_2)={pick(0.0964, 0.1046, 0.0888)}
++ v(xpreset.ncopy_3)={pick(0.1159, 0.1285, 0.1047)} v(xpreset.nturn)={pick(0.2626, 0.2702, 0.2673)}
++ v(xpreset.nturn_s)={pick(0.4694, 0.4240, 0.5159)} v(xpreset.nturn_1)={pick(0.4472, 0.3979, 0.4968)}
++ v(xpreset.nsource_s)={pick(0.4698, 0.4243, 0.5163)} v(xpreset.nsource_1)={pick(0.4481, 0.3985, 0.4979)}
++ v(xpreset.nbias_1)={pick(0.0029, 0.0034, 0.0025)} v(xpreset.nbias_2)={pick(0.0059, 0.0070, 0.0051)}
++ v(xpreset.nbias_3)={pick(0.0091, 0.0108, 0.0078)} v(xpreset.nbias_4)={pick(0.0124, 0.0147, 0.0106)}
++ v(xpreset.nbias_5)={pick(0.0159, 0.0188, 0.0136)} v(xpreset.nbias_6)={pick(0.0196, 0.0233, 0.0167)}
++ v(xpreset.nbias_7)={pick(0.0235, 0.0280, 0.0201)} v(xpreset.nbias_8)={pick(0.0278, 0.0330, 0.0237)}
++ v(xpreset.nbias_9)={pick(0.0324, 0.0386, 0.0276)} v(xpreset.nbias_10)={pick(0.0375, 0.0447, 0.0318)}
++ v(xpreset.nbias_11)={pick(0.0431, 0.0515, 0.0366)} v(xpreset.nbias_12)={pick(0.0496, 0.0593, 0.0419)}
++ v(xpreset.nbias_13)={pick(0.0572, 0.0685, 0.0483)} v(xpreset.nbias_14)={pick(0.0667, 0.0799, 0.0561)}
++ v(xpreset.nbias_15)={pick(0.0795, 0.0955, 0.0667)} v(xpreset.nbias_16)={pick(0.1009, 0.1211, 0.0845)}
++ v(xpreset.pcopy_1)={pick(0.0858, 0.0913, 0.0803)} v(xpreset.pcopy_s)={pick(0.0775, 0.0810, 0.0737)}
++ v(xpreset.pcopy_2)={pick(0.0976, 0.1058, 0.0898)} v(xpreset.pcopy_3)={pick(0.1185, 0.1313, 0.1071)}
++ v(xpreset.pbias_1)={pick(0.6957, 0.6597, 0.7315)} v(xpreset.pbias_2)={pick(0.6913, 0.6542, 0.7278)}
++ v(xpreset.pbias_3)={pick(0.6866, 0.6484, 0.7240)} v(xpreset.pbias_4)={pick(0.6817, 0.6423, 0.7199)}
++ v(xpreset.pbias_5)={pick(0.6764, 0.6359, 0.7157)} v(xpreset.pbias_6)={pick(0.6709, 0.6290, 0.7111)}
++ v(xpreset.pbias_7)={pick(0.6649, 0.6216, 0.7062)} v(xpreset.pbias_8)={pick(0.6583, 0.6135, 0.7008)}
++ v(xpreset.pbias_9)={pick(0.6511, 0.6046, 0.6949)} v(xpreset.pbias_10)={pick(0.6430, 0.5946, 0.6883)}
++ v(xpreset.pbias_11)={pick(0.6336, 0.5830, 0.6806)} v(xpreset.pbias_12)={pick(0.6223, 0.5691, 0.6713)}
++ v(xpreset.pbias_13)={pick(0.6074, 0.5510, 0.6589)} v(xpreset.pbias_14)={pick(0.5836, 0.5228, 0.6386)}
++ v(xpreset.start_1)={pick(0.6686, 0.6279, 0.7064)} v(xpreset.start_2)={pick(0.6214, 0.5734, 0.6628)}
++ v(xpreset.start_sense)={pick(0.0037, 0.0042, 0.0037)}
+
 .options method=trap
 .tran 1p 25n uic
 
@@ -123,6 +162,12 @@ meas tran settle_zero when off_zero=0.02 cross=last
 meas tran settle_stuck when off_stuck=0.02 cross=last
 meas tran settle_step when off_step=0.02 cross=last
 
+* the preset copy against its own settled nbias, from 0.2 ns on, and the last time it was 2 mV away
+meas tran nb_preset_end avg v(nb_preset) from=22n to=25n
+let off_preset = abs(v(nb_preset) - nb_preset_end)
+meas tran preset_dev max off_preset from=0.2n to=25n
+meas tran settle_preset when off_preset=2m cross=last
+
 meas tran nb_max max v(nb_ramp) from=22n to=25n
 meas tran nb_min min v(nb_ramp) from=22n to=25n
 meas tran pb_max max v(pb_ramp) from=22n to=25n
@@ -140,6 +185,8 @@ let bias_settle_ramp_ns = settle_ramp * 1e9
 let bias_settle_zero_ns = settle_zero * 1e9
 let bias_settle_stuck_ns = settle_stuck * 1e9
 let bias_settle_step_ns = (settle_step - 2e-9) * 1e9
+let bias_preset_dev_mv = preset_dev * 1000
+let bias_settle_preset_ns = settle_preset * 1e9
 let nbias_v = nb_avg
 let pbias_v = pb_avg
 let nbias_ripple_mv = (nb_max - nb_min) * 1000
@@ -155,6 +202,8 @@ echo "bias_settle_ramp_ns = $&bias_settle_ramp_ns"
 echo "bias_settle_zero_ns = $&bias_settle_zero_ns"
 echo "bias_settle_stuck_ns = $&bias_settle_stuck_ns"
 echo "bias_settle_step_ns = $&bias_settle_step_ns"
+echo "bias_preset_dev_mv = $&bias_preset_dev_mv"
+echo "bias_settle_preset_ns = $&bias_settle_preset_ns"
 echo "nbias_v = $&nbias_v"
 echo "pbias_v = $&pbias_v"
 echo "nbias_ripple_mv = $&nbias_ripple_mv"
