@@ -48,6 +48,47 @@ ff          49.15            49.41            47.96            48.49
 
 The figures are the shortest high or low pulse in percent of the period (min_pulse_pct), against a limit of 45. Most of the margin is taken by the path itself, which passes a falling edge faster than a rising one (12 ps in the selectors at tt), so that with 50% input the interpolator output already has 49.1% high pulses at tt, 1.6 GHz and 47.7% at ss, 1.6 GHz with doubled wire. A whole-weight move adds to this. At ss, 1.6 GHz with doubled wire the output edge after the second search step came 14 ps earlier than it would from either tap alone, which points to the internal nodes of the idle branches sharing their stored charge with the mixing node when the sixteen legs switch. The bench prints how far each move landed from the centre of its split (step1_offset_ps, step2_offset_ps), within 3.1 ps in these runs. At that corner, moving the weight changes 8 and 4 ps earlier and 4 and 8 ps later than the centre gave 47.43, 45.32, 45.61 and 45.87%, so the worst phase found is 45.32%, 0.09% below the bench's own figure. A run takes 130 to 200 CPU seconds, over the 2 minutes allotted to it.
 
+Bias
+----
+
+Run: bench/bias.sp at tt, ss and ff with ``bench/run`` and at the crossings with ``bench/crossing`` (run folders build/run/bias_CORNER), and ``make bias-mismatch`` for the block's own threshold offsets (build/run/bias_mismatch_tt).
+
+The current is set by a resistor from vdd across the source-gate voltage of a four-device pmos_lvt stack (a Vsg-over-R core). A pmos_slvt follower closes the loop into an nmos_slvt diode of its own, and degenerated nmos copies of that diode feed the two outputs: nbias through a degenerated pmos turn into a 17-device nmos_lvt stack, and pbias directly into a 15-device pmos_lvt stack. The copies run at about a fifth of the diode's density, so their resistors carry a term that rises with temperature and cancels the fall of the core's Vsg. The block has 59 transistors and draws 58.4 uA at tt. Every current below is that of an offset-free mirror device of 2 fins on nbias or pbias, with its drain at its gate, and the bias current of the front-end table is the nbias one.
+
+=====================================  =============  =============  =============
+Figure                                 tt             ss             ff
+=====================================  =============  =============  =============
+nbias (V), mirrors sized for           0.2953         0.2837         0.3046
+                                       0.295          0.284          0.306
+pbias (V)                              0.3852         0.3778         0.3982
+nbias mirror current (uA)              4.87           4.09 (-16.0%)  6.00 (+23.2%)
+pbias mirror current (uA)              5.11           4.22 (-17.5%)  6.41 (+25.5%)
+supply current (uA)                    58.4           48.1           73.2
+nbias ripple, 20 gates kicked (mV)     3.9            3.1            4.9
+settled within 2%, from a 1 ns ramp,   6.0 / 5.5 /    7.0 / 6.5 /    5.2 / 4.6 /
+0 V, zero-current state, step (ns)     6.5 / 5.5      7.6 / 6.5      5.5 / 4.6
+start from the presets, worst nbias    10.9 / 2.0     10.8 / 2.7     11.0 / 1.4
+error (mV) / within 2 mV after (ns)
+=====================================  =============  =============  =============
+
+The crossings are ss at -40 C and ff at 105 C, both at 0.665 V with their own corner's passives, ff at 105 C and 0.735 V, and passives against transistors: ss devices at 105 C and 0.665 V with rscale 0.8 and cscale 0.9, ff devices at -40 C and 0.735 V with rscale 1.2 and cscale 1.1.
+
+=====================================  =============  =============  =============  =============  =============
+Figure                                 ss, -40 C      ff, 105 C,     ff, 105 C,     ss, fast RC    ff, slow RC
+                                                      0.665 V        0.735 V
+=====================================  =============  =============  =============  =============  =============
+nbias mirror current (uA)              3.93 (-19.2%)  6.16 (+26.5%)  6.23 (+28.0%)  6.49 (+33.3%)  3.84 (-21.0%)
+pbias mirror current (uA)              4.15 (-18.8%)  6.39 (+25.0%)  6.42 (+25.7%)  6.94 (+35.9%)  4.05 (-20.7%)
+supply current (uA)                    47.9           72.1           74.3           78.2           47.4
+slowest start, zero-current state (ns) 8.8            4.8            4.6            5.0            8.4
+=====================================  =============  =============  =============  =============  =============
+
+Every copy of every case starts: from a 1 ns supply ramp, with the supply present at t = 0 and every node at 0 V, from the zero-current state, and after a supply step. A supply ramp of 1 us was also run once, outside the testbench, at ss -40 C, ff with slow RC, ff 105 C and tt. The block started at each, and at 90% of the supply its current was within 1 to 3% of its final value. The pbias current with fast passives at ss is 35.9% over its tt value, just outside the band that the corners meet.
+
+Over 60 fixed seeds of threshold offsets on the block's own devices (sigma 30 mV / sqrt(nfin)), the nbias current has a sigma of 2.38% at tt, 2.18% at ss and 2.63% at ff, and the pbias current 2.36%, 2.14% and 2.67%, against 3%. The largest nbias error, seed 24, is +7.8% at tt. The first 12 seeds alone give 2.36% and 2.95% at tt. The estimate device by device is in the sizing tables (Bias matching).
+
+A testbench that starts with uic from the operating point of the bias still sees nbias move by about 11 mV in its first nanosecond, and nbias comes within 2 mV of its final value only after 1.4 to 2.7 ns, where the block it replaced took 0.5 ns with 2 mV at most (doc/notes/bias-uic-start.rst). The dcc bench at tt (``signoff sim signoff/strobe_dll.toml dcc --corner tt``, with the adjuster deck's bias presets renamed for the new nodes) gave duty_cycles 82, a pump offset of -0.067% and a comparator offset of 0.22 mV, as before, but the adjuster deck, which reads code 0 in its third cycle, gave +172.1 ps for code 0 against code 32 and a rising-edge shift of 12.5 ps. With its first input edge moved from 0.2 to 3 ns the same deck gave +143.4 ps and 0.18 ps.
+
 Front end
 ---------
 
@@ -57,7 +98,7 @@ Run: bench/bias.sp, bench/rx.sp, bench/replica.sp and bench/gate.sp, at 1.2 and 
 Figure                                 tt             ss             ff             ss, -40 C      ff, 105 C,
                                                                                                    0.665 V
 =====================================  =============  =============  =============  =============  =============
-bias current (uA, budget 5 +-35%)      4.86           4.08           6.14           3.83           6.10
+bias current (uA, budget 5 +-35%)      4.87           4.09           6.00           3.93           6.16
 rx delay, rise / fall (ps)             24.2 / 24.5    29.3 / 29.4    20.7 / 21.3    26.3 / 25.8    23.6 / 24.9
 rx output duty at 1.6 GHz (%)          50.05          50.02          50.08          49.91          50.22
 replica mismatch (ps, budget 2)        -0.18          +1.29          -1.58          +1.59          -1.17
