@@ -137,6 +137,7 @@ Nload_p20 kick pb_ramp vramp vramp pmos_lvt l=20n nfin=2
 + v(xpreset.start_sense)={pick(0.0037, 0.0042, 0.0037)}
 
 .options method=trap
+.csparam tstep={tstep}
 .tran 1p 25n uic
 
 .control
@@ -184,7 +185,7 @@ let bias_in_step_ua = in_step_end * 1e6
 let bias_settle_ramp_ns = settle_ramp * 1e9
 let bias_settle_zero_ns = settle_zero * 1e9
 let bias_settle_stuck_ns = settle_stuck * 1e9
-let bias_settle_step_ns = (settle_step - 2e-9) * 1e9
+let bias_settle_step_ns = (settle_step - tstep) * 1e9
 let bias_preset_dev_mv = preset_dev * 1000
 let bias_settle_preset_ns = settle_preset * 1e9
 let nbias_v = nb_avg
