@@ -87,7 +87,7 @@ Every copy of every case starts: from a 1 ns supply ramp, with the supply presen
 
 Over 60 fixed seeds of threshold offsets on the block's own devices (sigma 30 mV / sqrt(nfin)), the nbias current has a sigma of 2.38% at tt, 2.18% at ss and 2.63% at ff, and the pbias current 2.36%, 2.14% and 2.67%, against 3%. The largest nbias error, seed 24, is +7.8% at tt. The first 12 seeds alone give 2.36% and 2.95% at tt. The estimate device by device is in the sizing tables (Bias matching).
 
-A testbench that starts with uic from the operating point of the bias still sees nbias move by about 11 mV in its first nanosecond, and nbias comes within 2 mV of its final value only after 1.4 to 2.7 ns, where the block it replaced took 0.5 ns with 2 mV at most (doc/notes/bias-uic-start.rst). The dcc bench at tt (``signoff sim signoff/strobe_dll.toml dcc --corner tt``, with the adjuster deck's bias presets renamed for the new nodes) gave duty_cycles 82, a pump offset of -0.067% and a comparator offset of 0.22 mV, as before, but the adjuster deck, which reads code 0 in its third cycle, gave +172.1 ps for code 0 against code 32 and a rising-edge shift of 12.5 ps. With its first input edge moved from 0.2 to 3 ns the same deck gave +143.4 ps and 0.18 ps.
+A testbench that starts with uic from the operating point of the bias still sees nbias move by about 11 mV in its first nanosecond, and nbias comes within 2 mV of its final value only after 1.4 to 2.7 ns, where the block it replaced took 0.5 ns with 2 mV at most (doc/notes/bias-uic-start.rst). The dcc bench at tt (``signoff sim signoff/strobe_dll.toml dcc --corner tt``, with the adjuster deck's bias presets renamed for the new nodes) gave duty_cycles 82, a pump offset of -0.067% and a comparator offset of 0.22 mV, as before, but the adjuster deck, which reads code 0 in its third cycle, gave +172.1 ps for code 0 against code 32 and a rising-edge shift of 12.5 ps. With its first input edge moved from 0.2 to 3 ns the same deck gave +143.4 ps and 0.18 ps. The dcc bench took 283 CPU seconds, against 278 s in its last recorded run. The duty bench at tt (``signoff sim signoff/strobe_dll.toml duty --corner tt``) met duty_low and duty_high with 49.73 to 50.46% (49.78 to 50.53% before) and took 727 CPU seconds against 657 s, most of the rise in its DAC sweeps, where the bias is a larger share of the deck.
 
 Front end
 ---------
