@@ -1,7 +1,7 @@
 .subckt bias nbias pbias vdd vss
 
 * vsg over r core
-* the resistor carries the vsg of a four-device stack in weak inversion, so an offset moves the
+* the resistor carries the vsg of a four-device stack at low density, so an offset moves the
 * current by dvt/vsg and the stack averages the offsets of its devices
 Rcore vdd core_vgs {13.3k*rscale}
 Nvgs_1 vgs_1 core_vgs vdd vdd pmos_lvt l=20n nfin=16
