@@ -2,7 +2,7 @@
 CONFIG := signoff/strobe_dll.toml
 FIN ?= 1.6e9
 
-.PHONY: all tools rtl model test unit signoff lock loop-full duty-mismatch-sweep clean
+.PHONY: all tools rtl model test unit signoff lock loop-full duty-mismatch-sweep bias-mismatch clean
 
 all: tools rtl model
 
@@ -43,6 +43,10 @@ loop-full: all
 SWEEP_SEEDS ?= $(shell seq 7 30)
 duty-mismatch-sweep: all
 	DUTY_MODE=mismatch DUTY_EVERY_CASE=1 DUTY_SEEDS="$(SWEEP_SEEDS)" bash bench/duty tt
+
+# bias outputs over fixed seeds of the block's own threshold offsets, outside signoff
+bias-mismatch: tools
+	bash bench/bias_mismatch tt 60
 
 clean:
 	rm -rf build
