@@ -7,8 +7,8 @@ Nin2_p in_bb in_b vdd vdd pmos_rvt l=20n nfin=2
 Nin2_n in_bb in_b vss vss nmos_rvt l=20n nfin=2
 Nin3_p in_x in_bb vdd vdd pmos_rvt l=20n nfin=2 $ loads in_bb like in_b
 Nin3_n in_x in_bb vss vss nmos_rvt l=20n nfin=2
-xfall in_bb idac fall_trip vdd vss dcc_adj_ramp
-xrise in_b ref_level rise_trip vdd vss dcc_adj_ramp
+xfall in_bb idac fall_trip o1 vdd vss dcc_adj_ramp $ taken once q is cleared; o1, not q_b, which is low with q while both trips are high
+xrise in_b ref_level rise_trip q vdd vss dcc_adj_ramp $ taken once q is set
 
 * start levels, each a divider of vdd, so the pulse width moves with their difference alone
 * idac: rtop and rbot against the dac cells (1.43 meg unit, dcc_dac); ref_level: the same divider at code 31.5
@@ -79,7 +79,7 @@ Cw_o1 o1 vss {0.15f*wire}
 Cw_out out vss {1f*wire} $ splits to both output buffers
 .ends dcc_adj
 
-.subckt dcc_adj_ramp start level trip vdd vss
+.subckt dcc_adj_ramp start level trip taken vdd vss
 
 * gate of the ramp current, a divider of its own so that one cell's ramp does not kick the other's
 Rg_hi vdd vg {25k*rscale}
@@ -100,15 +100,19 @@ Ng2_p go d3 go_x vdd pmos_rvt l=20n nfin=2
 Ng1_n go start vss vss nmos_rvt l=20n nfin=1
 Ng2_n go d3 vss vss nmos_rvt l=20n nfin=1
 
-* run latch, set by the pulse and cleared by the trip
-* the ramp keeps running after start rises, so a trip later than the next input edge still gives its edge
+* run latch, set by the pulse and cleared by the trip once the output latch has taken it (taken high)
+* the ramp keeps running after start rises, so a trip later than the next input edge still gives its edge.
+* cleared by the trip alone, the trip lasted only as long as the run latch took to clear, and with threshold
+* offsets it reached 0.5 v for 30 ps and the output latch missed it (seed 1 of the duty_mismatch bench)
 Nr1_p r_x go vdd vdd pmos_rvt l=20n nfin=2
 Nr2_p run_b run r_x vdd pmos_rvt l=20n nfin=2
 Nr1_n run_b go vss vss nmos_rvt l=20n nfin=1
 Nr2_n run_b run vss vss nmos_rvt l=20n nfin=1
-Nrb1_p rb_x trip vdd vdd pmos_rvt l=20n nfin=2
+Nrb1_p rb_x trip vdd vdd pmos_rvt l=20n nfin=2 $ trip and taken in parallel: either low keeps the run
+Nrb3_p rb_x taken vdd vdd pmos_rvt l=20n nfin=2
 Nrb2_p run run_b rb_x vdd pmos_rvt l=20n nfin=2
-Nrb1_n run trip vss vss nmos_rvt l=20n nfin=1
+Nrb1_n run trip rb_n vss nmos_rvt l=20n nfin=2 $ trip and taken in series: both high clear it
+Nrb3_n rb_n taken vss vss nmos_rvt l=20n nfin=2
 Nrb2_n run run_b vss vss nmos_rvt l=20n nfin=1
 
 * ramp, held at the level while idle and pulled down by a fixed current while running
@@ -138,6 +142,8 @@ Cw_run run vss {0.15f*wire}
 Cw_run_b run_b vss {0.15f*wire}
 Cw_r_x r_x vss {0.15f*wire}
 Cw_rb_x rb_x vss {0.15f*wire}
+Cw_rb_n rb_n vss {0.15f*wire}
+Cw_taken taken vss {0.15f*wire}
 Cw_ramp ramp vss {0.15f*wire}
 Cw_ramp_s ramp_s vss {0.15f*wire}
 Cw_ramp_r ramp_r vss {0.15f*wire}
