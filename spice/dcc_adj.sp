@@ -108,11 +108,13 @@ Nr1_p r_x go vdd vdd pmos_rvt l=20n nfin=2
 Nr2_p run_b run r_x vdd pmos_rvt l=20n nfin=2
 Nr1_n run_b go vss vss nmos_rvt l=20n nfin=1
 Nr2_n run_b run vss vss nmos_rvt l=20n nfin=1
-Nrb1_p rb_x trip vdd vdd pmos_rvt l=20n nfin=2 $ trip and taken in parallel: either low keeps the run
-Nrb3_p rb_x taken vdd vdd pmos_rvt l=20n nfin=2
+* no pmos on taken: when the other cell trips during this cell's ramp, its edge coupled through rb_x into run
+* and moved the rising edge by 3 ps at the widest codes. while trip is high and taken still low, run holds on
+* its own capacitance, for the few gate delays the output latch takes to flip
+Nrb1_p rb_x trip vdd vdd pmos_rvt l=20n nfin=2
 Nrb2_p run run_b rb_x vdd pmos_rvt l=20n nfin=2
 Nrb1_n run trip rb_n vss nmos_rvt l=20n nfin=2 $ trip and taken in series: both high clear it
-Nrb3_n rb_n taken vss vss nmos_rvt l=20n nfin=2
+Nrb3_n rb_n taken vss vss nmos_rvt l=20n nfin=2 $ taken at the foot, so its edge stops at rb_n
 Nrb2_n run run_b vss vss nmos_rvt l=20n nfin=1
 
 * ramp, held at the level while idle and pulled down by a fixed current while running
