@@ -21,4 +21,9 @@ The trip stays high, held by the snap, until the latch has flipped.
 The falling cell reads o1 rather than q_b, because with both trips high the NOR latch holds q and q_b both low; from that state, which a uic start reached in the first try, neither cell could clear.
 With o1, one of the two is always taken, so that state ends within a gate delay.
 
-The same copy of the deck, with the new cells and the seed's offsets kept on the old device names, kept every pulse over the whole 1.2 GHz sweep (450 ps high at code 8, 200 ps at code 63).
+The clear is a series pair at the foot of the run latch, trip above and taken below, with no pmos on taken.
+A first form had a pmos on taken beside the one on trip: when the falling cell tripped during the rising cell's ramp, as it does at codes 0 to 12 at 1.6 GHz where the output is still high at the next input edge, the falling edge of q coupled through that pmos into the rising cell's run node and made the rising trip 3 ps later.
+bench/dcc_adj.sp at tt gave adj_rise_shift_ps 3.31 with it, 0.11 with the run latch cleared by the trip alone, and 0.14 without the pmos.
+While trip is high and taken still low, run holds on its own capacitance, sharing some charge with the node between the pair, for the few gate delays that the output latch takes to flip.
+
+A copy of the seed 1 sweep deck, with the final cells and the seed's offsets kept on the old device names (so the run latch's clearing nmos, now of 2 fins, keeps its +119 mV), kept every pulse over the whole 1.2 GHz sweep (460 ps high at code 8, 202 ps at code 63).
