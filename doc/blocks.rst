@@ -118,23 +118,23 @@ The adjuster has one ramp cell for each input edge. A cell holds its ramp at a s
 =============================================  ==================  ==================  ==================  ==================  ==============
 Figure (1.6 GHz)                               tt                  ss                  ff                  crossings           Budget
 =============================================  ==================  ==================  ==================  ==================  ==============
-DAC, code 0 against code 32 (ps)               +136.5              +152.4              +115.7              +88.7 to +234.8     about +130
-DAC, code 63 against code 32 (ps)              -123.9              -133.0              -107.1              -72.3 to -187.2     about -130
-DAC asymmetry (ps)                             12.6                19.3                8.6                 3.4 to 47.7         under 10
-DAC step, average (ps)                         4.09                4.47                3.51                                    about 4.2
-largest step error (LSB)                       0.45                0.52                0.34                                    monotonic
-analog span, half (ps)                         51.4                57.2                43.5                35.3 to 68.7        +-60
-rising-edge shift, all codes (ps)              0.11                0.43                0.07                0.24 to 2.58        under 5
-ramp end before the next rise (ps)             170.4               155.3               191.3               74.4 to 217.6       over 0
+DAC, code 0 against code 32 (ps)               +136.9              +150.1              +116.0              +88.7 to +234.8     about +130
+DAC, code 63 against code 32 (ps)              -122.5              -129.4              -106.3              -72.3 to -187.2     about -130
+DAC asymmetry (ps)                             14.4                20.7                9.6                 3.4 to 47.7         under 10
+DAC step, average (ps)                         4.12                4.44                3.53                                    about 4.2
+largest step error (LSB)                       0.46                0.51                0.35                                    monotonic
+analog span, half (ps)                         50.9                56.4                43.1                35.3 to 68.7        +-60
+rising-edge shift, all codes (ps)              0.14                0.55                0.08                0.24 to 2.58        under 5
+ramp end before the next rise (ps)             171.3               158.9               192.2               74.4 to 217.6       over 0
 edges lost over the codes and both corners     0                   0                   0                   0                   0
-adjuster supply current (uA)                   134                 125                 155                 89 to 224
+adjuster supply current (uA)                   136                 128                 157                 89 to 224
 pump offset at zero differential (% duty)      -0.07               -0.21               +0.02                                   under 0.5
 pump step at 1% duty error (mV a cycle)        1.72                1.35                2.34
 duty-loop time constant (cycles)               5                                                                               24 or fewer
 output edges at 50 fF, rise / fall (ps)        16.4 / 16.1         24.9 / 22.9         10.9 / 11.3                             under 30
 =============================================  ==================  ==================  ==================  ==================  ==============
 
-The span follows the ramp current, which a divider and a degenerated source set, and the resistor and capacitor spread. It is about +-110 ps at ff, which still covers the 83 ps of 40 to 60% input at 1.2 GHz with the path's own distortion, but not with four codes to spare on the lower side. The asymmetry misses its 10 ps budget at tt and ss, because the ramp's draw on idac is larger at the upper levels. At the fast and hot crossings the span falls to -72 ps, which does not cover 60% input at 1.2 GHz there; this is listed in signoff/pending. The time constant of the duty loop was measured with the earlier adjuster and has not been measured again.
+The tt, ss and ff columns are from bench/dcc_adj.sp run with bench/run on the adjuster whose run latches clear only once the output latch has taken the trip (note Adjuster trip shorter than the output latch); the crossings column is from the runs of doc/runs/crossings_dcc.rst, made before that change and not repeated. The span follows the ramp current, which a divider and a degenerated source set, and the resistor and capacitor spread. It is about +-110 ps at ff, which still covers the 83 ps of 40 to 60% input at 1.2 GHz with the path's own distortion, but not with four codes to spare on the lower side. The asymmetry misses its 10 ps budget at tt and ss (14.4 and 20.7 ps), because the ramp's draw on idac is larger at the upper levels. At the fast and hot crossings the span falls to -72 ps, which does not cover 60% input at 1.2 GHz there; this is listed in signoff/pending. The time constant of the duty loop was measured with the earlier adjuster and has not been measured again.
 
 With threshold offsets of sigma 30 mV / sqrt(nfin) on every device over seeds 1 to 8 at tt, the pump's duty offset has a sigma of 0.30%, so 3 sigma is 0.90% against 1%. Eight seeds leave about 25% of uncertainty on that sigma.
 
