@@ -275,8 +275,8 @@ These findings were read from the netlists, benches, measurement code and notes 
    * - D7
      - The replica path lacked the real path's loads, and phase_error_wire2 was 5.38 ps at ss.
      - medium
-     - fb and fbb carry copies of the loads on ref and refb, rep_dqs a copy of the pump's sense input, and the pad network a MOS capacitor.
-     - Replica deck (doc/blocks.rst): +0.17, -0.25, +0.16 ps at tt, ss, ff, and under 0.72 ps at wire = 2. Blocks bench: phase_error_wire2 3.07 ps at ss.
+     - fb and fbb carry copies of the loads on ref and refb, rep_dqs a copy of the pump's sense input, and the pad network a MOS capacitor. The slower fb edge moved the detector's threshold by -2.6 ps at tt, so its data stage was changed and its testbench drives it through receivers with the loop's loads (note Detector threshold with fb loaded like ref); without that change the loop bench's whole-IP runs at tt and ss read one update of the wrong sign in the clean-clone CI run of 7743b04.
+     - Replica deck (doc/blocks.rst): +0.32, -0.25, +0.15 ps at tt, ss, ff, and under 0.72 ps at wire = 2. Blocks bench: phase_error_wire2 0.53, 0.80, 0.82 ps. Loop bench at tt with the detector change (``signoff sim signoff/strobe_dll.toml loop --corner tt``): locked at 1.2 and 1.6 GHz, phase error 0.15 and 0.30 ps.
    * - D8
      - The duty bench's DAC sweep stopped with a time step too small at a frequency other than the two it was written for.
      - low
