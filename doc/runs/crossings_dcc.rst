@@ -42,16 +42,16 @@ The rising edge is steady within 0.7 ps over codes 1 to 63 and both corners, and
 The adjuster as committed before its run latch changed, run on the same header, alternated in the same way at codes 0 to 24 (rise shift 3.6 ps); the earlier record of this page, made with the bias block before its rebuild, did not look at the widths cycle by cycle.
 Precharge devices of 8 lvt fins instead of 4 rvt fins, tried once in scratch, lengthened the ramp's margin from 70 to 89 ps but left the alternation as it was.
 
-Pump and comparator:
+Pump and comparator, with the rebuilt bias block (run folders build/run/dcc_pump_CROSSING and dcc_cmp_CROSSING):
 
 =============================================  =========  =========  =========  ==========  ==========
 Figure                                         ss_cold    ff_hot     ff_hot_hv  ss_fast_rc  ff_slow_rc
 =============================================  =========  =========  =========  ==========  ==========
-pump offset at zero differential (% duty)      +0.03      -0.07      -0.03      -0.34       +0.01
-pump step at 1% duty error (mV a cycle)        1.19       2.44       2.62       2.54        1.29
+pump offset at zero differential (% duty)      +0.03      -0.07      -0.03      -0.35       +0.02
+pump step at 1% duty error (mV a cycle)        1.24       2.46       2.50       2.61        1.21
 pump common mode (mV)                          312        332        364        332         343
 comparator residual offset (mV)                0.78       0.03       0.03       0.03        0.66
 comparator polarity                            +1         +1         +1         +1          +1
 =============================================  =========  =========  =========  ==========  ==========
 
-Not run at the crossings in this record: the bias block, the replica path and the duty bench with the counter.
+The bias block's own crossings are in doc/blocks.rst (Bias). Not run at the crossings in this record: the replica path and the duty bench with the counter.
