@@ -28,12 +28,8 @@ In the run of commit 904388d at tt the decks at 1.2 and 1.6 GHz gave tap delays 
 The falling edge through the selectors and the interpolator differed most, by 0.22 ps at wire = 1 and 0.41 ps at wire = 2.
 The plan of both 1.2 GHz cases gave the same lock code (361 and 226) with the 1.6 GHz figures, and the line output duty moved by less than 0.02%.
 
-With the frequency gone from them, both decks are the same for the two frequencies of a corner and wire, so each is run once.
-The folder shared beside the case folders holds every such run under a hash of its deck, header, netlists, model file and .spiceinit, and the header's fin is left out before hashing.
-A case that finds its hash there copies the figures, and a case that arrives while another case is running the deck waits for it on a file lock.
-A copied run counts 0 s in the cpu_s of the case that copied it, and its CPU time is printed as cpu_shared_s.
-If the run fails, no entry is written, and the waiting case runs the deck itself.
-Since commit 6d64e2a the shared folder serves every bench of a signoff run and sits beside the bench folders (see the note on block runs shared between benches), so a standby case copies line_taps and pi_steps from the blocks or loop bench of its corner and wire; in the clean-clone CI run of 6d64e2a the twelve cases took 3,139 s against 4,494 s in that of 13575b9.
+With the frequency gone from them, both decks were the same for the two frequencies of a corner and wire, and for a time each was run once and copied between the cases and benches of a signoff run (in the clean-clone CI run of 6d64e2a the twelve cases took 3,139 s against 4,494 s in that of 13575b9).
+That copying is gone: benches share no results (see the note on block runs shared between benches), and each standby case runs both decks itself.
 
 Dac sweep
 ---------
