@@ -2,7 +2,7 @@
 CONFIG := signoff/strobe_dll.toml
 FIN ?= 1.6e9
 
-.PHONY: all tools rtl model test unit signoff lock loop-full duty-mismatch-sweep bias-mismatch clean
+.PHONY: all tools rtl model test unit signoff lock loop-crossings loop-full duty-mismatch-sweep bias-mismatch clean
 
 all: tools rtl model
 
@@ -24,6 +24,7 @@ unit: tools rtl model
 	bash bench/logic/reset_check
 	bash bench/run_deck_test
 	bash bench/dcc_cmp_test
+	bash bench/cpu_sum_test
 
 signoff: all
 	signoff run $(CONFIG)
@@ -34,6 +35,11 @@ test: unit signoff
 lock: all
 	bash bench/loop tt 1.2e9
 	bash bench/loop tt 1.6e9
+
+# loop bench at two crossings, outside signoff
+loop-crossings: all
+	bash bench/loop ss_cold 1.6e9
+	bash bench/loop ff_hot 1.2e9
 
 # the whole loop on transistors, settling from the same start at tt
 loop-full: all

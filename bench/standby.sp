@@ -14,8 +14,9 @@ Vckn ckn_src 0 pulse({vcm+vsw/2} {vcm-vsw/2} {tstart} 40p 40p {0.5/fin-40p} {1/f
 Rckp ckp_src ckp 50
 Rckn ckn_src ckn 50
 
-* stby port through 50 ohm into the logic's input buffer, falling at tfall
-Vstby stby_src 0 pwl(0 {vdd} {tfall} {vdd} {tfall+25p} 0)
+* stby port through 50 ohm into the logic's input buffer, falling at tfall, or low throughout for the run
+* without standby (stby_start 0)
+Vstby stby_src 0 pwl(0 {stby_start} {tfall} {stby_start} {tfall+25p} 0)
 Rstby stby_src stby_pin 50
 Nstby1_p stby_mid stby_pin vdd vdd pmos_rvt l=20n nfin=1
 Nstby1_n stby_mid stby_pin vss vss nmos_rvt l=20n nfin=1

@@ -26,73 +26,128 @@ double worst_by_size(const std::vector<double>& values)
     return worst;
 }
 
-double shift_from(double t, double reference, double period)
+// into -period/2 .. period/2
+double folded(double t, double period)
 {
-    return t - reference - std::round((t - reference) / period) * period;
+    return t - std::round(t / period) * period;
+}
+
+std::vector<double> pin_crossings(const Signal& pins)
+{
+    std::vector<double> found = crossings(pins, 0, Edge::Rise, pins.time.front(), pins.time.back());
+    if (found.size() < 2)
+        throw Error(pins.name + ": fewer than two rising crossings at the pins");
+    return found;
+}
+
+// time from the last pin crossing at or before t
+double after_pins(const std::vector<double>& pins, double t, const std::string& name)
+{
+    auto next = std::upper_bound(pins.begin(), pins.end(), t);
+    if (next == pins.begin())
+        throw Error(name + ": rising edge at " + std::to_string(t) + " s comes before the first pin crossing");
+    return t - *(next - 1);
+}
+
+double nearest_edge(const std::vector<double>& edges, double t)
+{
+    double nearest = NAN;
+    for (double edge : edges)
+        if (std::isnan(nearest) || std::fabs(edge - t) < std::fabs(nearest - t))
+            nearest = edge;
+    return nearest;
 }
 
 }
 
-StandbyExit judge_exit(const Signal& stby, const Signal& out, const Signal& twin, double level, double period,
-                       double dither_offset, int cycles)
+ExitWindow exit_window(const ExitRun& exit, double level, double period, int cycles)
 {
     if (!(period > 0))
         throw Error("period must be positive");
     if (cycles < 1)
         throw Error("the window must start at least one cycle after stby falls");
 
-    StandbyExit result;
-    double start = out.time.front(), stop = out.time.back();
-
+    const Signal& stby = exit.stby;
     std::vector<double> falls = crossings(stby, level, Edge::Fall, stby.time.front(), stby.time.back());
     if (falls.size() != 1)
         throw Error(stby.name + ": expected one falling edge, found " + std::to_string(falls.size()));
-    result.stby_fall = falls.front();
 
-    // the always-on twin over the exit, against its own last edge
-    std::vector<double> twin_rises = crossings(twin, level, Edge::Rise, twin.time.front(), twin.time.back());
-    if (twin_rises.empty() || twin_rises.front() >= result.stby_fall)
-        throw Error(twin.name + ": no rising edge before stby falls");
-    std::vector<double> twin_shifts;
-    for (double t : twin_rises)
-        if (t >= result.stby_fall - period)
-            twin_shifts.push_back(shift_from(t, twin_rises.back(), period));
-    result.twin_shift = worst_by_size(twin_shifts);
-
-    // the gate holds the output low through standby
-    double closed_from = start + period;
-    if (closed_from >= result.stby_fall)
-        throw Error("stby falls within the first period");
-    result.closed_max = 0;
-    for (std::size_t i = 0; i < out.time.size(); ++i)
-        if (out.time[i] >= closed_from && out.time[i] <= result.stby_fall)
-            result.closed_max = std::max(result.closed_max, out.value[i]);
-
-    std::vector<double> rises = crossings(out, level, Edge::Rise, result.stby_fall, stop);
-    std::vector<double> lows = crossings(out, level, Edge::Fall, result.stby_fall, stop);
-    if (rises.empty())
-        throw Error(out.name + ": no rising edge after stby falls");
-    result.first_edge_cycles = (rises.front() - result.stby_fall) / period;
-
-    double window = result.stby_fall + (cycles - 1) * period;
-    std::vector<double> inside;
-    for (double t : rises)
-        if (t >= window)
-            inside.push_back(t);
-    if (inside.size() < 2)
-        throw Error(out.name + ": fewer than two rising edges from " + std::to_string(cycles) +
+    ExitWindow window;
+    window.stby_fall = falls.front();
+    window.start = window.stby_fall + (cycles - 1) * period;
+    window.edges = crossings(exit.out, level, Edge::Rise, window.start, exit.out.time.back());
+    if (window.edges.size() < 2)
+        throw Error(exit.out.name + ": fewer than two rising edges from " + std::to_string(cycles) +
                     " cycles after stby falls");
+    return window;
+}
 
-    // lock edge: the last output edge, where the gate is open as in lock and the code is the lower
-    // one of the dither, moved to the middle of the dither
-    result.reference = inside.back() + dither_offset;
-    result.output_twin = shift_from(inside.back(), twin_rises.back(), period);
+StandbyExit judge_exit(const ExitRun& exit, const LockRun& lock, double level, double period, double dither_offset,
+                       int cycles)
+{
+    StandbyExit result;
+    result.window = exit_window(exit, level, period, cycles);
+    const ExitWindow& window = result.window;
+    const std::vector<double>& inside = window.edges;
+
+    // the gate holds the output low through standby, while its input pulses
+    double closed_from = exit.out.time.front() + period;
+    if (closed_from >= window.stby_fall)
+        throw Error("stby falls within the first period");
+    bool input_high = false;
+    for (std::size_t i = 0; i < exit.out.time.size(); ++i) {
+        double t = exit.out.time[i];
+        if (t < closed_from || t > window.stby_fall)
+            continue;
+        result.closed_max = std::max(result.closed_max, exit.out.value[i]);
+        input_high = input_high || value_at(exit.twin, t) > level;
+    }
+    if (!input_high)
+        throw Error(exit.twin.name + ": the twin, on the gate's input, never rises while the gate is closed");
+
+    std::vector<double> rises = crossings(exit.out, level, Edge::Rise, window.stby_fall, exit.out.time.back());
+    result.first_edge_cycles = (rises.front() - window.stby_fall) / period;
+
+    std::vector<double> exit_pins = pin_crossings(exit.pins);
+    std::vector<double> lock_pins = pin_crossings(lock.pins);
+    std::vector<double> exit_twin = crossings(exit.twin, level, Edge::Rise, exit.twin.time.front(),
+                                              exit.twin.time.back());
+    std::vector<double> lock_twin = crossings(lock.twin, level, Edge::Rise, lock.twin.time.front(),
+                                              lock.twin.time.back());
+    std::vector<double> lock_out = crossings(lock.out, level, Edge::Rise, lock.out.time.front(),
+                                             lock.out.time.back());
+
+    // each cycle against the lock run's own cycle, so that what both runs share from their start cancels
+    for (double t : inside) {
+        double twin = nearest_edge(lock_twin, t);
+        if (!(std::fabs(twin - t) < period / 2))
+            throw Error(lock.twin.name + ": no rising edge within half a period of the output's at " +
+                        std::to_string(t) + " s");
+        double offset = after_pins(lock_pins, twin, lock.twin.name);
+        if (!result.lock_offsets.empty())
+            offset = result.lock_offsets.front() + folded(offset - result.lock_offsets.front(), period);
+        result.lock_offsets.push_back(offset);
+        result.shifts.push_back(folded(after_pins(exit_pins, t, exit.out.name) - offset - dither_offset, period));
+
+        double out = nearest_edge(lock_out, twin);
+        if (!(std::fabs(out - twin) < period / 2))
+            throw Error(lock.out.name + ": no rising edge within half a period of the twin's at " +
+                        std::to_string(twin) + " s");
+        result.output_twin.push_back(out - twin);
+
+        double moved = nearest_edge(exit_twin, twin);
+        if (!(std::fabs(moved - twin) < period / 2))
+            throw Error(exit.twin.name + ": no rising edge within half a period of the lock run's at " +
+                        std::to_string(twin) + " s");
+        result.twin_shifts.push_back(
+            folded(after_pins(exit_pins, moved, exit.twin.name) - after_pins(lock_pins, twin, lock.twin.name),
+                   period));
+    }
     result.last_period = inside.back() - inside[inside.size() - 2];
-    for (double t : inside)
-        result.shifts.push_back(shift_from(t, result.reference, period));
 
     // a cycle without an output pulse has no duty, counted as 0
-    if (inside.front() >= window + period)
+    std::vector<double> lows = crossings(exit.out, level, Edge::Fall, window.stby_fall, exit.out.time.back());
+    if (inside.front() >= window.start + period)
         result.duties.push_back(0);
     for (std::size_t i = 0; i + 1 < inside.size(); ++i)
         if (inside[i + 1] - inside[i] > 1.5 * period)
@@ -100,11 +155,14 @@ StandbyExit judge_exit(const Signal& stby, const Signal& out, const Signal& twin
     for (std::size_t i = 0; i + 1 < inside.size(); ++i) {
         auto fall = std::upper_bound(lows.begin(), lows.end(), inside[i]);
         if (fall == lows.end() || *fall >= inside[i + 1])
-            throw Error(out.name + ": no falling edge in the period from " + std::to_string(inside[i]));
+            throw Error(exit.out.name + ": no falling edge in the period from " + std::to_string(inside[i]));
         result.duties.push_back((*fall - inside[i]) / (inside[i + 1] - inside[i]));
     }
 
     result.shift_worst = worst_by_size(result.shifts);
+    result.output_twin_worst = worst_by_size(result.output_twin);
+    result.twin_shift_worst = worst_by_size(result.twin_shifts);
+    result.lock_spread = maximum(result.lock_offsets) - minimum(result.lock_offsets);
     result.duty_min = minimum(result.duties);
     result.duty_max = maximum(result.duties);
     return result;

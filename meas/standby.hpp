@@ -15,22 +15,45 @@ struct LinePoint {
 
 LinePoint line_point(const LineFit& fit, int position);
 
-// output edges after stby falls at the port, against the lock edge
-struct StandbyExit {
-    double stby_fall = 0;
-    double reference = 0;          // lock edge: last output rising edge plus the dither offset
-    double first_edge_cycles = 0;  // first output rising edge after stby falls, in input periods
-    std::vector<double> shifts;    // every output rising edge from the window start, against the lock edge
-    std::vector<double> duties;    // every output period from the window start
-    double shift_worst = 0;        // the shift of largest size, with its sign
-    double duty_min = 0, duty_max = 0;
-    double twin_shift = 0;         // twin rising edges from a period before stby falls, against its last one
-    double output_twin = 0;        // last output edge against the last twin edge
-    double last_period = 0;        // between the last two output rising edges
-    double closed_max = 0;         // output level from one period into the run to stby falling
+// the exit run, stby falling at the port once
+struct ExitRun {
+    Signal stby, pins, out, twin;   // pins: ckp less ckn
 };
 
-StandbyExit judge_exit(const Signal& stby, const Signal& out, const Signal& twin, double level, double period,
-                       double dither_offset, int cycles);
+// the same deck without standby: stby low from the start, the gate open
+struct LockRun {
+    Signal pins, out, twin;
+};
+
+// output rising edges judged in the exit run: every one from the given cycle after stby falls
+struct ExitWindow {
+    double stby_fall = 0;
+    double start = 0;
+    std::vector<double> edges;
+};
+
+ExitWindow exit_window(const ExitRun& exit, double level, double period, int cycles);
+
+// each judged output edge against the pins, less the lock offset of its cycle: the twin's edge after the pins
+// in the lock run, plus the dither offset
+struct StandbyExit {
+    ExitWindow window;
+    double first_edge_cycles = 0;      // first output rising edge after stby falls, in input periods
+    std::vector<double> lock_offsets;  // lock run, twin after the pins, at every judged cycle
+    std::vector<double> shifts;        // exit run, output after the pins less lock offset and dither offset
+    std::vector<double> output_twin;   // lock run, output less twin, at every judged cycle
+    std::vector<double> twin_shifts;   // exit run twin less lock run twin, at every judged cycle
+    std::vector<double> duties;        // every output period from the window start
+    double shift_worst = 0;            // the entry of largest size, with its sign, here and below
+    double output_twin_worst = 0;
+    double twin_shift_worst = 0;
+    double lock_spread = 0;            // largest less smallest of lock_offsets
+    double duty_min = 0, duty_max = 0;
+    double last_period = 0;            // between the last two judged edges
+    double closed_max = 0;             // output level from one period into the run to stby falling
+};
+
+StandbyExit judge_exit(const ExitRun& exit, const LockRun& lock, double level, double period, double dither_offset,
+                       int cycles);
 
 }
