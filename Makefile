@@ -24,6 +24,7 @@ unit: tools rtl model
 	bash bench/logic/reset_check
 	bash bench/run_deck_test
 	bash bench/dcc_cmp_test
+	bash tools/duty_sweep_summary_test
 
 signoff: all
 	signoff run $(CONFIG)
