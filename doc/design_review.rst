@@ -260,13 +260,13 @@ These findings were read from the netlists, benches, measurement code and notes 
    * - D4
      - standby_phase is read against the run's own last output edge, so a constant error after exit cancels.
      - medium
-     - Not fixed yet: the exit is to be read against the pins with the lock offset from the same deck without standby.
-     - Not built yet; on signoff/pending.
+     - Each output edge from the fourth cycle after exit is read after the pins' crossing, less the twin's edge after the pins in the same deck run without standby (stby low, the gate open, every other preset the same) and less half an interpolator step; the output less the twin in that run is judged against the replica path's 1 ps (2 ps at wire = 2). Note Standby bench lock reference.
+     - standby rows at every corner, frequency and wire factor. With tests/faults/standby_delay.patch (about 10 ps more in the standby path than in the twin's) applied to a copy, doc/runs/standby_delay.rst. With offsets on three seeds, doc/runs/standby_mismatch.rst: seed 1 misses the output-to-twin bound (1.16 ps), listed in signoff/pending.
    * - D5
      - bench/run_deck --shared let one bench copy another bench's block figures.
      - high
-     - Not fixed yet: every bench is to run its own decks.
-     - Not built yet; on signoff/pending.
+     - bench/run_deck has no shared mode; every bench runs each deck it reads and sums its own runs' CPU (bench/cpu_sum). Note Block runs shared between benches.
+     - bench/run_deck_test (RC step with a known answer, missing inputs and a short run fail); grep of bench/ for the sharing finds none.
    * - D6
      - CI took 333 to 382 CPU minutes, over what a 2-core machine can run in 120 minutes.
      - medium
@@ -285,5 +285,5 @@ These findings were read from the netlists, benches, measurement code and notes 
    * - D9
      - At ss, -40 C, 0.665 V, 1.6 GHz the loop bench's whole-IP run ended without convergence at its done stop.
      - medium
-     - Not traced yet.
-     - Not run yet; on signoff/pending.
+     - Not traced yet. The loop bench takes the crossings' headers from bench/prepare, and make loop-crossings runs it at ss -40 C 0.665 V 1.6 GHz and at ff 105 C 0.665 V 1.2 GHz.
+     - Not recorded yet; on signoff/pending (loop_crossings).

@@ -94,7 +94,7 @@ The tools the project needs, which CI expects on the machine: `signoff` (the pro
 
 ## Benches
 
-signoff runs these command benches, each at tt, ss and ff unless its rows say otherwise. Every bench prints its CPU seconds as `cpu_s`, and CI prints each run's figure and the total, the fault reruns included. The block decks that several benches need at the same corner and wire (detector, line taps, interpolator steps, divider, gate, replica and receiver, all at 1.6 GHz) run once in a signoff run: `bench/run_deck --shared` keys each run by everything it reads, a bench that finds the key copies the figures, and the run's CPU counts in the bench that ran it (`cpu_shared_s` in the others).
+signoff runs these command benches, each at tt, ss and ff unless its rows say otherwise. Every bench prints its CPU seconds as `cpu_s`, and CI prints each run's figure and the total, the fault reruns included. Every bench runs each deck it reads and shares no results with another bench, so a bench run alone gives the figures it gives in CI (doc/notes/shared-block-runs.rst). bench/cpu_sum adds up the CPU of a bench's runs, and CI prints each bench's total, the whole run's and the wall time a 2-core machine would need, the total over 2 plus the longest single run.
 
 | Bench | Rows | What runs |
 |---|---|---|
@@ -111,7 +111,7 @@ signoff runs these command benches, each at tt, ss and ff unless its rows say ot
 
 ## The loop bench
 
-The closed loop is judged in two runs at each corner and frequency, because the whole IP takes over 30 minutes a corner to settle on transistors. The script bench/loop first measures the line, selectors and interpolator on transistors (bench/line_taps.sp and bench/pi_steps.sp, at 1.6 GHz for both frequencies and shared with the blocks bench) and fits their behavioural stand-in (bench/verilog/line_beh.sv), with the duty adjuster itself as the interpolator's load and the stand-in's output edges as slow as the interpolator's. A probe run of 20 cycles with the codes held measures where the feedback edge sits at the detector over its last four cycles (checked against the four before within 1 ps), and the stand-in's own delay, which runs 2 to 3 ps behind its fit because of the bridges and the co-simulation; the fit of the settling run takes that lag out, and the lock point that the search would find, from cell 6 with the inversion read there, is computed from both (doc/notes/loop-stand-in-offset.rst). The probe names vdd in its presets, because a uic start with vdd at 0 V runs the duty adjuster early for its first 13 ns or so (doc/notes/dcc_adj-start-mode.rst); with vdd named, the feedback edge came within 0.1 ps of its 48-cycle place by cycle 20 at tt, ss and ff, 1.6 GHz (``LOOP_MODE=probe bash bench/loop CORNER 1.6e9``, schematic, wire = 1; that mode stops after the plan). The settling run then starts 4 or more fine steps from the planned lock point, on whichever side is nearer with a coarse boundary on the way, from the probe's end state, with the line, selectors, interpolator and divider behavioural and every other block on transistors, the gate loaded by a copy of the line's input stage and ref by a copy of the divider's first stage as in the IP, and vdd named in its presets. Its first three updates are ignored, as in the model's run of the same step. It stops at the end of the divider cycle in which the lock flag has been read high at three updates in a row (the logic raises a done signal, and the deck stops on the next end of a divider cycle, where a grid source puts a time point; doc/notes/loop-settle-stop.rst), and after 192 cycles at most, which a three-code dither from a start 8 codes away needs (22 updates).
+The closed loop is judged in two runs at each corner and frequency, because the whole IP takes over 30 minutes a corner to settle on transistors. The script bench/loop first measures the line, selectors and interpolator on transistors (bench/line_taps.sp and bench/pi_steps.sp, at 1.6 GHz for both frequencies, the same decks as the blocks bench's) and fits their behavioural stand-in (bench/verilog/line_beh.sv), with the duty adjuster itself as the interpolator's load and the stand-in's output edges as slow as the interpolator's. A probe run of 20 cycles with the codes held measures where the feedback edge sits at the detector over its last four cycles (checked against the four before within 1 ps), and the stand-in's own delay, which runs 2 to 3 ps behind its fit because of the bridges and the co-simulation; the fit of the settling run takes that lag out, and the lock point that the search would find, from cell 6 with the inversion read there, is computed from both (doc/notes/loop-stand-in-offset.rst). The probe names vdd in its presets, because a uic start with vdd at 0 V runs the duty adjuster early for its first 13 ns or so (doc/notes/dcc_adj-start-mode.rst); with vdd named, the feedback edge came within 0.1 ps of its 48-cycle place by cycle 20 at tt, ss and ff, 1.6 GHz (``LOOP_MODE=probe bash bench/loop CORNER 1.6e9``, schematic, wire = 1; that mode stops after the plan). The settling run then starts 4 or more fine steps from the planned lock point, on whichever side is nearer with a coarse boundary on the way, from the probe's end state, with the line, selectors, interpolator and divider behavioural and every other block on transistors, the gate loaded by a copy of the line's input stage and ref by a copy of the divider's first stage as in the IP, and vdd named in its presets. Its first three updates are ignored, as in the model's run of the same step. It stops at the end of the divider cycle in which the lock flag has been read high at three updates in a row (the logic raises a done signal, and the deck stops on the next end of a divider cycle, where a grid source puts a time point; doc/notes/loop-settle-stop.rst), and after 192 cycles at most, which a three-code dither from a start 8 codes away needs (22 updates).
 
 The event model (model/) then runs the same phase step: the same start codes, ignored updates and divider count, its blocks from the receiver, replica, gate, detector, divider, line and interpolator decks of the same bench invocation, and fb - ref at the start code from the probe and the line fit. `step_agree_pct` (model_agree) compares the two responses by the two numbers that describe a bang-bang loop's answer to a phase step: its dead time, the time from the step to the first update that moves the code, and its slew, the codes moved from the start by the update before the first decision that points back (the turn), over the updates from the first move to it. Codes held after the turn, where the selectors at a coarse boundary cannot follow a dither, belong to the dither and not to the step response. It is the larger of the two relative differences of the model from the settling run, in percent. A model with twice the step size is 100% off in slew, and one update more latency moves the dead time by one update in three or four; the unit test in meas/test_loop.cpp checks both, in both orders. The lock point itself is not part of this figure: the model's static error is judged by model_phase_error.
 
