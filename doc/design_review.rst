@@ -285,5 +285,5 @@ These findings were read from the netlists, benches, measurement code and notes 
    * - D9
      - At ss, -40 C, 0.665 V, 1.6 GHz the loop bench's whole-IP run ended without convergence at its done stop.
      - medium
-     - Not traced yet. The loop bench takes the crossings' headers from bench/prepare, and make loop-crossings runs it at ss -40 C 0.665 V 1.6 GHz and at ff 105 C 0.665 V 1.2 GHz.
+     - Not traced yet. make loop-crossings at commit a0f0d9a: at ss -40 C 0.665 V 1.6 GHz the whole-IP run ended again with "doAnalyses: Too many iterations without convergence" and no figure (4,840 CPU s); at ff 105 C 0.665 V 1.2 GHz the bench locked with a phase error of 0.08 ps. The loop bench takes the crossings' headers from bench/prepare, and make loop-crossings runs it at ss -40 C 0.665 V 1.6 GHz and at ff 105 C 0.665 V 1.2 GHz.
      - Not recorded yet; on signoff/pending (loop_crossings).
