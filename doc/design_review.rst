@@ -246,7 +246,7 @@ These findings were read from the netlists, benches, measurement code and notes 
      - With threshold offsets the duty_mismatch bench gave 13.78 to 61.55% over six seeds. The first adjuster built both edges from two ramp cells whose delays were differences of currents on a capacitor, so offsets moved the edges about 125 ps rms apart against a DAC span of +-130 ps, and the 2-fin beta multiplier moved nbias from 0.265 to 0.383 V.
      - high
      - Level-shift adjuster: both ramp cells run the same fixed current from the same kind of start level, a divider of vdd, and the width moves with the difference of the two levels alone. The DAC is binary-weighted resistor cells on the falling level. The bias block is rebuilt for matching (doc/sizing.rst, Bias matching).
-     - Offset budget in doc/sizing.rst (hand estimate, one device at a time, 24 seeds: sigma 11.6 ps against 21.7 ps). duty_mismatch rows in CI, six seeds. The 24-seed sweep of the duty bench at all four cases (make duty-mismatch-sweep) was not run yet, and standby with mismatch on three seeds was not run yet.
+     - Offset budget in doc/sizing.rst (hand estimate, one device at a time, 24 seeds: sigma 11.6 ps against 21.7 ps). duty_mismatch rows in CI, six seeds. The 24-seed sweep of the duty bench at all four cases (make duty-mismatch-sweep, doc/runs/duty_mismatch_sweep.rst): all 96 cases converged, 49.35 to 51.36%, settled code sigma 9.6 to 10.1 ps. Standby with offsets on three seeds is recorded with the standby bench that reads the pins, which has not landed yet (doc/runs/standby_mismatch.rst holds the earlier record).
    * - D2
      - At ss, 0.665 V, -40 C, 1.6 GHz the first adjuster lost or merged edges at codes 0 to 5.
      - high
@@ -281,7 +281,7 @@ These findings were read from the netlists, benches, measurement code and notes 
      - The duty bench's DAC sweep stopped with a time step too small at a frequency other than the two it was written for.
      - low
      - Code changes and stop times on whole picoseconds, with a largest step of 2.5 ps.
-     - doc/runs/duty_other_frequencies.rst (1.33 and 1.47 GHz at tt), made with the earlier adjuster.
+     - doc/runs/duty_other_frequencies.rst (1.33 and 1.47 GHz at tt, commit d798397): every case converged, 50.03 to 50.90%.
    * - D9
      - At ss, -40 C, 0.665 V, 1.6 GHz the loop bench's whole-IP run ended without convergence at its done stop.
      - medium

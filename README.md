@@ -25,59 +25,59 @@ The duty adjuster times each output edge with a ramp cell of its own: both cells
 
 signoff judges every row in one configuration, signoff/strobe_dll.toml, through the command benches listed below, and the last line of `signoff run` gives the verdict. Only a `signoff run` whose last line is SIGNOFF PASS is signed off. Rows not met yet are listed in signoff/pending with their reasons and best figures, and CI prints that list. The last sign-off run with the repaired blocks and its figures are recorded in doc/runs/signoff_repaired.rst. Block figures and the runs that made them are in doc/blocks.rst, the loop records in doc/runs/, and each design failure met on the way has a note in doc/notes/. Every figure is a schematic figure with wire loads at their stated values unless it says wire = 2, or a model figure where it says so.
 
-Figures of the last clean-clone CI run (`bash .ci/run` with an empty HOME in a fresh clone of commit 6d64e2a, exit 0, SIGNOFF OPEN, 26 of 31 rows met, faults 3 of 3, 2,739 s of wall time and 19,987 CPU seconds on 8 cores, fault reruns included; the run of commit 13575b9 gave the same row figures to the digits below, except phase_error at tt, 1.2 GHz, 0.40 ps there). Each cell gives tt / ss / ff; where a row runs at two frequencies, 1.2 GHz then 1.6 GHz. "model" marks a figure of the event model, whose blocks were measured on transistors in the same bench run; every other figure is from a transistor run.
+Figures of the last clean-clone CI run (`bash .ci/run` with an empty HOME in a fresh clone of commit d798397, exit 0, SIGNOFF OPEN, 28 of 31 rows met, the three flow rows not built, faults 4 of 4, 6,345 s of wall time on 8 cores). Each cell gives tt / ss / ff; where a row runs at two frequencies, 1.2 GHz then 1.6 GHz. "model" marks a figure of the event model, whose blocks were measured on transistors in the same bench run; every other figure is from a transistor run.
 
 | Row | Limit | Bench | tt / ss / ff | Met |
 |---|---|---|---|---|
 | lock, lock_tt | locked | loop | 1, 1 / 1, 1 / 1, 1 | yes |
-| phase_error | 6 ps or less | loop | 0.43, 0.67 / 0.73, 0.42 / 1.18, 1.37 ps | yes |
-| model_agree | 20% or less | loop | 0.16, 0.28 / 0.22, 2.78 / 0.21, 0.21% | yes |
+| phase_error | 6 ps or less | loop | 0.17, 0.25 / 0.25, 0.94 / 0.45, 0.59 ps | yes |
+| model_agree | 20% or less | loop | 0.21, 0.28 / 0.22, 0.22 / 0.21, 0.21% | yes |
 | line_range | 1 cell or more | line | 13.9 / 23.5 / 2.03 cells | yes |
 | line_range_wire2 | 1 cell or more | line, wire = 2 | 23.8 / 31.2 / 14.5 cells | yes |
-| lock_cycles | 1,024 or fewer | blocks (model) | 560 / 561 / 659 | yes |
-| lock_cycles_wire2 | 1,024 or fewer | blocks, wire = 2 (model) | 518 / 417 / 613 | yes |
-| s1_lock (own row) | 1,024 or fewer | blocks (model) | 525 / 474 / 585 | yes |
-| duty_cycles | 2,048 or fewer | dcc (model) | 81 / 84 / 501 | yes |
+| lock_cycles | 1,024 or fewer | blocks (model) | 613 / 561 / 677 | yes |
+| lock_cycles_wire2 | 1,024 or fewer | blocks, wire = 2 (model) | 540 / 454 / 552 | yes |
+| s1_lock (own row) | 1,024 or fewer | blocks (model) | 499 / 474 / 591 | yes |
+| duty_cycles | 2,048 or fewer | dcc (model) | 660 / 635 / 662 | yes |
 | lol_cycles | 8 or fewer | blocks (model) | 7 / 7 / 7 | yes |
 | lol_false_alarms | 0 | blocks (model) | 0 / 0 / 0 | yes |
-| model_phase_error | 6 ps or less | blocks (model) | 0.45 / 2.43 / 2.47 ps | yes |
-| phase_error_wire2 | 6 ps or less | blocks, wire = 2 (model) | 1.89 / 5.38 / 1.61 ps | yes |
-| duty_low, duty_high | 48 to 52% | duty | 49.95-50.90% at tt (see below) | yes at tt |
-| duty_mismatch_low, duty_mismatch_high | 48 to 52% | duty_mismatch, tt, six seeds | 49.97-51.67% (see below) | yes |
-| standby_phase | 6 ps or less | standby | 0.44, 0.49 / 0.48, 0.51 / 0.36, 0.38 ps | yes |
-| standby_phase_wire2 | 6 ps or less | standby, wire = 2 | 0.64, 0.73 / 0.88, 1.20 / 0.42, 0.44 ps | yes |
-| standby_duty_low, standby_duty_high | 48 to 52% | standby | 49.77-50.06% over the six runs | yes |
+| model_phase_error | 6 ps or less | blocks (model) | 0.97 / 0.78 / 0.34 ps | yes |
+| phase_error_wire2 | 6 ps or less | blocks, wire = 2 (model) | 0.53 / 0.80 / 0.82 ps | yes |
+| duty_low, duty_high | 48 to 52% | duty | 50.11-50.88 / 49.97-50.89 / 50.13-50.83% | yes |
+| duty_mismatch_low, duty_mismatch_high | 48 to 52% | duty_mismatch, tt, six seeds | 49.80-51.27% | yes |
+| standby_phase | 6 ps or less | standby | 0.60, 0.90 / 1.13, 1.74 / 0.31, 0.39 ps | yes |
+| standby_phase_wire2 | 6 ps or less | standby, wire = 2 | 0.80, 1.18 / 1.32, 1.46 / 0.48, 0.63 ps | yes |
+| standby_duty_low, standby_duty_high | 48 to 52% | standby | 48.35-51.46% over the six runs | yes |
 | tap_pulse | 45% or more | tapchange | 49.3, 49.0 / 49.0, 48.7 / 49.4, 49.1% | yes |
 | tap_pulse_wire2 | 45% or more | tapchange, wire = 2 | 47.8, 48.4 / 48.3, 45.4 / 48.5, 48.0% | yes |
-| power | 3 mW or less | power, tt, 1.6 GHz | 0.637 mW | yes |
-| power_wire2 | 3 mW or less | power, wire = 2 | 0.708 mW | yes |
+| power | 3 mW or less | power, tt, 1.6 GHz | 0.681 mW | yes |
+| power_wire2 | 3 mW or less | power, wire = 2 | 0.771 mW | yes |
 | logic_bench | 0 failures | logic | 0 | yes |
 | logic_reset | 0 unknown | logic | 0 | yes |
 | flow_setup, flow_hold, flow_route | | flow | not built | no, pending |
 | jitter (stretch) | | | not built | pending under jitter_estimate |
 
-The duty rows above changed with the level-shift duty adjuster and the duty bench that starts three codes below its sweep's code: the figures in those two rows are from `signoff sim signoff/strobe_dll.toml duty --corner tt` and `... duty_mismatch --corner tt` on the commit that placed them (schematic, wire = 1), every case converging in two counter updates, and every other cell of the table is still that of the CI run of 6d64e2a. With the same adjuster the standby bench gave standby_phase 0.91 ps and duty 50.13 to 50.14% at tt, 1.6 GHz, and 1.18 ps at wire = 2. The adjuster's offsets and range are budgeted in doc/sizing.rst (Duty adjuster) and its crossings in doc/runs/crossings_dcc.rst.
+That commit holds the level-shift duty adjuster with its run latch, the bias block rebuilt for matching, the replica path with the real path's loads, and the duty bench that starts three codes below its sweep's code and judges two counter updates; every duty case of the run converged. The standby figures in this table are read against the run's own last output edge. The adjuster's offsets and range are budgeted in doc/sizing.rst (Duty adjuster), its crossings are in doc/runs/crossings_dcc.rst, the duty bench over 24 further seeds in doc/runs/duty_mismatch_sweep.rst and the standby bench with offsets in doc/runs/standby_mismatch.rst.
 
-That commit holds the line fits with the duty adjuster as the interpolator's load, the loop's stand-in without its own lag, and probes that name vdd in the loop, standby and power benches (doc/notes/loop-stand-in-offset.rst, loop-step-agree-turn.rst, dcc_adj-start-mode.rst and standby_bench-coarse-boundary.rst). Since 6d64e2a the block decks that several benches need run once a corner and wire in a signoff run (doc/notes/shared-block-runs.rst), and the loop bench pays for most of them, so the blocks bench's line below holds little. Where the CPU goes, against the plan's table, is in doc/notes/loop_bench-cpu-time.rst and the other benches' CPU notes. CPU minutes of that CI run against the plan's table, not met in all (signoff/pending, ci_cpu):
+In that run the block decks that several benches need at one corner and wire still ran once and were copied to the others (doc/notes/shared-block-runs.rst), so the blocks bench's line below holds little. The machine also ran lower-priority simulations for most of the run, so its CPU seconds are higher than on an idle machine: the settling runs of the loop bench took 1,330 to 2,246 CPU s, against 684 to 935 s for the same decks in a run of the same commit on a machine without them that was stopped before its end. CPU minutes of the run against the plan's table, not met (signoff/pending, ci_cpu):
 
 | Bench | Runs | CPU minutes | Plan |
 |---|---|---|---|
-| loop | 6 | 156.3 | 93 |
-| standby | 12 | 52.3 | 50 |
-| tapchange | 12 | 29.1 | 26 |
-| duty | 3 | 27.3 | 24 |
-| duty_mismatch | 1 | 16.7 | 12 |
-| blocks | 6 | 10.9 | 18 |
-| dcc | 3 | 10.0 | 3 |
-| power | 2 | 8.7 | 6 |
-| line | 6 | 8.2 | 9 |
-| logic | 1 | 0.0 | 10 |
-| fault reruns | 7 | 13.6 | 17 |
-| total | | 333.1 | about 270 |
+| loop | 6 | 388.7 | 93 |
+| standby | 12 | 99.3 | 50 |
+| tapchange | 12 | 60.7 | 26 |
+| duty | 3 | 45.9 | 24 |
+| blocks | 6 | 37.7 | 18 |
+| duty_mismatch | 1 | 28.7 | 12 |
+| dcc | 3 | 17.7 | 3 |
+| power | 2 | 17.6 | 6 |
+| line | 6 | 14.9 | 9 |
+| logic | 1 | 0.1 | 10 |
+| fault reruns | 10 | 44.6 | 17 |
+| total | | 755.9 | about 270 |
 
-The benches whose scripts did not change between the CI runs of 13575b9 and 6d64e2a took 8 to 23% less CPU in the second (tapchange 33.1 and 29.1 minutes, duty_mismatch 21.8 and 16.7), so a CPU minute here moves with the load on the machine by that much.
+The loop bench's whole-IP runs at the new bias and replica loads walk two to four updates before they turn (the settling and whole-IP runs took 993 to 2,246 CPU s each), and the dcc bench took about 350 CPU s a corner, which the comparator and DAC faults rerun at three corners each. Where the CPU goes is in doc/notes/loop_bench-cpu-time.rst and the other benches' CPU notes.
 
-The settling deck now loads ref with the divider's first stage as the IP does, and dll_ctrl keeps the free selector on the tap the code came from in tracking, so that a dither at a coarse boundary reverses at the next update (doc/notes/loop-settle-divider-load.rst and dll_ctrl-boundary-reversal.rst).
+The settling deck loads ref with the divider's first stage as the IP does, and dll_ctrl keeps the free selector on the tap the code came from in tracking, so that a dither at a coarse boundary reverses at the next update (doc/notes/loop-settle-divider-load.rst and dll_ctrl-boundary-reversal.rst).
 
 ## Use
 
@@ -88,7 +88,7 @@ Two commands do all the set-up and checking on a fresh machine:
 | `make lock` | builds the tools and runs the loop bench at tt, 1.2 and 1.6 GHz, printing its figures |
 | `make test` | builds everything, runs the unit tests and the reset test, then `signoff run signoff/strobe_dll.toml` whole |
 
-`make duty-mismatch-sweep` runs the duty bench at tt over seeds 7 to 30, each at all four cases, outside CI (not run yet). `make loop-full` runs the whole loop on transistors at tt, 1.6 GHz (46 minutes of CPU once with the first-cut blocks, doc/runs/loop_full_tt.rst). Each bench of signoff also runs alone outside it, for example `bash bench/duty tt` or `bash bench/standby tt 1.6e9`, and `bench/run DECK CORNER DIR` runs one block testbench.
+`make duty-mismatch-sweep` runs the duty bench at tt over seeds 7 to 30, each at all four cases, outside CI (doc/runs/duty_mismatch_sweep.rst). `make loop-full` runs the whole loop on transistors at tt, 1.6 GHz (46 minutes of CPU once with the first-cut blocks, doc/runs/loop_full_tt.rst). Each bench of signoff also runs alone outside it, for example `bash bench/duty tt` or `bash bench/standby tt 1.6e9`, and `bench/run DECK CORNER DIR` runs one block testbench.
 
 The tools the project needs, which CI expects on the machine: `signoff` (the project's sign-off command), ngspice 45 with its d_cosim and Icarus bridge, Icarus Verilog, Verilator, Yosys and OpenSTA (`sta`), g++ and make, the ASAP7 kit under `$PDK_ROOT`, and the stock OpenROAD flow's asap7 platform under `$FLOW_HOME` (its standard-cell Liberty and Verilog, read by the power bench for the logic).
 
