@@ -56,7 +56,7 @@ Figures of the last clean-clone CI run (`bash .ci/run` with an empty HOME in a f
 | flow_setup, flow_hold, flow_route | | flow | not built | no, pending |
 | jitter (stretch) | | | not built | pending under jitter_estimate |
 
-That commit holds the level-shift duty adjuster with its run latch, the bias block rebuilt for matching, the replica path with the real path's loads, and the duty bench that starts three codes below its sweep's code and judges two counter updates; every duty case of the run converged. The standby figures in this table are read against the run's own last output edge. The adjuster's offsets and range are budgeted in doc/sizing.rst (Duty adjuster), its crossings are in doc/runs/crossings_dcc.rst, the duty bench over 24 further seeds in doc/runs/duty_mismatch_sweep.rst and the standby bench with offsets in doc/runs/standby_mismatch.rst.
+That commit holds the level-shift duty adjuster with its run latch, the bias block rebuilt for matching, the replica path with the real path's loads, and the duty bench that starts three codes below its sweep's code and judges two counter updates; every duty case of the run converged. The standby figures in this table are read against the run's own last output edge. The adjuster's offsets and range are budgeted in doc/sizing.rst (Duty adjuster), its crossings are in doc/runs/crossings_dcc.rst, and the duty bench over 24 further seeds in doc/runs/duty_mismatch_sweep.rst. doc/runs/standby_mismatch.rst still records the standby bench with offsets on the bias block as it was before its rebuild; the run on the rebuilt bias was made with a standby bench that reads the pins and has not landed yet.
 
 In that run the block decks that several benches need at one corner and wire still ran once and were copied to the others (doc/notes/shared-block-runs.rst), so the blocks bench's line below holds little. The machine also ran lower-priority simulations for most of the run, so its CPU seconds are higher than on an idle machine: the settling runs of the loop bench took 1,330 to 2,246 CPU s, against 684 to 935 s for the same decks in a run of the same commit on a machine without them that was stopped before its end. CPU minutes of the run against the plan's table, not met (signoff/pending, ci_cpu):
 
