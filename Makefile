@@ -25,6 +25,7 @@ unit: tools rtl model
 	bash bench/run_deck_test
 	bash bench/dcc_cmp_test
 	bash bench/cpu_sum_test
+	bash bench/ngrun_test
 	bash tools/duty_sweep_summary_test
 
 signoff: all
