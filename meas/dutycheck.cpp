@@ -1,4 +1,5 @@
 #include "duty.hpp"
+#include "args.hpp"
 
 #include <cerrno>
 #include <cmath>
@@ -11,6 +12,10 @@
 
 namespace {
 
+using meas::Arguments;
+using meas::parse;
+using meas::print;
+
 const char* usage =
     "usage:\n"
     "  dutycheck sweep WAVE --signal S --level V --from T --stride T --codes C0,C1,...\n"
@@ -21,72 +26,6 @@ const char* usage =
     "  dutycheck worst CASE...\n"
     "  dutycheck mismatch --seed N --sigma V --netlist FILE [--netlist FILE ...] --instance NAME=SUBCKT ...\n"
     "times in seconds, levels in volts; SWEEP and CASE hold name = value lines\n";
-
-struct Arguments {
-    std::vector<std::string> positional;
-    std::multimap<std::string, std::string> options;
-
-    bool has(const std::string& key) const { return options.count(key) != 0; }
-
-    const std::string& text(const std::string& key) const
-    {
-        if (options.count(key) != 1)
-            throw meas::Error("--" + key + (options.count(key) ? " given more than once" : " missing"));
-        return options.find(key)->second;
-    }
-
-    std::vector<std::string> all(const std::string& key) const
-    {
-        std::vector<std::string> values;
-        for (auto [at, end] = options.equal_range(key); at != end; ++at)
-            values.push_back(at->second);
-        if (values.empty())
-            throw meas::Error("--" + key + " missing");
-        return values;
-    }
-
-    double number(const std::string& key) const
-    {
-        const std::string& value = text(key);
-        char* end = nullptr;
-        errno = 0;
-        double result = std::strtod(value.c_str(), &end);
-        if (end == value.c_str() || *end != '\0' || errno == ERANGE || !std::isfinite(result))
-            throw meas::Error("--" + key + ": '" + value + "' is not a number");
-        return result;
-    }
-
-    long whole(const std::string& key) const
-    {
-        double value = number(key);
-        if (value != std::floor(value))
-            throw meas::Error("--" + key + " must be a whole number");
-        return static_cast<long>(value);
-    }
-};
-
-Arguments parse(int argc, char** argv, std::size_t positionals, bool at_least = false)
-{
-    Arguments arguments;
-    for (int i = 2; i < argc; ++i) {
-        std::string word = argv[i];
-        if (word.rfind("--", 0) == 0) {
-            if (i + 1 >= argc)
-                throw meas::Error(word + " needs a value");
-            arguments.options.insert({word.substr(2), argv[++i]});
-        } else
-            arguments.positional.push_back(word);
-    }
-    if (at_least ? arguments.positional.size() < positionals : arguments.positional.size() != positionals)
-        throw meas::Error("expected " + std::string(at_least ? "at least " : "") + std::to_string(positionals) +
-                          " file arguments");
-    return arguments;
-}
-
-void print(const std::string& name, double value)
-{
-    std::printf("%s = %.9g\n", name.c_str(), value);
-}
 
 std::vector<int> code_list(const std::string& text)
 {

@@ -1,4 +1,5 @@
 #include "loop.hpp"
+#include "args.hpp"
 
 #include <cerrno>
 #include <cmath>
@@ -10,6 +11,10 @@
 #include <vector>
 
 namespace {
+
+using meas::Arguments;
+using meas::parse;
+using meas::print;
 
 const char* usage =
     "usage:\n"
@@ -27,57 +32,6 @@ const char* usage =
     "  loopcheck whole LOG WAVE --period S --vdd V --fill S --aperture S --pump-bound V\n"
     "  loopcheck agree SETTLE_LOG MODEL_STEPS --start P\n"
     "TAPS and PI hold the name = value lines of line_taps and pi_steps; times in seconds\n";
-
-struct Arguments {
-    std::vector<std::string> positional;
-    std::map<std::string, std::string> options;
-
-    double number(const std::string& key) const
-    {
-        auto found = options.find(key);
-        if (found == options.end())
-            throw meas::Error("--" + key + " missing");
-        const char* begin = found->second.c_str();
-        char* end = nullptr;
-        errno = 0;
-        double value = std::strtod(begin, &end);
-        if (end == begin || *end != '\0' || errno == ERANGE || !std::isfinite(value))
-            throw meas::Error("--" + key + ": '" + found->second + "' is not a number");
-        return value;
-    }
-
-    int whole(const std::string& key) const
-    {
-        double value = number(key);
-        if (value != std::floor(value))
-            throw meas::Error("--" + key + " must be a whole number");
-        return int(value);
-    }
-
-    bool has(const std::string& key) const { return options.count(key) != 0; }
-};
-
-Arguments parse(int argc, char** argv, std::size_t positionals)
-{
-    Arguments arguments;
-    for (int i = 2; i < argc; ++i) {
-        std::string word = argv[i];
-        if (word.rfind("--", 0) == 0) {
-            if (i + 1 >= argc)
-                throw meas::Error(word + " needs a value");
-            arguments.options[word.substr(2)] = argv[++i];
-        } else
-            arguments.positional.push_back(word);
-    }
-    if (arguments.positional.size() != positionals)
-        throw meas::Error("expected " + std::to_string(positionals) + " file arguments");
-    return arguments;
-}
-
-void print(const char* name, double value)
-{
-    std::printf("%s = %.9g\n", name, value);
-}
 
 // the stand-in's lag beyond the fit, or 0 without --stand-in
 double lag_from(const Arguments& arguments)
@@ -116,7 +70,7 @@ void preset(const Arguments& arguments)
     std::printf("    #1;\n");
     std::printf("    dut.lrst_sync = 2'b11; dut.rrst_sync = 2'b11;\n");
     std::printf("    dut.enable_sync = 2'b11; dut.dcc_en_sync = 2'b11;\n");
-    std::string state = arguments.has("state") ? arguments.options.at("state") : "track";
+    std::string state = arguments.has("state") ? arguments.text("state") : "track";
     if (state != "track" && state != "fail")
         throw meas::Error("--state is track or fail");
     std::printf("    dut.state = dut.%s; dut.sel_reset = 1'b0; dut.gate_en = 1'b1; dut.pump_eq = 1'b0;\n",
@@ -144,7 +98,7 @@ void carry(const Arguments& arguments)
     meas::Netlist to = meas::read_netlist({arguments.positional[2], arguments.positional[3]});
     if (!arguments.has("core") || !arguments.has("top"))
         throw meas::Error("--core and --top are needed");
-    meas::NodeMap map = meas::core_node_map(from, arguments.options.at("core"), to, arguments.options.at("top"));
+    meas::NodeMap map = meas::core_node_map(from, arguments.text("core"), to, arguments.text("top"));
     bool inner_only = arguments.has("inner-only") && arguments.whole("inner-only") == 1;
     for (const meas::NodeValue& value :
          meas::carry_over(meas::read_node_values(arguments.positional[0]), map, inner_only))
@@ -157,7 +111,7 @@ void card(const Arguments& arguments)
     if (!arguments.has("in") || !arguments.has("cell"))
         throw meas::Error("--in and --cell are needed");
     const meas::Instance& instance = meas::only_instance(meas::read_netlist({arguments.positional[0]}),
-                                                         arguments.options.at("in"), arguments.options.at("cell"));
+                                                         arguments.text("in"), arguments.text("cell"));
     std::string text = instance.name;
     for (const std::string& net : instance.nets)
         text += " " + net;

@@ -1,4 +1,5 @@
 #include "standby.hpp"
+#include "args.hpp"
 
 #include <cerrno>
 #include <cmath>
@@ -11,6 +12,10 @@
 
 namespace {
 
+using meas::Arguments;
+using meas::parse;
+using meas::print;
+
 const char* usage =
     "usage:\n"
     "  standbycheck line TAPS PI --even-tap K --bridge-edge S --position P\n"
@@ -19,61 +24,6 @@ const char* usage =
     " [--pin-n SIG] [--out SIG] [--twin SIG]\n"
     "EXIT and LOCK are the waves of the exit run and of the run without standby; TAPS and PI hold the\n"
     "name = value lines of line_taps and pi_steps; times in seconds, levels in volts\n";
-
-struct Arguments {
-    std::vector<std::string> positional;
-    std::map<std::string, std::string> options;
-
-    double number(const std::string& key) const
-    {
-        auto found = options.find(key);
-        if (found == options.end())
-            throw meas::Error("--" + key + " missing");
-        const char* begin = found->second.c_str();
-        char* end = nullptr;
-        errno = 0;
-        double value = std::strtod(begin, &end);
-        if (end == begin || *end != '\0' || errno == ERANGE || !std::isfinite(value))
-            throw meas::Error("--" + key + ": '" + found->second + "' is not a number");
-        return value;
-    }
-
-    int whole(const std::string& key) const
-    {
-        double value = number(key);
-        if (value != std::floor(value))
-            throw meas::Error("--" + key + " must be a whole number");
-        return int(value);
-    }
-
-    std::string text(const std::string& key, const std::string& otherwise) const
-    {
-        auto found = options.find(key);
-        return found == options.end() ? otherwise : found->second;
-    }
-};
-
-Arguments parse(int argc, char** argv, std::size_t positionals)
-{
-    Arguments arguments;
-    for (int i = 2; i < argc; ++i) {
-        std::string word = argv[i];
-        if (word.rfind("--", 0) == 0) {
-            if (i + 1 >= argc)
-                throw meas::Error(word + " needs a value");
-            arguments.options[word.substr(2)] = argv[++i];
-        } else
-            arguments.positional.push_back(word);
-    }
-    if (arguments.positional.size() != positionals)
-        throw meas::Error("expected " + std::to_string(positionals) + " file arguments");
-    return arguments;
-}
-
-void print(const char* name, double value)
-{
-    std::printf("%s = %.9g\n", name, value);
-}
 
 void line(const Arguments& arguments)
 {

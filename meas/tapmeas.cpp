@@ -1,4 +1,5 @@
 #include "tap.hpp"
+#include "args.hpp"
 
 #include <cerrno>
 #include <cmath>
@@ -11,62 +12,15 @@
 
 namespace {
 
+using meas::Arguments;
+using meas::parse;
+using meas::print;
+
 const char* usage =
     "usage:\n"
     "  tapmeas range FIGURES --low K --high K --gap S\n"
     "  tapmeas pulses FILE SIG --level V --from T --to T --period S\n"
     "FIGURES holds the name = value lines of line_taps; times in seconds, levels in volts\n";
-
-struct Arguments {
-    std::vector<std::string> positional;
-    std::map<std::string, std::string> options;
-
-    double number(const std::string& key) const
-    {
-        auto found = options.find(key);
-        if (found == options.end())
-            throw meas::Error("--" + key + " missing");
-        const char* begin = found->second.c_str();
-        char* end = nullptr;
-        errno = 0;
-        double value = std::strtod(begin, &end);
-        if (end == begin || *end != '\0' || errno == ERANGE || !std::isfinite(value))
-            throw meas::Error("--" + key + ": '" + found->second + "' is not a number");
-        return value;
-    }
-
-    int whole(const std::string& key) const
-    {
-        double value = number(key);
-        if (value != std::floor(value))
-            throw meas::Error("--" + key + " must be a whole number");
-        return static_cast<int>(value);
-    }
-};
-
-Arguments parse(int argc, char** argv, std::size_t positionals)
-{
-    Arguments arguments;
-    for (int i = 2; i < argc; ++i) {
-        std::string word = argv[i];
-        if (word.size() > 2 && word.compare(0, 2, "--") == 0) {
-            if (i + 1 >= argc)
-                throw meas::Error(word + " needs a value");
-            arguments.options[word.substr(2)] = argv[++i];
-        } else {
-            arguments.positional.push_back(word);
-        }
-    }
-    if (arguments.positional.size() != positionals)
-        throw meas::Error("expected " + std::to_string(positionals) + " arguments, got " +
-                          std::to_string(arguments.positional.size()));
-    return arguments;
-}
-
-void print(const std::string& name, double value)
-{
-    std::printf("%s = %.9g\n", name.c_str(), value);
-}
 
 int range(const Arguments& arguments)
 {
