@@ -30,40 +30,10 @@ meas::BiasLog from_case(const std::string& file)
     return meas::read_bias_log(input, file);
 }
 
-struct Result {
-    int status;
-    std::map<std::string, double> values;
-    std::string output;
-};
+using check::Result;
+using check::value_of;
 
-Result cli(const std::string& arguments)
-{
-    Result result{-1, {}, {}};
-    std::string command = "'" + biascheck + "' " + arguments + " 2>/dev/null";
-    FILE* pipe = popen(command.c_str(), "r");
-    if (!pipe)
-        return result;
-    char buffer[512];
-    while (std::fgets(buffer, sizeof buffer, pipe))
-        result.output += buffer;
-    int status = pclose(pipe);
-    result.status = WIFEXITED(status) ? WEXITSTATUS(status) : -1;
-    std::istringstream lines(result.output);
-    std::string name, equals;
-    double value;
-    for (std::string line; std::getline(lines, line);) {
-        std::istringstream words(line);
-        if (words >> name >> equals >> value && equals == "=")
-            result.values[name] = value;
-    }
-    return result;
-}
-
-double value_of(const Result& result, const std::string& name)
-{
-    auto found = result.values.find(name);
-    return found == result.values.end() ? NAN : found->second;
-}
+Result cli(const std::string& arguments) { return check::run(biascheck, arguments); }
 
 std::string in_cases(const std::string& file)
 {

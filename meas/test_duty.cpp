@@ -56,41 +56,10 @@ void write_wave(const std::string& path, const meas::Signal& signal)
         output << signal.time[i] << " " << signal.value[i] << "\n";
 }
 
-struct Result {
-    int status;
-    std::map<std::string, double> values;
-};
+using check::Result;
+using check::value_of;
 
-Result cli(const std::string& arguments)
-{
-    Result result{-1, {}};
-    std::string command = "'" + dutycheck + "' " + arguments + " 2>/dev/null";
-    FILE* pipe = popen(command.c_str(), "r");
-    if (!pipe)
-        return result;
-    std::string output;
-    char buffer[512];
-    while (std::fgets(buffer, sizeof buffer, pipe))
-        output += buffer;
-    int status = pclose(pipe);
-    result.status = WIFEXITED(status) ? WEXITSTATUS(status) : -1;
-    std::istringstream lines(output);
-    std::string line;
-    while (std::getline(lines, line)) {
-        std::istringstream fields(line);
-        std::string name, equals;
-        double value = 0;
-        if (fields >> name >> equals >> value && equals == "=")
-            result.values[name] = value;
-    }
-    return result;
-}
-
-double value_of(const Result& result, const std::string& name)
-{
-    auto found = result.values.find(name);
-    return found == result.values.end() ? NAN : found->second;
-}
+Result cli(const std::string& arguments) { return check::run(dutycheck, arguments); }
 
 std::string in_cases(const std::string& file)
 {

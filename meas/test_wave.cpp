@@ -78,41 +78,12 @@ meas::Table table_from(const std::string& text)
     return meas::Table::parse(input, "inline");
 }
 
-struct Result {
-    int status;
-    std::string output;
-    std::map<std::string, double> values;
-};
+using check::Result;
+using check::value_of;
 
 Result cli(const std::string& arguments, bool merge_stderr = false)
 {
-    Result result{-1, "", {}};
-    std::string command = "'" + dllmeas + "' " + arguments + (merge_stderr ? " 2>&1" : "");
-    FILE* pipe = popen(command.c_str(), "r");
-    if (!pipe)
-        return result;
-    char buffer[512];
-    while (std::fgets(buffer, sizeof buffer, pipe))
-        result.output += buffer;
-    int status = pclose(pipe);
-    result.status = WIFEXITED(status) ? WEXITSTATUS(status) : -1;
-
-    std::istringstream lines(result.output);
-    std::string name, equals;
-    double value = 0;
-    std::string line;
-    while (std::getline(lines, line)) {
-        std::istringstream fields(line);
-        if (fields >> name >> equals >> value && equals == "=")
-            result.values[name] = value;
-    }
-    return result;
-}
-
-double value_of(const Result& result, const std::string& name)
-{
-    auto found = result.values.find(name);
-    return found == result.values.end() ? NAN : found->second;
+    return check::run(dllmeas, arguments, merge_stderr);
 }
 
 std::string path(const std::string& file)
