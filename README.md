@@ -25,7 +25,7 @@ The duty adjuster times each output edge with a ramp cell of its own: both cells
 
 signoff judges every row in one configuration, signoff/strobe_dll.toml, through the command benches listed below, and the last line of `signoff run` gives the verdict. Only a `signoff run` whose last line is SIGNOFF PASS is signed off. Rows not met yet are listed in signoff/pending with their reasons and best figures, and CI prints that list. The last sign-off run with the repaired blocks and its figures are recorded in doc/runs/signoff_repaired.rst. Block figures and the runs that made them are in doc/blocks.rst, the loop records in doc/runs/, and each design failure met on the way has a note in doc/notes/. Every figure is a schematic figure with wire loads at their stated values unless it says wire = 2, or a model figure where it says so.
 
-Figures of the last clean-clone CI run (`bash .ci/run` with an empty HOME in a fresh clone of commit d798397, exit 0, SIGNOFF OPEN, 28 of 31 rows met, the three flow rows not built, faults 4 of 4, 6,345 s of wall time on 8 cores). Each cell gives tt / ss / ff; where a row runs at two frequencies, 1.2 GHz then 1.6 GHz. "model" marks a figure of the event model, whose blocks were measured on transistors in the same bench run; every other figure is from a transistor run.
+Figures of the last clean-clone CI run (`bash .ci/run` with an empty HOME in a fresh clone of commit c0346ae, exit 0, SIGNOFF OPEN, 28 of 31 rows met, the three flow rows not built, faults 4 of 4, 8,393 s of wall time on 8 cores). Each cell gives tt / ss / ff; where a row runs at two frequencies, 1.2 GHz then 1.6 GHz. "model" marks a figure of the event model, whose blocks were measured on transistors in the same bench run; every other figure is from a transistor run.
 
 | Row | Limit | Bench | tt / ss / ff | Met |
 |---|---|---|---|---|
@@ -44,8 +44,8 @@ Figures of the last clean-clone CI run (`bash .ci/run` with an empty HOME in a f
 | phase_error_wire2 | 6 ps or less | blocks, wire = 2 (model) | 0.53 / 0.80 / 0.82 ps | yes |
 | duty_low, duty_high | 48 to 52% | duty | 50.11-50.88 / 49.97-50.89 / 50.13-50.83% | yes |
 | duty_mismatch_low, duty_mismatch_high | 48 to 52% | duty_mismatch, tt, six seeds | 49.80-51.27% | yes |
-| standby_phase | 6 ps or less | standby | 0.60, 0.90 / 1.13, 1.74 / 0.31, 0.39 ps | yes |
-| standby_phase_wire2 | 6 ps or less | standby, wire = 2 | 0.80, 1.18 / 1.32, 1.46 / 0.48, 0.63 ps | yes |
+| standby_phase | 6 ps or less | standby | 0.07, 0.06 / 0.39, 0.40 / 0.00, 0.05 ps | yes |
+| standby_phase_wire2 | 6 ps or less | standby, wire = 2 | 0.17, 0.16 / 0.07, 0.15 / 0.20, 0.23 ps | yes |
 | standby_duty_low, standby_duty_high | 48 to 52% | standby | 48.35-51.46% over the six runs | yes |
 | tap_pulse | 45% or more | tapchange | 49.3, 49.0 / 49.0, 48.7 / 49.4, 49.1% | yes |
 | tap_pulse_wire2 | 45% or more | tapchange, wire = 2 | 47.8, 48.4 / 48.3, 45.4 / 48.5, 48.0% | yes |
@@ -56,26 +56,26 @@ Figures of the last clean-clone CI run (`bash .ci/run` with an empty HOME in a f
 | flow_setup, flow_hold, flow_route | | flow | not built | no, pending |
 | jitter (stretch) | | | not built | pending under jitter_estimate |
 
-That commit holds the level-shift duty adjuster with its run latch, the bias block rebuilt for matching, the replica path with the real path's loads, and the duty bench that starts three codes below its sweep's code and judges two counter updates; every duty case of the run converged. The standby figures in this table are read against the run's own last output edge. The adjuster's offsets and range are budgeted in doc/sizing.rst (Duty adjuster), its crossings are in doc/runs/crossings_dcc.rst, and the duty bench over 24 further seeds in doc/runs/duty_mismatch_sweep.rst. doc/runs/standby_mismatch.rst still records the standby bench with offsets on the bias block as it was before its rebuild; the run on the rebuilt bias was made with a standby bench that reads the pins and has not landed yet.
+That commit holds the level-shift duty adjuster with its run latch, the bias block rebuilt for matching, the replica path with the real path's loads, and the duty bench that starts three codes below its sweep's code and judges two counter updates; every duty case of the run converged. The standby bench reads each output edge after exit against the pins, with the lock offset from the same deck run without standby, and bounds the output against its always-on twin at 1 ps (2 ps at wire = 2); the twin gave 0.27 to 0.98 ps, the largest at ss. The adjuster's offsets and range are budgeted in doc/sizing.rst (Duty adjuster), its crossings are in doc/runs/crossings_dcc.rst, the duty bench over 24 further seeds in doc/runs/duty_mismatch_sweep.rst, and the standby bench with threshold offsets in doc/runs/standby_mismatch.rst.
 
-In that run the block decks that several benches need at one corner and wire still ran once and were copied to the others (doc/notes/shared-block-runs.rst), so the blocks bench's line below holds little. The machine also ran lower-priority simulations for most of the run, so its CPU seconds are higher than on an idle machine: the settling runs of the loop bench took 1,330 to 2,246 CPU s, against 684 to 935 s for the same decks in a run of the same commit on a machine without them that was stopped before its end. CPU minutes of the run against the plan's table, not met (signoff/pending, ci_cpu):
+In that run every bench ran each deck it reads; no bench copied another's runs. The machine also ran two lower-priority simulations and a build for part of the run, so its CPU seconds are somewhat higher than on an idle machine. CPU minutes of the run against the plan's table, not met (signoff/pending, ci_cpu); on 2 cores the run would need at least 600 minutes of wall time:
 
 | Bench | Runs | CPU minutes | Plan |
 |---|---|---|---|
-| loop | 6 | 388.7 | 93 |
-| standby | 12 | 99.3 | 50 |
-| tapchange | 12 | 60.7 | 26 |
-| duty | 3 | 45.9 | 24 |
-| blocks | 6 | 37.7 | 18 |
-| duty_mismatch | 1 | 28.7 | 12 |
-| dcc | 3 | 17.7 | 3 |
-| power | 2 | 17.6 | 6 |
-| line | 6 | 14.9 | 9 |
+| loop | 6 | 464.1 | 93 |
+| standby | 12 | 227.9 | 50 |
+| blocks | 6 | 78.0 | 18 |
+| tapchange | 12 | 65.1 | 26 |
+| duty | 3 | 47.3 | 24 |
+| duty_mismatch | 1 | 28.5 | 12 |
+| power | 2 | 24.6 | 6 |
+| dcc | 3 | 21.2 | 3 |
+| line | 6 | 15.8 | 9 |
 | logic | 1 | 0.1 | 10 |
-| fault reruns | 10 | 44.6 | 17 |
-| total | | 755.9 | about 270 |
+| fault reruns | 10 | 52.5 | 17 |
+| total | | 1,025.0 | about 270 |
 
-The loop bench's whole-IP runs at the new bias and replica loads walk two to four updates before they turn (the settling and whole-IP runs took 993 to 2,246 CPU s each), and the dcc bench took about 350 CPU s a corner, which the comparator and DAC faults rerun at three corners each. Where the CPU goes is in doc/notes/loop_bench-cpu-time.rst and the other benches' CPU notes.
+The loop bench's settling runs took 1,412 to 2,460 CPU s and its whole-IP runs 1,105 to 1,830 CPU s; each loop and blocks case runs the detector deck (about 460 CPU s, 54 ns, 56,562 time points); the standby bench's exit run and its run without standby took 315 to 518 CPU s each; the dcc bench took about 420 CPU s a corner, which the comparator and DAC faults rerun at three corners each. Where the CPU goes is in doc/notes/loop_bench-cpu-time.rst and the other benches' CPU notes.
 
 The settling deck loads ref with the divider's first stage as the IP does, and dll_ctrl keeps the free selector on the tap the code came from in tracking, so that a dither at a coarse boundary reverses at the next update (doc/notes/loop-settle-divider-load.rst and dll_ctrl-boundary-reversal.rst).
 
