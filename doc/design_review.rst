@@ -261,16 +261,16 @@ These findings were read from the netlists, benches, measurement code and notes 
      - standby_phase is read against the run's own last output edge, so a constant error after exit cancels.
      - medium
      - Each output edge from the fourth cycle after exit is read after the pins' crossing, less the twin's edge after the pins in the same deck run without standby (stby low, the gate open, every other preset the same) and less half an interpolator step; the output less the twin in that run is judged against the replica path's 1 ps (2 ps at wire = 2). Note Standby bench lock reference.
-     - standby rows at every corner, frequency and wire factor. With tests/faults/standby_delay.patch (about 10 ps more in the standby path than in the twin's) applied to a copy, doc/runs/standby_delay.rst. With offsets on three seeds, doc/runs/standby_mismatch.rst: seed 1 misses the output-to-twin bound (1.16 ps), listed in signoff/pending.
+     - standby rows at every corner, frequency and wire factor: met in the clean-clone CI run of c0346ae, phase shift 0.00 to 0.40 ps, output less twin 0.27 to 0.98 ps (the largest at ss). With tests/faults/standby_delay.patch (about 10 ps more in the standby path than in the twin's) applied to a copy, doc/runs/standby_delay.rst. With offsets on three seeds, doc/runs/standby_mismatch.rst: seed 1 misses the output-to-twin bound (1.16 ps), listed in signoff/pending.
    * - D5
      - bench/run_deck --shared let one bench copy another bench's block figures.
      - high
      - bench/run_deck has no shared mode; every bench runs each deck it reads and sums its own runs' CPU (bench/cpu_sum). Note Block runs shared between benches.
-     - bench/run_deck_test (RC step with a known answer, missing inputs and a short run fail); grep of bench/ for the sharing finds none.
+     - bench/run_deck_test (RC step with a known answer, missing inputs and a short run fail); grep of bench/ for the sharing finds none; the clean-clone CI run of c0346ae met every row met before at the same corners, frequencies and wire factors (28 of 31, the flow rows not built).
    * - D6
      - CI took 333 to 382 CPU minutes, over what a 2-core machine can run in 120 minutes.
      - medium
-     - Not fixed yet: the run is to be held to 200 CPU minutes without sharing.
+     - Not fixed yet: the run is to be held to 200 CPU minutes without sharing. Without it the clean-clone CI run of c0346ae took 1,025.0 CPU minutes; where they go and the candidate cuts are in note CPU of a CI run.
      - ci_cpu on signoff/pending.
    * - D7
      - The replica path lacked the real path's loads, and phase_error_wire2 was 5.38 ps at ss.
@@ -285,5 +285,5 @@ These findings were read from the netlists, benches, measurement code and notes 
    * - D9
      - At ss, -40 C, 0.665 V, 1.6 GHz the loop bench's whole-IP run ended without convergence at its done stop.
      - medium
-     - Not traced yet. make loop-crossings at commit a0f0d9a: at ss -40 C 0.665 V 1.6 GHz the whole-IP run ended again with "doAnalyses: Too many iterations without convergence" and no figure (4,840 CPU s); at ff 105 C 0.665 V 1.2 GHz the bench locked with a phase error of 0.08 ps. The loop bench takes the crossings' headers from bench/prepare, and make loop-crossings runs it at ss -40 C 0.665 V 1.6 GHz and at ff 105 C 0.665 V 1.2 GHz.
+     - Traced in the logs of make loop-crossings at commit a0f0d9a and in ngspice's source: the run paused at its done stop as at tt, and ngspice printed the pause with the message that the transient's operating point had left when its first Newton attempt failed and gmin stepping found it. No node is stiff at the stop and the stop meets no co-simulation event. Every bench now runs its decks through bench/ngrun, which takes that line as the pause only where a condition was met and the operating point took gmin or source stepping (note Whole-IP run: a pause printed as a convergence failure). The loop bench takes the crossings' headers from bench/prepare, and make loop-crossings runs it at ss -40 C 0.665 V 1.6 GHz and at ff 105 C 0.665 V 1.2 GHz.
      - Not recorded yet; on signoff/pending (loop_crossings).
