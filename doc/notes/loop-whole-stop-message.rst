@@ -31,6 +31,6 @@ Without a met condition, or without the stepping, the same line fails as before,
 bench/ngrun_test holds a log of each kind (tests/cases/ngrun) and a real run stopped on a condition.
 
 The whole-IP deck of that run with ``op`` in place of its transient (outside any bench) found no operating point at all at that crossing: dynamic gmin, true gmin and source stepping each failed, and the bias block's source nodes came out as nan.
-The transient's own operating point, with its sources at their time-zero values, converged with dynamic gmin stepping in every run so far; it is the stiffest point of the whole-IP run at that crossing, and the bias block's start from 0 V there is where a change would begin.
+The transient's own operating point, with its sources at their time-zero values, converged with dynamic gmin stepping in that run; it is the stiffest point of the whole-IP run at that crossing, and the bias block's start from 0 V there is where a change would begin.
 
 The operating point at ss -40 C is not changed: gmin stepping finds it, and the whole-IP run starts from the stand-in's settled code as at every corner.
