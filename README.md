@@ -88,13 +88,13 @@ Two commands do all the set-up and checking on a fresh machine:
 | `make lock` | builds the tools and runs the loop bench at tt, 1.2 and 1.6 GHz, printing its figures |
 | `make test` | builds everything, runs the unit tests and the reset test, then `signoff run signoff/strobe_dll.toml` whole |
 
-`make duty-mismatch-sweep` runs the duty bench at tt over seeds 7 to 30, each at all four cases, outside CI (doc/runs/duty_mismatch_sweep.rst). `make loop-full` runs the whole loop on transistors at tt, 1.6 GHz (46 minutes of CPU once with the first-cut blocks, doc/runs/loop_full_tt.rst). Each bench of signoff also runs alone outside it, for example `bash bench/duty tt` or `bash bench/standby tt 1.6e9`, and `bench/run DECK CORNER DIR` runs one block testbench.
+`make duty-mismatch-sweep` runs the duty bench at tt over seeds 7 to 30, each at all four cases, outside CI (doc/runs/duty_mismatch_sweep.rst). `make loop-crossings` runs the loop bench at ss -40 C 0.665 V 1.6 GHz and at ff 105 C 0.665 V 1.2 GHz, outside CI. `make loop-full` runs the whole loop on transistors at tt, 1.6 GHz (46 minutes of CPU once with the first-cut blocks, doc/runs/loop_full_tt.rst). Each bench of signoff also runs alone outside it, for example `bash bench/duty tt` or `bash bench/standby tt 1.6e9`, and `bench/run DECK CORNER DIR` runs one block testbench.
 
 The tools the project needs, which CI expects on the machine: `signoff` (the project's sign-off command), ngspice 45 with its d_cosim and Icarus bridge, Icarus Verilog, Verilator, Yosys and OpenSTA (`sta`), g++ and make, the ASAP7 kit under `$PDK_ROOT`, and the stock OpenROAD flow's asap7 platform under `$FLOW_HOME` (its standard-cell Liberty and Verilog, read by the power bench for the logic).
 
 ## Benches
 
-signoff runs these command benches, each at tt, ss and ff unless its rows say otherwise. Every bench prints its CPU seconds as `cpu_s`, and CI prints each run's figure and the total, the fault reruns included. Every bench runs each deck it reads and shares no results with another bench, so a bench run alone gives the figures it gives in CI (doc/notes/shared-block-runs.rst). bench/cpu_sum adds up the CPU of a bench's runs, and CI prints each bench's total, the whole run's and the wall time a 2-core machine would need, the total over 2 plus the longest single run.
+signoff runs these command benches, each at tt, ss and ff unless its rows say otherwise. Every bench prints its CPU seconds as `cpu_s`, and CI prints each run's figure and the total, the fault reruns included. Every bench runs each deck it reads and shares no results with another bench, so a bench run alone gives the figures it gives in CI (doc/notes/shared-block-runs.rst). bench/ngrun runs each ngspice deck of every bench and reads its log the same way for all of them, a stop on a deck's condition included (doc/notes/loop-whole-stop-message.rst); bench/cpu_sum adds up the CPU of a bench's runs, and CI prints each bench's total, the whole run's and the wall time a 2-core machine would need, the total over 2 plus the longest single run.
 
 | Bench | Rows | What runs |
 |---|---|---|
