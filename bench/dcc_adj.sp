@@ -1,9 +1,11 @@
-dcc_adj pulse width over every dac code and the analog range
+dcc_adj pulse width over the dac range and the analog range
 * defaults, overridden by values given to the header
-.param fin=1.6e9 duty=0.5
+.param fin=1.6e9 duty=0.5 characterise=0
 .include header.sp
 .include cells.sp
-.param per={1/fin} edge=20p t_first=200p ncyc=104
+.param per={1/fin} edge=20p t_first=200p
+.param ramp_from={characterise > 0 ? 1 : 56}
+.param ncyc={characterise > 0 ? 104 : 100 - ramp_from}
 
 Vdd vdd 0 {vdd}
 Vdd_adj vdd_adj 0 {vdd}
@@ -43,45 +45,56 @@ Cw_out out 0 {0.15f*wire}
 + v(idac)={0.79*vdd} v(xdut.ref_level)={0.66*vdd} v(xdut.cm_ref)={0.48*vdd} v(xdut.tail_ref)={0.41*vdd}
 
 .options method=trap
-.csparam per={per} t_first={t_first} ncyc={ncyc} vsup={vdd}
+.csparam per={per} t_first={t_first} ncyc={ncyc} vsup={vdd} ramp_from={ramp_from}
+.csparam characterise={characterise}
 
 .control
 let half = vsup/2
 let vcm = 0.48*vsup
 set half = "$&half"
 
-* cycle plan: twelve cycles at code 0, the start from uic included, codes 1 to 63 a cycle each, three more at 63, four at 32, the
-* analog points at code 32 three cycles each, both corners of the range three cycles each, one to close
+* cycle plan: twelve cycles at code 0, the start from uic included, one more before a jump to ramp_from,
+* one code a cycle up to 63, three more at 63, four at 32, the analog points at code 32 three cycles each,
+* with characterise=1 both corners of the range three cycles each, one to close
 * the levels settle with a time constant under one cycle, so a code is read where it follows a jump by
 * three cycles or more, and the one-cycle steps of the sweep lag the code by under one step
+* the readings at 63 and after it still carry the ramp's lag, so the last codes keep one cycle each.
+* characterise=1 ramps every code from 1 and adds the step, dnl, settled code and supply figures
 let nc = ncyc
+let gap = 1
+if characterise > 0
+  let gap = 0
+end
+let shift = ramp_from - 1 - gap
 let code = vector(nc)*0 + 32
 let vdiff = vector(nc)*0
-let j = 0
-while j < 75
-  let code[j] = j - 11
+let j = 12 + gap
+while j < 75 - shift
+  let code[j] = j - 11 + shift
   let j = j + 1
 end
 let j = 0
-while j < 11
+while j < 12 + gap
   let code[j] = 0
   let j = j + 1
 end
-let code[75] = 63
-let code[76] = 63
-let code[77] = 63
+let code[75-shift] = 63
+let code[76-shift] = 63
+let code[77-shift] = 63
 let j = 0
 while j < 15
-  let vdiff[82+j] = 0.075*floor(j/3) - 0.15
+  let vdiff[82-shift+j] = 0.075*floor(j/3) - 0.15
   let j = j + 1
 end
-let j = 97
-while j < 100
-  let code[j] = 0
-  let vdiff[j] = -0.15
-  let code[j+3] = 63
-  let vdiff[j+3] = 0.15
-  let j = j + 1
+if characterise > 0
+  let j = 97 - shift
+  while j < 100 - shift
+    let code[j] = 0
+    let vdiff[j] = -0.15
+    let code[j+3] = 63
+    let vdiff[j+3] = 0.15
+    let j = j + 1
+  end
 end
 
 * sources change 0.3 periods after the previous input fall, when the window has closed
@@ -202,7 +215,7 @@ while j < nc - 1
   let t_fall_trip[j] = m_ftrip
   let t_rise_trip[j] = m_rtrip
   if m_inf < 0 | m_inr < 0 | m_outf < 0 | m_outr < 0 | m_dqsf < 0 | m_dqsr < 0 | m_ftrip < 0 | m_rtrip < 0
-    if j < 97
+    if j < 97 - shift
       let failed = failed + 1
     else
       let corner_failed = corner_failed + 1
@@ -233,105 +246,128 @@ while i < nm
   let i = i + 1
 end
 
-* dac curve, cycle index is code plus 2
-let w_code = vector(64)
-let d_code = vector(64)
-let i = 0
-while i < 64
-  let w_code[i] = width[i+9]
-  let d_code[i] = width_dqs[i+9]/(per*1e12)
-  let i = i + 1
-end
-* code 63 read in its fourth cycle, code 32 in its fourth cycle back from 63
-let w_code[63] = width[75]
-let d_code[63] = width_dqs[75]/(per*1e12)
-let w_code[32] = width[79]
-let d_code[32] = width_dqs[79]/(per*1e12)
-let adj_dac_up_ps = w_code[0] - w_code[32]
-let adj_dac_down_ps = w_code[63] - w_code[32]
+* code 0 read in its twelfth cycle, code 63 in its fourth, code 32 in its fourth cycle back from 63
+let i_63 = 75 - shift
+let i_32 = 79 - shift
+let w_code_0 = width[9]
+let w_code_63 = width[i_63]
+let w_code_32 = width[i_32]
+let adj_dac_up_ps = w_code_0 - w_code_32
+let adj_dac_down_ps = w_code_63 - w_code_32
 let adj_dac_asym_ps = adj_dac_up_ps + adj_dac_down_ps
-let adj_lsb_ps = (width[9] - width[72])/63
-let steps = vector(63)
-let i = 0
-while i < 63
-  let steps[i] = width[i+9] - width[i+10]
-  let i = i + 1
+let in_last = 63
+if nm - 1 lt 63
+  let in_last = nm - 1
 end
-let adj_step_min_ps = vecmin(steps)
-let adj_step_max_ps = vecmax(steps)
-let adj_dnl_lsb = vecmax(abs(steps/adj_lsb_ps - 1))
-let adj_mid_error_ps = w_code[32] - mean(in_width[0,63])
-let adj_in_duty_pct = mean(in_width[0,63])/(per*1e12)*100
+let adj_mid_error_ps = w_code_32 - mean(in_width[0,in_last])
+let adj_in_duty_pct = mean(in_width[0,in_last])/(per*1e12)*100
 
 * analog range at code 32, vp - vn from -0.15 to +0.15 v, each point read in its third cycle
 let w_analog = vector(5)
 let j = 0
 while j < 5
-  let w_analog[j] = width[82+3*j]
+  let w_analog[j] = width[82-shift+3*j]
   let j = j + 1
 end
 let adj_analog_span_ps = w_analog[0] - w_analog[4]
 let adj_analog_half_ps = adj_analog_span_ps/2
 
-* settled code, where the dqs duty crosses 50% with vp = vn
-let adj_settled_code = -1
-let slope = (d_code[0] - d_code[63])/63
-if d_code[0] < 0.5
-  let adj_settled_code = (d_code[0] - 0.5)/slope
+* every swept code at vp = vn and the analog sweep at code 32
+* the jump's dac sources switch 0.2 periods before the rising input edge of the code 0 cycle ahead of it
+* and move that edge by up to 0.1 ps, so that cycle takes the reading of the code 0 cycle before it
+if gap > 0
+  let rise_delay[10] = rise_delay[9]
+  let fall_margin[10] = fall_margin[9]
+  let rise_margin[10] = rise_margin[9]
+  let past_in_rise[10] = past_in_rise[9]
 end
-if d_code[63] > 0.5
-  let adj_settled_code = 63 + (d_code[63] - 0.5)/slope
-end
-let i = 0
-while i < 63
-  if d_code[i] >= 0.5 & d_code[i+1] < 0.5
-    let adj_settled_code = i + (d_code[i] - 0.5)/(d_code[i] - d_code[i+1])
-  end
-  let i = i + 1
-end
-
-* every code at vp = vn and the analog sweep at code 32, cycles 11 to 96
-let rise_range = rise_delay[9,94]
+let i_last = 94 - shift
+let rise_range = rise_delay[9,i_last]
 let adj_rise_shift_ps = vecmax(rise_range) - vecmin(rise_range)
 let adj_rise_delay_ps = mean(rise_range)
-let adj_ramp_margin_ps = vecmin(fall_margin[9,94])
-let adj_rise_ramp_margin_ps = vecmin(rise_margin[9,94])
-let adj_past_in_rise_ps = vecmax(past_in_rise[9,94])
+let adj_ramp_margin_ps = vecmin(fall_margin[9,i_last])
+let adj_rise_ramp_margin_ps = vecmin(rise_margin[9,i_last])
+let adj_past_in_rise_ps = vecmax(past_in_rise[9,i_last])
 let adj_meas_failed = failed
-
-* both ends of the range at once, code 0 with the widest and code 63 with the narrowest analog setting
-let adj_corner_ramp_margin_ps = fall_margin[97]
-let adj_corner_rise_ramp_margin_ps = rise_margin[100]
-let adj_corner_failed = corner_failed
-let t_from = t_inf[11]
-let t_to = t_inf[74]
-set t_from = "$&t_from"
-set t_to = "$&t_to"
-meas tran i_adj avg i(vdd_adj) from=$t_from to=$t_to
-let adj_idd_ua = -i_adj*1e6
 
 print code vdiff width width_dqs rise_delay fall_margin rise_margin
 echo "adj_in_duty_pct = $&adj_in_duty_pct"
 echo "adj_dac_up_ps = $&adj_dac_up_ps"
 echo "adj_dac_down_ps = $&adj_dac_down_ps"
 echo "adj_dac_asym_ps = $&adj_dac_asym_ps"
-echo "adj_lsb_ps = $&adj_lsb_ps"
-echo "adj_step_min_ps = $&adj_step_min_ps"
-echo "adj_step_max_ps = $&adj_step_max_ps"
-echo "adj_dnl_lsb = $&adj_dnl_lsb"
 echo "adj_mid_error_ps = $&adj_mid_error_ps"
 echo "adj_analog_span_ps = $&adj_analog_span_ps"
 echo "adj_analog_half_ps = $&adj_analog_half_ps"
-echo "adj_settled_code = $&adj_settled_code"
 echo "adj_rise_delay_ps = $&adj_rise_delay_ps"
 echo "adj_rise_shift_ps = $&adj_rise_shift_ps"
 echo "adj_ramp_margin_ps = $&adj_ramp_margin_ps"
 echo "adj_rise_ramp_margin_ps = $&adj_rise_ramp_margin_ps"
 echo "adj_past_in_rise_ps = $&adj_past_in_rise_ps"
-echo "adj_idd_ua = $&adj_idd_ua"
 echo "adj_meas_failed = $&adj_meas_failed"
-echo "adj_corner_ramp_margin_ps = $&adj_corner_ramp_margin_ps"
-echo "adj_corner_rise_ramp_margin_ps = $&adj_corner_rise_ramp_margin_ps"
-echo "adj_corner_failed = $&adj_corner_failed"
+
+* every code one cycle each, for the dac curve: steps, dnl, settled code and supply current over the ramp,
+* and both ends of the range at once, code 0 with the widest and code 63 with the narrowest analog setting
+if characterise > 0
+  let w_code = vector(64)
+  let d_code = vector(64)
+  let i = 0
+  while i < 64
+    let w_code[i] = width[i+9]
+    let d_code[i] = width_dqs[i+9]/(per*1e12)
+    let i = i + 1
+  end
+  let w_code[63] = w_code_63
+  let d_code[63] = width_dqs[i_63]/(per*1e12)
+  let w_code[32] = w_code_32
+  let d_code[32] = width_dqs[i_32]/(per*1e12)
+  let adj_lsb_ps = (width[9] - width[72])/63
+  let steps = vector(63)
+  let i = 0
+  while i < 63
+    let steps[i] = width[i+9] - width[i+10]
+    let i = i + 1
+  end
+  let adj_step_min_ps = vecmin(steps)
+  let adj_step_max_ps = vecmax(steps)
+  let adj_dnl_lsb = vecmax(abs(steps/adj_lsb_ps - 1))
+
+  * settled code, where the dqs duty crosses 50% with vp = vn
+  let adj_settled_code = -1
+  let slope = (d_code[0] - d_code[63])/63
+  if d_code[0] < 0.5
+    let adj_settled_code = (d_code[0] - 0.5)/slope
+  end
+  if d_code[63] > 0.5
+    let adj_settled_code = 63 + (d_code[63] - 0.5)/slope
+  end
+  let i = 0
+  while i < 63
+    if d_code[i] >= 0.5 & d_code[i+1] < 0.5
+      let adj_settled_code = i + (d_code[i] - 0.5)/(d_code[i] - d_code[i+1])
+    end
+    let i = i + 1
+  end
+
+  let t_from = t_inf[11]
+  let t_to = t_inf[74]
+  set t_from = "$&t_from"
+  set t_to = "$&t_to"
+  meas tran i_adj avg i(vdd_adj) from=$t_from to=$t_to
+  let adj_idd_ua = -i_adj*1e6
+
+  echo "adj_lsb_ps = $&adj_lsb_ps"
+  echo "adj_step_min_ps = $&adj_step_min_ps"
+  echo "adj_step_max_ps = $&adj_step_max_ps"
+  echo "adj_dnl_lsb = $&adj_dnl_lsb"
+  echo "adj_settled_code = $&adj_settled_code"
+  echo "adj_idd_ua = $&adj_idd_ua"
+
+  let adj_corner_ramp_margin_ps = fall_margin[97]
+  let adj_corner_rise_ramp_margin_ps = rise_margin[100]
+  let adj_corner_failed = corner_failed
+  echo "adj_corner_ramp_margin_ps = $&adj_corner_ramp_margin_ps"
+  echo "adj_corner_rise_ramp_margin_ps = $&adj_corner_rise_ramp_margin_ps"
+  echo "adj_corner_failed = $&adj_corner_failed"
+end
 .endc
 .end

@@ -2,7 +2,8 @@ dcc_cmp polarity and offset after auto-zero, decision time, kickback and hold
 * defaults, overridden by values given to the header
 * the search spans +-8 mV, about three sigma of the auto-zeroed offset under mismatch, and a wider
 * one takes sar_step=16m nstrobe=10
-.param seed=0 hold=0 nstrobe=8 sar_step=4m
+* characterise=1 adds the decision-time and kickback copies, which the dcc bench does not read
+.param seed=0 hold=0 nstrobe=8 sar_step=4m characterise=0
 .include header.sp
 .include cells.sp
 .param vcm=0.34 t_az=12n t_release={t_az+5n} tstrobe=5n
@@ -51,6 +52,7 @@ Cp_sar vp_sar vss {32f*cscale}
 Cn_sar vn_sar vss {32f*cscale}
 Xsar vp_sar vn_sar clk az dec_sar vdd vss dcc_cmp
 
+.if (characterise == 1)
 * decision time, the input alternates between -1 and +1 mV after each strobe
 Vstep vstep 0 pulse(-1m 1m {t_first+1n} 50p 50p {tstrobe-0.1n} {2*tstrobe})
 Bdp dp 0 v={vcm} + v(disturb) + v(vstep)/2
@@ -69,30 +71,40 @@ Rkn kn vn_kick 1meg
 Cp_kick vp_kick vss {32f*cscale}
 Cn_kick vn_kick vss {32f*cscale}
 Xkick vp_kick vn_kick clk az dec_kick vdd vss dcc_cmp
+.endif
 
 * counter input on each dec
 Np3 dec_sar_load dec_sar vdd vdd pmos_rvt l=20n nfin=2
 Nn3 dec_sar_load dec_sar vss vss nmos_rvt l=20n nfin=2
+.if (characterise == 1)
 Np4 dec_del_load dec_del vdd vdd pmos_rvt l=20n nfin=2
 Nn4 dec_del_load dec_del vss vss nmos_rvt l=20n nfin=2
 Np5 dec_kick_load dec_kick vdd vdd pmos_rvt l=20n nfin=2
 Nn5 dec_kick_load dec_kick vss vss nmos_rvt l=20n nfin=2
+.endif
 
-.ic v(vtest)=0 v(pol)=0 v(vp_kick)={vcm+0.5m} v(vn_kick)={vcm-0.5m}
+.ic v(vtest)=0 v(pol)=0
+.if (characterise == 1)
+.ic v(vp_kick)={vcm+0.5m} v(vn_kick)={vcm-0.5m}
+.endif
 .options method=trap
 .csparam seed={seed} hold={hold} t_az={t_az} t_first={t_first} tstrobe={tstrobe} nstrobe={nstrobe}
 .csparam sar_step={sar_step}
-.csparam cscale={cscale}
+.csparam cscale={cscale} characterise={characterise}
 
 .control
-* threshold mismatch, one draw a device shared by the three comparators
+* threshold mismatch, one draw a device shared by the comparators placed
+set copies = xsar
+if characterise > 0
+  set copies = ( xsar xdel xkick )
+end
 if seed > 0
   setseed $&seed
   let draw = sgauss(vector(100))
   let k = 0
   foreach dev npre_p npre_n naz_p naz_n nsa1 nsa2 nsa3 nsa4 nsa5 nsa6 nsa7 nsa8 nsa9 nsa10 nsa11
 +   ni1 ni2 ni3 ni4 nh1 nh2 nh3 nh4 nh5 nh6 nh7 nh8
-    foreach inst xsar xdel xkick
+    foreach inst $copies
       set dev_name = n.{$inst}.{$dev}
       let fins = @{$dev_name}[nfin]
       let shift = 0.03/sqrt(fins)*draw[$&k]
@@ -152,84 +164,87 @@ let lat_sar = v(xsar.lat_p) - v(xsar.lat_n)
 meas tran lat_az find lat_sar at=$&t_az
 let cmp_az_settle_mv = lat_az*1e3
 
-* preamplifier gain from the decision-time copy, on the +-1 mV steps
-let pre_del = v(xdel.pre_p) - v(xdel.pre_n)
-let vin_del = v(vp_del) - v(vn_del)
-let t_lo = t_first - 0.1n
-let t_hi = t_first + tstrobe - 0.1n
-meas tran pre_lo find pre_del at=$&t_lo
-meas tran pre_hi find pre_del at=$&t_hi
-meas tran in_lo find vin_del at=$&t_lo
-meas tran in_hi find vin_del at=$&t_hi
-let cmp_pre_gain = (pre_hi - pre_lo)/(in_hi - in_lo)
-
-* decision time at 1 mV, worst over the strobes after the first that
-* changed the output. with mismatch the offset can exceed 1 mV, and then
-* the wrong decisions are only counted
-let k = 1
-let expect = 1
-meas tran t_clk when v(clk)=$&half rise=1
-let t_read = t_clk + 1n
-meas tran dec_now find v(dec_del) at=$&t_read
-let before = dec_now gt half
-let delay = 0
-let wrong = 0
-while k lt nstrobe
-  let n = k + 1
-  meas tran t_clk when v(clk)=$&half rise=$&n
-  let t_read = t_clk + 1n
-  meas tran dec_now find v(dec_del) at=$&t_read
-  let got = dec_now gt half
-  if got ne expect
-    let wrong = wrong + 1
-  else
-    if got ne before
-      meas tran t_dec when v(dec_del)=$&half cross=1 td=$&t_clk
-      let delay_now = (t_dec - t_clk)*1e12
-      if delay_now gt delay
-        let delay = delay_now
-      end
-    end
-  end
-  let before = got
-  let expect = 1 - expect
-  let k = k + 1
-end
-let cmp_delay_ps = delay
-let cmp_delay_wrong = wrong
-
-* kickback on the 32 fF inputs: at the first strobe, peak and the step left
-* behind, and the step left by the fall of az
-meas tran t_strobe when v(clk)=$&half rise=1
-let t_before = t_strobe - 50p
-let t_after = t_strobe + 1n
-let kick_diff = v(vp_kick) - v(vn_kick)
-meas tran kp_before find v(vp_kick) at=$&t_before
-meas tran kp_after find v(vp_kick) at=$&t_after
-meas tran kp_min min v(vp_kick) from=$&t_before to=$&t_after
-meas tran kp_max max v(vp_kick) from=$&t_before to=$&t_after
-meas tran kd_before find kick_diff at=$&t_before
-meas tran kd_after find kick_diff at=$&t_after
-let t_az_before = t_az - 50p
-let t_az_after = t_az + 1n
-meas tran kaz_before find kick_diff at=$&t_az_before
-meas tran kaz_after find kick_diff at=$&t_az_after
-let cmp_kick_mv = (kp_after - kp_before)*1e3
-let cmp_kick_peak_mv = max(abs(kp_max - kp_before), abs(kp_min - kp_before))*1e3
-let cmp_kick_diff_mv = (kd_after - kd_before)*1e3
-let cmp_kick_az_diff_mv = (kaz_after - kaz_before)*1e3
-
 echo "cmp_offset_mv = $&cmp_offset_mv"
 echo "cmp_resolution_mv = $&cmp_resolution_mv"
 echo "cmp_search_railed = $&cmp_search_railed"
 echo "cmp_polarity = $&cmp_polarity"
 echo "cmp_az_settle_mv = $&cmp_az_settle_mv"
-echo "cmp_pre_gain = $&cmp_pre_gain"
-echo "cmp_delay_ps = $&cmp_delay_ps"
-echo "cmp_delay_wrong = $&cmp_delay_wrong"
-echo "cmp_kick_mv = $&cmp_kick_mv"
-echo "cmp_kick_peak_mv = $&cmp_kick_peak_mv"
-echo "cmp_kick_diff_mv = $&cmp_kick_diff_mv"
-echo "cmp_kick_az_diff_mv = $&cmp_kick_az_diff_mv"
+
+if characterise > 0
+  * preamplifier gain from the decision-time copy, on the +-1 mV steps
+  let pre_del = v(xdel.pre_p) - v(xdel.pre_n)
+  let vin_del = v(vp_del) - v(vn_del)
+  let t_lo = t_first - 0.1n
+  let t_hi = t_first + tstrobe - 0.1n
+  meas tran pre_lo find pre_del at=$&t_lo
+  meas tran pre_hi find pre_del at=$&t_hi
+  meas tran in_lo find vin_del at=$&t_lo
+  meas tran in_hi find vin_del at=$&t_hi
+  let cmp_pre_gain = (pre_hi - pre_lo)/(in_hi - in_lo)
+
+  * decision time at 1 mV, worst over the strobes after the first that
+  * changed the output. with mismatch the offset can exceed 1 mV, and then
+  * the wrong decisions are only counted
+  let k = 1
+  let expect = 1
+  meas tran t_clk when v(clk)=$&half rise=1
+  let t_read = t_clk + 1n
+  meas tran dec_now find v(dec_del) at=$&t_read
+  let before = dec_now gt half
+  let delay = 0
+  let wrong = 0
+  while k lt nstrobe
+    let n = k + 1
+    meas tran t_clk when v(clk)=$&half rise=$&n
+    let t_read = t_clk + 1n
+    meas tran dec_now find v(dec_del) at=$&t_read
+    let got = dec_now gt half
+    if got ne expect
+      let wrong = wrong + 1
+    else
+      if got ne before
+        meas tran t_dec when v(dec_del)=$&half cross=1 td=$&t_clk
+        let delay_now = (t_dec - t_clk)*1e12
+        if delay_now gt delay
+          let delay = delay_now
+        end
+      end
+    end
+    let before = got
+    let expect = 1 - expect
+    let k = k + 1
+  end
+  let cmp_delay_ps = delay
+  let cmp_delay_wrong = wrong
+
+  * kickback on the 32 fF inputs: at the first strobe, peak and the step left
+  * behind, and the step left by the fall of az
+  meas tran t_strobe when v(clk)=$&half rise=1
+  let t_before = t_strobe - 50p
+  let t_after = t_strobe + 1n
+  let kick_diff = v(vp_kick) - v(vn_kick)
+  meas tran kp_before find v(vp_kick) at=$&t_before
+  meas tran kp_after find v(vp_kick) at=$&t_after
+  meas tran kp_min min v(vp_kick) from=$&t_before to=$&t_after
+  meas tran kp_max max v(vp_kick) from=$&t_before to=$&t_after
+  meas tran kd_before find kick_diff at=$&t_before
+  meas tran kd_after find kick_diff at=$&t_after
+  let t_az_before = t_az - 50p
+  let t_az_after = t_az + 1n
+  meas tran kaz_before find kick_diff at=$&t_az_before
+  meas tran kaz_after find kick_diff at=$&t_az_after
+  let cmp_kick_mv = (kp_after - kp_before)*1e3
+  let cmp_kick_peak_mv = max(abs(kp_max - kp_before), abs(kp_min - kp_before))*1e3
+  let cmp_kick_diff_mv = (kd_after - kd_before)*1e3
+  let cmp_kick_az_diff_mv = (kaz_after - kaz_before)*1e3
+
+  echo "cmp_pre_gain = $&cmp_pre_gain"
+  echo "cmp_delay_ps = $&cmp_delay_ps"
+  echo "cmp_delay_wrong = $&cmp_delay_wrong"
+  echo "cmp_kick_mv = $&cmp_kick_mv"
+  echo "cmp_kick_peak_mv = $&cmp_kick_peak_mv"
+  echo "cmp_kick_diff_mv = $&cmp_kick_diff_mv"
+  echo "cmp_kick_az_diff_mv = $&cmp_kick_az_diff_mv"
+end
 .endc
 .end

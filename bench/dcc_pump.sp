@@ -1,6 +1,6 @@
 dcc_pump duty offset, step per cycle, common mode and equaliser
 * defaults, overridden by values given to the header
-.param fin=1.6e9 seed=0 ncyc=16
+.param fin=1.6e9 seed=0 ncyc=16 characterise=0
 .include header.sp
 .include cells.sp
 .param per={1/fin} edge=20p
@@ -84,6 +84,7 @@ xhi eq vp_hi vn_hi nbias pbias vdd vdd pump_lane duty=0.55
 
 .options method=trap
 .csparam seed={seed} per={per} ncyc={ncyc} t_eq_off={t_eq_off} t_start={t_start} t_meas={t_meas}
+.csparam characterise={characterise}
 
 .control
 * threshold mismatch, one draw a device shared by the three lanes, so that
@@ -111,10 +112,13 @@ if seed > 0
   echo "mismatch on $&k devices, seed $&seed"
 end
 
-let tstop = t_meas + 1.2n
+* the equaliser's residual needs 1.2 ns past the window, which only characterise=1 runs
+let tstop = t_meas + 50p
+if characterise > 0
+  let tstop = t_meas + 1.2n
+end
 tran 1p $&tstop uic
 
-let t_eq_end = t_meas + 1n
 let vd_lo = v(vp_lo) - v(vn_lo)
 let vd_mid = v(vp_mid) - v(vn_mid)
 let vd_hi = v(vp_hi) - v(vn_hi)
@@ -122,7 +126,6 @@ let cm_mid = (v(vp_mid) + v(vn_mid))/2
 let cm_hi = (v(vp_hi) + v(vn_hi))/2
 let idd_mid = i(vdd_mid)
 meas tran vd_hi1 find vd_hi at=$&t_meas
-meas tran vd_eq find vd_hi at=$&t_eq_end
 meas tran vcm avg cm_mid from=$&t_start to=$&t_meas
 meas tran vcm_hi_end find cm_hi at=$&t_meas
 meas tran dqs_avg avg v(xmid.dqs) from=$&t_start to=$&t_meas
@@ -170,7 +173,6 @@ let pump_offset_pct = dqs_duty_mid_pct - 50 - pump_slope_mid_mv/pump_gain_mv_per
 let pump_cm_mv = vcm*1e3
 let pump_cm_hi_mv = vcm_hi_end*1e3
 let pump_vdiff_hi_mv = vd_hi1*1e3
-let pump_eq_residual_mv = vd_eq*1e3
 let pump_idd_ua = -idd*1e6
 let nbias_mv = nbias_v*1e3
 
@@ -185,8 +187,14 @@ echo "pump_offset_pct = $&pump_offset_pct"
 echo "pump_cm_mv = $&pump_cm_mv"
 echo "pump_cm_hi_mv = $&pump_cm_hi_mv"
 echo "pump_vdiff_hi_mv = $&pump_vdiff_hi_mv"
-echo "pump_eq_residual_mv = $&pump_eq_residual_mv"
 echo "pump_idd_ua = $&pump_idd_ua"
 echo "nbias_mv = $&nbias_mv"
+
+if characterise > 0
+  let t_eq_end = t_meas + 1n
+  meas tran vd_eq find vd_hi at=$&t_eq_end
+  let pump_eq_residual_mv = vd_eq*1e3
+  echo "pump_eq_residual_mv = $&pump_eq_residual_mv"
+end
 .endc
 .end

@@ -111,7 +111,7 @@ The replica mismatch is the delay from dqs to fb less that from the pins to ref,
 Duty corrector and output buffer
 --------------------------------
 
-Run: bench/dcc_adj.sp at 1.6 GHz and 50% input (twelve cycles at code 0, codes 1 to 63 a cycle each, each jump read after three cycles, five analog points at code 32 and both ends of the range together), at tt, ss and ff with bench/run and at the crossings with a header written for each (doc/runs/crossings_dcc.rst). The pump rows are from the earlier runs of bench/dcc_pump.sp and bench/dcc_loop.sp with the transistor bias block, which this change did not touch.
+Run: bench/dcc_adj.sp with characterise=1 at 1.6 GHz and 50% input (twelve cycles at code 0, codes 1 to 63 a cycle each, each jump read after three cycles, five analog points at code 32 and both ends of the range together), at tt, ss and ff with bench/run and at the crossings with a header written for each (doc/runs/crossings_dcc.rst). The pump rows are from the earlier runs of bench/dcc_pump.sp and bench/dcc_loop.sp with the transistor bias block, which this change did not touch.
 
 The adjuster has one ramp cell for each input edge. A cell holds its ramp at a start level while idle, and on its edge a fixed current pulls the ramp down to a skewed inverter's threshold, with a run latch that keeps the ramp going after the input changes, so the falling delay can exceed the low phase. The rising cell starts from ref_level and the falling cell from idac, both dividers of vdd, and an output latch takes the two trips. The DAC is six resistors of 2^k unit conductances, each switched between vdd and vss by an inverter on its bit, so the conductance on idac does not change with the code. The pump's transconductor sinks its vp side from idac, and a copy of its idle side sinks the same current from ref_level, so the pump's common mode moves neither edge. The pump swaps its two loads and its two tails between the sides every output cycle, so their mismatch averages out in the integrator.
 
@@ -159,7 +159,7 @@ No output pulse is shortened on entry or exit, and the twin matches the gate's d
 Detector, divider and comparator
 --------------------------------
 
-Run: bench/pd.sp (1.6 GHz), bench/div8.sp (1.0 and 1.8 GHz) and bench/dcc_cmp.sp, also at both crossings.
+Run: bench/pd.sp (1.6 GHz), bench/div8.sp (1.0 and 1.8 GHz) and bench/dcc_cmp.sp with characterise=1, also at both crossings.
 
 =====================================  ======  ======  ======  ==========  =============  ==========
 Figure                                 tt      ss      ff      ss, -40 C   ff, 105 C,     Budget
