@@ -128,17 +128,18 @@ cmp_swap  20000        136.948        -122.52          -1            240
 ========  ===========  =============  ===============  ============  =======
 
 duty_cycles must be 2048 or less, so both faults still fail their row.
+``signoff sim signoff/strobe_dll.toml dcc --corner tt`` with DCC_JOBS=1 judged the row met with 660 cycles on this change and missed with 20000 on each of the two copies.
 In the clean-clone CI run of commit c0346ae the same faults gave 20000 at every corner, with -133.433 and 128.88 ps for the reversed DAC at tt, and took 423 to 454 CPU seconds a run.
 
 duty and duty_mismatch
 ----------------------
 
 Neither bench was changed.
-Their rows are printed to five digits (50.106%), which is 0.004 ps of the 833 ps period at 1.2 GHz, and every part of their runs feeds those figures:
+Their rows are printed to five digits (50.106%), where one in the last digit is 0.008 ps of the 833 ps period at 1.2 GHz, and every part of their runs feeds those figures:
 
 - The closed run strobes the comparator at input cycles 16 and 64 and steps the counter at 24 and 72, because the logic's duty phase advances once every lclk and a strobe at cycle 8 would come before the adjuster and pump have left the sweep's end state (about ten cycles).
   The duty is judged over every period from the first update to the end, and the walk needs the four cycles after the second update.
-- The co-simulated logic answers 3 ps after its inputs, so the largest time step cannot grow past the present 2.5 ps.
+- The co-simulated logic answers 3 ps after its inputs, so the largest time step must stay under 3 ps, and it is 2.5 ps now.
 - The sweep reads each code in its last cycle, and those readings and the end state at code 63, from which every closed run starts, depend on the sweep's whole history, as for the adjuster above.
   Fewer codes or cycles would move the start codes and the start state of every case.
 
@@ -148,4 +149,4 @@ Not checked
 -----------
 
 The decks with characterise=1 were run at tt only.
-No run was made through signoff; the rows were judged here against their limits by hand.
+Only the three runs at tt went through signoff, and the figures at ss and ff were judged against the limit by hand.

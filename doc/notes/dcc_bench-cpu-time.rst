@@ -62,3 +62,5 @@ The adjuster's 64 codes feed the edge check (adj_meas_failed) and the ramp margi
 The adjuster deck alone takes more than twice the minute that the plan allows.
 
 In the clean-clone CI run of commit e65ccf9 the dcc bench took 566 s over tt, ss and ff against 684 s in the CI run of commit 915d8c1, with duty_cycles 81, 84 and 501 as before, and is still about three times its line.
+
+The adjuster, comparator and pump decks were shortened afterwards, and the bench now takes about 230 s a corner (doc/notes/cpu-cut-duty-benches.rst).
