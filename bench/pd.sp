@@ -2,7 +2,7 @@ pd aperture offset, decision time and capture window
 .include header.sp
 .include cells.sp
 
-.param freq=1.6e9 duty=0.5 step=0.2p start=-4.2p
+.param freq=1.6e9 duty=0.5 step=0.2p start=-1.8p
 .param period={1/freq} fbperiod={1/freq+step}
 Vdd vdd 0 {vdd}
 Vss vss 0 0
@@ -52,16 +52,21 @@ Np10 lclk_load lclk vdd vdd pmos_rvt l=20n nfin=3
 Nn10 lclk_load lclk vss vss nmos_rvt l=20n nfin=3
 
 .options method=trap
+* Each direction keeps the 0.2 ps grid of the former -4.2 to +4.2 ps sweep but skips an even number of its
+* first cycles (12 rising, 10 falling), so that every offset still meets the same edge of the dividers' first
+* stages, which move ref by about 0.3 ps between even and odd cycles. The flips of the clean-clone CI run of
+* c0346ae lie 6 to 16 cycles into these sweeps at every corner and wire factor. A flip in the first 4 or the
+* last 2 cycles fails the deck.
 .control
-let cycles = 42
+let cycles = 21
 let flip_sum = 0
 foreach dir 1 -1
   if $dir gt 0
     alterparam step = 0.2p
-    alterparam start = -4.2p
+    alterparam start = -1.8p
   else
     alterparam step = -0.2p
-    alterparam start = 4.2p
+    alterparam start = 2.2p
   end
   reset
   let period = 1/1.6e9
@@ -76,6 +81,7 @@ foreach dir 1 -1
   let resolve = vector(cycles)
   let k = 0
   let flip = 0
+  let flip_at = 0
   let flips = 0
   let wrong = 0
   let resolve_max = 0
@@ -100,6 +106,7 @@ foreach dir 1 -1
       end
       if decision[k] ne decision[k-1]
         let flip = (offset[k] + offset[k-1])/2
+        let flip_at = k
         let flips = flips + 1
       end
     end
@@ -107,18 +114,40 @@ foreach dir 1 -1
   end
   print offset decision resolve > pd_sweep_{$dir}.txt
 
-* capture window against the lclk edge
-  meas tran t_dec when v(dec)=$&half cross=last
-  meas tran t_lclk when v(lclk)=$&half rise=1 td=$&t_dec
-  meas tran t_ref1 when v(ref)=$&half rise=1
-  let t_load = t_ref1 + floor((t_dec - t_ref1)/period)*period
-  let tcq = (t_dec - t_load)*1e12
-  let window_open = (t_dec - t_lclk)*1e12
-  let window_close = window_open + 8*period*1e12
-  let load_to_lclk = floor((t_lclk - t_load)/period)
-  let t_end = tstop - 2p
-  meas tran dec_final find v(dec) at=$&t_end
-  let dec_last = dec_final gt half
+  if flips eq 0
+    echo "pd error: no flip in the sweep"
+  end
+  if flip_at lt 4
+    echo "pd error: the flip at cycle $&flip_at lies too near the start of the sweep"
+  end
+  if flip_at gt cycles - 3
+    echo "pd error: the flip at cycle $&flip_at lies too near the end of the sweep"
+  end
+
+* capture window, from the rising sweep
+* dec comes up high from the uic start and falls at the first ref edge that loads, because every decision
+* there is early, and that change gives the clock to dec time. The dividers can pulse at the wrong times in
+* their first cycles, so the load edge counted to lclk is the last one ahead of the last lclk edge.
+  if $dir gt 0
+    meas tran t_ref1 when v(ref)=$&half rise=1
+    meas tran t_dec when v(dec)=$&half cross=1 td=$&t_ref1
+    let t_dec_load = t_ref1 + floor((t_dec - t_ref1)/period)*period
+    let tcq = (t_dec - t_dec_load)*1e12
+    meas tran t_lclk when v(lclk)=$&half rise=last
+    let t_from = t_lclk - 8*period
+    meas tran t_ld when v(ld)=$&half rise=1 td=$&t_from
+    if t_ld lt t_ref1 + 4*period
+      echo "pd error: the last lclk edge follows a load from the dividers' start-up cycles"
+    end
+    let t_load = t_ref1 + ceil((t_ld - t_ref1)/period)*period
+    let window_open = (t_load - t_lclk)*1e12 + tcq
+    let window_close = window_open + 8*period*1e12
+    let load_to_lclk = floor((t_lclk - t_load)/period)
+    echo "pd_load_tcq_ps = $&tcq"
+    echo "pd_load_edges_before_lclk = $&load_to_lclk"
+    echo "pd_window_open_ps = $&window_open"
+    echo "pd_window_close_ps = $&window_close"
+  end
 
   if $dir gt 0
     echo "pd_flip_rising_ps = $&flip"
@@ -128,11 +157,6 @@ foreach dir 1 -1
   echo "pd_flips = $&flips"
   echo "pd_wrong_outside_1p5_ps = $&wrong"
   echo "pd_resolve_max_ps = $&resolve_max"
-  echo "pd_dec_final = $&dec_last"
-  echo "pd_load_tcq_ps = $&tcq"
-  echo "pd_load_edges_before_lclk = $&load_to_lclk"
-  echo "pd_window_open_ps = $&window_open"
-  echo "pd_window_close_ps = $&window_close"
   let flip_sum = flip_sum + flip
 end
 let pd_offset = flip_sum/2

@@ -18,3 +18,4 @@ The detector deck now sweeps -4.2 to +4.2 ps in 0.2 ps steps, 42 cycles in each 
 The widest flip found at any corner is -2.2 ps (ss, wire = 2), inside that range.
 Run alone (bench/pd.sp at tt, wire 1, and at ss, wire 2), it gave the same flips within 0.005 ps, the same load edge count and capture window, in 74 and 77 s against 158 s.
 The loop bench runs the same deck for the event model's phase-step run, so the saving counts there too.
+The sweeps were later shortened to 21 cycles each on the same grid (cpu-cut-block-decks).
