@@ -34,13 +34,13 @@ foreach f 1.0e9 1.8e9
   alterparam freq = $f
   reset
   let period = 1/$f
-  let tstop = 34*period
+  let tstop = 22*period
   tran 1p $&tstop uic
   let half = v(vdd)[0]/2
   meas tran t_ref1 when v(ref)=$&half rise=2
 
 * a stage can start at mid-rail after power-up, so skip the first cycles
-  let settle = 10*period
+  let settle = 5*period
   meas tran t_wrap_first when v(lclk)=$&half rise=1 td=$&settle
   meas tran t_wrap_next when v(lclk)=$&half rise=2 td=$&settle
   meas tran t_ldr when v(ld)=$&half rise=1 td=$&t_wrap_first

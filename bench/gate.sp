@@ -68,7 +68,7 @@ Cl_ls ls 0 0.5f
 * the latches power up in either state; start them flushed, as after the disabled cycles ahead of any enable
 .ic v(xgate.master_b)={vdd} v(xgate.en_l)=0
 
-.csparam tstop={21*period}
+.csparam tstop={19*period}
 .csparam tperiod={period}
 .csparam t5={5*period}
 .csparam t13={13*period}

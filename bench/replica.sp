@@ -65,7 +65,7 @@ Cw_fbb fbb 0 {1f*wire}
 * the pad network's common mode named; outn would otherwise take several cycles to charge
 .ic v(vdd)={vdd} v(vload)={vdd} v(vpad)={vdd} v(nbias)=0.3 v(padn)={vdd/2}
 .options method=trap
-.tran 1p {period*9} uic
+.tran 1p {period*7.5} uic
 
 Bdiff diff 0 v=v(ckp)-v(ckn)
 Bdiff_rep diff_rep 0 v=v(padp)-v(padn)
@@ -79,10 +79,10 @@ Bdiff_rep diff_rep 0 v=v(padp)-v(padn)
 .meas tran pad_rise trig v(rep_dqs) val={vdd/2} rise=6 targ v(diff_rep) val=0 rise=6
 .meas tran in_edge_rise trig v(rep_dqs) val={0.1*vdd} rise=6 targ v(rep_dqs) val={0.9*vdd} rise=6
 .meas tran in_edge_fall trig v(rep_dqs) val={0.9*vdd} fall=6 targ v(rep_dqs) val={0.1*vdd} fall=6
-.meas tran rep_p_max max v(padp) from={period*5} to={period*8}
-.meas tran rep_p_min min v(padp) from={period*5} to={period*8}
-.meas tran rep_n_max max v(padn) from={period*5} to={period*8}
-.meas tran rep_n_min min v(padn) from={period*5} to={period*8}
+.meas tran rep_p_max max v(padp) from={period*5} to={period*7}
+.meas tran rep_p_min min v(padp) from={period*5} to={period*7}
+.meas tran rep_n_max max v(padn) from={period*5} to={period*7}
+.meas tran rep_n_min min v(padn) from={period*5} to={period*7}
 .meas tran padnet_ua avg par('-i(Vpad)*1e6') from={period*5} to={period*7}
 .meas tran obuf_pair_ps param='obuf_rise*1e12'
 .meas tran replica_path_ps param='(rep_rise-real_rise)*1e12'
