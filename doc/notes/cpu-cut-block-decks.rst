@@ -136,6 +136,7 @@ The largest model phase error over the corners, 0.971147 ps at tt, did not chang
 With wire = 2 the divider figures after the change gave the same model figures as well, at tt, ss and ff.
 The blocks bench at tt with the new decks (``BLOCKS_JOBS=1 bash bench/blocks tt``, outside signoff) printed lock_cycles = 613, lock_misses = 0, s1_lock_cycles = 499, lol_reg_cycles = 7, lol_false_alarms = 0, dither_codes = 3 and phase_error_ps = 0.971147, the figures of the clean-clone CI run.
 Its seven decks took 588.9 CPU seconds, against 808.6 s for the same decks before the change, run one at a time.
+At ss (``BLOCKS_JOBS=2``) it printed lock_cycles = 561, lock_misses = 0, s1_lock_cycles = 474, lol_reg_cycles = 7, lol_false_alarms = 0, dither_codes = 3 and phase_error_ps = 0.781155, also those of the clean-clone CI run, and its decks took 596.3 s against 795.3 s.
 
 Not run
 -------
