@@ -33,9 +33,9 @@ The interpolator is monotonic at every corner, and its step is listed as meeting
 Coarse-tap change
 -----------------
 
-Run: ``bash bench/tapchange CORNER FIN`` at 1.2 and 1.6 GHz with 50% input duty. The line, selectors and interpolator are on transistors (1,396 transistors with the bench drivers), loaded by the duty adjuster input. Each code bit that moves is driven by a source standing for a flop of the logic, through an inverter of 2 fins and a route of {1f*wire}, and the selects that never move are tied.
+Run: ``bash bench/tapchange CORNER FIN`` at 1.2 and 1.6 GHz with 50% input duty. The line up to t20, both selectors and the interpolator are on transistors (1,036 transistors with the bench drivers), loaded by the duty adjuster input. The selector leaves of t21 to t64 stay deselected throughout, so their cells are left out and their tap inputs are tied low (doc/notes/cpu-cut-tapchange-bench.rst). Each code bit that moves is driven by a source standing for a flop of the logic, through an inverter of 2 fins and a route of {1f*wire}, and the selects that never move are tied.
 
-The codes follow dll_ctrl.sv from cell 6. Two search steps move the whole weight from t6 to t7 and from t7 to t8, each followed by the freed selector advancing two taps (even t6 to t8, odd t7 to t9). Tracking then moves one leg onto t9, moves it back, returns the odd select from t9 to t7 and moves one leg onto t7, which crosses the coarse boundary at t8 in both directions. In tracking the odd select leaves t9 only on the falling lclk edge after a further step down is asked for, and the leg moves at the next rising edge (doc/notes/dll_ctrl-boundary-reversal.rst), which is the order of moves used here. A first short run with the codes held finds where each tap pair splits at the interpolator inputs. Each whole-weight move is then centred between the two edges it splits, the first between rising edges and the second between falling edges or the other way round. The idle input periods between lclk edges are left out (doc/notes/tapchange-idle-periods.rst). Every output pulse after the first edge reaches t64 is measured.
+The codes follow dll_ctrl.sv from cell 6. Two search steps move the whole weight from t6 to t7 and from t7 to t8, each followed by the freed selector advancing two taps (even t6 to t8, odd t7 to t9). Tracking then moves one leg onto t9, moves it back, returns the odd select from t9 to t7 and moves one leg onto t7, which crosses the coarse boundary at t8 in both directions. In tracking the odd select leaves t9 only on the falling lclk edge after a further step down is asked for, and the leg moves at the next rising edge (doc/notes/dll_ctrl-boundary-reversal.rst), which is the order of moves used here. A first short run with the codes held finds where each tap pair splits at the interpolator inputs. Each whole-weight move is then centred between the two edges it splits, the first between rising edges and the second between falling edges or the other way round. The idle input periods between lclk edges are left out (doc/notes/tapchange-idle-periods.rst). Every output pulse after the first edge reaches t20 is measured.
 
 ==========  ===============  ===============  ===============  ===============
 Corner      1.6 GHz          1.2 GHz          1.6 GHz,         1.2 GHz,
@@ -46,7 +46,7 @@ ss          48.72            49.01            45.41            48.25
 ff          49.15            49.41            47.96            48.49
 ==========  ===============  ===============  ===============  ===============
 
-The figures are the shortest high or low pulse in percent of the period (min_pulse_pct), against a limit of 45. Most of the margin is taken by the path itself, which passes a falling edge faster than a rising one (12 ps in the selectors at tt), so that with 50% input the interpolator output already has 49.1% high pulses at tt, 1.6 GHz and 47.7% at ss, 1.6 GHz with doubled wire. A whole-weight move adds to this. At ss, 1.6 GHz with doubled wire the output edge after the second search step came 14 ps earlier than it would from either tap alone, which points to the internal nodes of the idle branches sharing their stored charge with the mixing node when the sixteen legs switch. The bench prints how far each move landed from the centre of its split (step1_offset_ps, step2_offset_ps), within 3.1 ps in these runs. At that corner, moving the weight changes 8 and 4 ps earlier and 4 and 8 ps later than the centre gave 47.43, 45.32, 45.61 and 45.87%, so the worst phase found is 45.32%, 0.09% below the bench's own figure. A run takes 130 to 200 CPU seconds, over the 2 minutes allotted to it.
+The figures are the shortest high or low pulse in percent of the period (min_pulse_pct), against a limit of 45. Most of the margin is taken by the path itself, which passes a falling edge faster than a rising one (12 ps in the selectors at tt), so that with 50% input the interpolator output already has 49.1% high pulses at tt, 1.6 GHz and 47.7% at ss, 1.6 GHz with doubled wire. A whole-weight move adds to this. At ss, 1.6 GHz with doubled wire the output edge after the second search step came 14 ps earlier than it would from either tap alone, which points to the internal nodes of the idle branches sharing their stored charge with the mixing node when the sixteen legs switch. The bench prints how far each move landed from the centre of its split (step1_offset_ps, step2_offset_ps), within 3.1 ps in these runs. At that corner, moving the weight changes 8 and 4 ps earlier and 4 and 8 ps later than the centre gave 47.43, 45.32, 45.61 and 45.87%, so the worst phase found is 45.32%, 0.09% below the bench's own figure. With the line cut at t20 and the sequence started one period earlier where the fill allows, a case takes 147 to 237 CPU seconds beside other runs on the 8 cores, against 289 to 304 s before (doc/notes/cpu-cut-tapchange-bench.rst), which is still over the 2 minutes allotted to it.
 
 Bias
 ----
