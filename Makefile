@@ -26,6 +26,7 @@ unit: tools rtl model
 	bash bench/dcc_cmp_test
 	bash bench/cpu_sum_test
 	bash bench/ngrun_test
+	bash bench/standby_line_test
 	bash tools/duty_sweep_summary_test
 
 signoff: all
