@@ -136,6 +136,30 @@ At wire = 1 the rows agree to the digits that signoff prints, except phase_shift
 At tt, 1.2 GHz with doubled wire phase_shift_ps, duty_max_pct, lock_offset_ps and lock_spread_ps moved because the window holds edges 0 and 1 only: the shift of edges 2 and 3 was 0.167 ps against 0.166 ps, the last duty period is the first one, and the lock offset of the last judged cycle is that of edge 1.
 The edges of both runs moved by less than 0.001 ps there.
 
+ff against the CI run
+---------------------
+
+Two ff cases were run after the cut only (/work/scratch/standby_after) and compared with the clean-clone CI run of commit c0346ae, whose figures the runs before the cut reproduced exactly at the three cases above.
+The CPU times of that run were taken on a more heavily loaded machine and are given only for scale.
+
+=========================  ======================  ======================
+Figure                     ff 1.2 GHz              ff 1.6 GHz wire 2
+=========================  ======================  ======================
+Transistors                1,777 / 1,469           1,777 / 925
+Line cut after tap         46                      15
+Exit and lock CPU          1,007 / 737 s           691 / 281 s
+Exit run, time points      8,096 / 8,096           6,104 / 4,832
+lock_code, dac_code        702, 28 / 702, 28       197, 26 / 197, 26
+phase_shift_ps             0.0022203 / 0.0022537   0.22812 / 0.22751
+duty_min_pct               49.592 / 49.592         51.696 / 51.696
+duty_max_pct               49.593 / 49.593         51.699 / 51.696
+output_twin_ps             0.29344 / 0.29348       0.26813 / 0.26815
+Largest edge difference    0.0052 ps               0.0051 ps
+=========================  ======================  ======================
+
+Each pair is the CI run and the run after the cut.
+At ff, 1.6 GHz with doubled wire the phase figure is the worst of edges 0 and 1, as above.
+
 Planted fault
 -------------
 
@@ -146,9 +170,9 @@ The measured shift was 9.909 ps, which fails the 6 ps limit by itself.
 Not checked
 -----------
 
-The nine other cases, and ff at any frequency, were not run with the cut.
-The cut depends on the lock code of a case, and it is largest where the code is low (the cut after tap 15 at tt, 1.2 GHz with doubled wire), so a case at ff, 1.2 GHz (code 702 in the CI run of c0346ae, taps up to 44) will gain least.
+The seven other cases were not run with the cut.
+The cut depends on the lock code of a case, and it is largest where the code is low (the cut after tap 15 at lock code 197), and least at ff, 1.2 GHz (the cut after tap 46 at lock code 702).
 A mismatch seed (STANDBY_SEED) was not run. Its threshold offsets of removed devices are dropped from the exit and lock runs, and bench/standby_line_test does not cover that filter.
 No signoff run was made, so the report tables were not regenerated.
 The testbench still runs line_taps and pi_steps at 1.6 GHz to plan the lock code, and with the probe they take 220 to 310 s a case, now about a third of it.
-A case takes 650 to 770 s after the cut, against the 240 s planned, so this cut alone does not bring the bench to its share of the CI budget.
+A case took 597 to 1,117 s after the cut (the most at ff, 1.2 GHz, which also runs the wide dac sweep), against the 240 s planned, so this cut alone does not bring the bench to its share of the CI budget.
