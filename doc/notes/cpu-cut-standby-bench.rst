@@ -71,8 +71,8 @@ Measured
 --------
 
 Every run is ``bash bench/standby CORNER FIN`` with STANDBY_JOBS=1 and WIRE set, outside signoff, so the corner header is written by bench/prepare.
-The runs before the cut are of commit 59f2c5b, in a copy of the tree at /work/scratch/standby_before.
-The runs after it are of this change, in a copy at /work/scratch/standby_after, except run A and run B of tt, 1.6 GHz, which were made in build/standby of the working tree (run B kept in /work/scratch/kept).
+The runs before the cut are of commit 59f2c5b, in a copy of the tree outside the repository.
+The runs after it are of this change, in another copy, except run A and run B of tt, 1.6 GHz, which were made in build/standby of the working tree.
 Run A had the delay cells cut but the selectors whole, and run B is the change as committed, with inputs to the exit and lock runs identical to those of the committed script.
 Two of these runs went at a time, on an 8-core machine that ran other benches beside them (load average 7 to 8), so the CPU time of a deck that did not change moved by up to 20% between runs.
 The figures before the cut are the same, to every printed digit, as those of the clean-clone CI run of commit c0346ae.
@@ -139,7 +139,7 @@ The edges of both runs moved by less than 0.001 ps there.
 ff against the CI run
 ---------------------
 
-Two ff cases were run after the cut only (/work/scratch/standby_after) and compared with the clean-clone CI run of commit c0346ae, whose figures the runs before the cut reproduced exactly at the three cases above.
+Two ff cases were run after the cut only, in the copy of the change, and compared with the clean-clone CI run of commit c0346ae, whose figures the runs before the cut reproduced exactly at the three cases above.
 The CPU times of that run were taken on a more heavily loaded machine and are given only for scale.
 
 =========================  ======================  ======================
@@ -163,7 +163,7 @@ At ff, 1.6 GHz with doubled wire the phase figure is the worst of edges 0 and 1,
 Planted fault
 -------------
 
-tests/faults/standby_delay.patch was applied to a copy of the changed tree (/work/scratch/standby_fault) and run at tt, 1.6 GHz, wire = 1.
+tests/faults/standby_delay.patch was applied to a copy of the changed tree and run at tt, 1.6 GHz, wire = 1.
 The output ran 10.374 ps from its twin in the lock run, beyond the 1 ps bound, so the testbench printed phase_shift_ps = 312.5 and duty 0 to 100%, and standby_phase fails.
 The measured shift was 9.909 ps, which fails the 6 ps limit by itself.
 
