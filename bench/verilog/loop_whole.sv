@@ -21,25 +21,21 @@ module loop_whole (
     `include "preset.vh"
     `include "loop_log.svh"
 
-    // done rises at the falling lclk edge after the first update, from the third on, whose direction
-    // differs from the one before: the run then holds the two codes of a turn, and the deck stops there
-    logic turned = 1'b0;
+    // done rises 2 ps after the first update, from the third on, whose direction differs from the one
+    // before: the run then holds the two codes of a turn, and the deck stops there
     logic previous_up;
     integer updates_seen = 0;
     integer done_file;
     initial done_file = $fopen("done.txt");
     always @(posedge lclk) begin
         #2;
-        if (updates_seen >= 2 && dut.last_up != previous_up)
-            turned = 1'b1;
-        previous_up = dut.last_up;
-        updates_seen = updates_seen + 1;
-    end
-    always @(negedge lclk)
-        if (turned && !done) begin
-            done <= 1'b1;
+        if (updates_seen >= 2 && dut.last_up != previous_up && !done) begin
+            done = 1'b1;
             $fdisplay(done_file, "done_s = %0.6e", $realtime * 1e-12);
             $fflush(done_file);
         end
+        previous_up = dut.last_up;
+        updates_seen = updates_seen + 1;
+    end
 
 endmodule

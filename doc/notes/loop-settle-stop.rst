@@ -14,3 +14,6 @@ A small deck with a 1 ps maximum step had stopped exactly on the ramp's end only
 
 The deck now holds a grid source whose 1 ps ramps end exactly on every eighth input period, and the stop needs both done and the grid high.
 Breakpoints at both ends of each ramp put a time point on the cycle end, and done rises 30 ps before the end it is meant for, so no other cycle end lies in between.
+
+The stop also waits for an update that steps the code up, so that the whole-IP run starts on the upper code of the dither with a step down pending.
+Its lock point has lain level with the settling run's or one code below, and from the upper code it turns at its third update, or at its fourth where the step down waits at a coarse boundary (see the note on the CPU cut of the loop bench).
