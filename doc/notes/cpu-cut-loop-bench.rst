@@ -61,6 +61,31 @@ The logic raised done at the falling lclk edge after the turning update, four in
 The phase error is taken over the codes held up to the turning update, and the divider count, the signs and the pump differential need no later point.
 done now rises 2 ps after the turning update, and the deck stops about 10 ps later.
 
+Thinned line_start input
+------------------------
+
+The line_start replay drives the line's input with the settling run's v(line_in) at every one of its time points.
+Each point is a breakpoint, after which ngspice took steps of about 0.2 ps, so the 0.63 ns replay cost 118 CPU s at tt, 1.6 GHz.
+The input now keeps only the points that a straight line from the last kept one would miss by more than 0.1 mV (81 of 650 at tt, 1.6 GHz, 97 of 858 at ss, 1.2 GHz), and the maximum step is 0.35 ps.
+With the thinned input alone at the 1 ps step the replay took 40 s, but line nodes ended up to 53 mV from the reference run, which is why the step limit is needed.
+
+Each replay below ran on the settling run of the "after" column in the runs further down, and its end state was carried into the same whole-IP run.
+
+======================  =============  =============  ===============  ===============
+Run                     tt 1.6, every  tt 1.6,        ss 1.2, every    ss 1.2,
+                        point          thinned        point            thinned
+======================  =============  =============  ===============  ===============
+line_start CPU s        118            82             166              103
+largest node change     reference      4.0 mV         reference        3.2 mV
+whole-IP phase_ps       -0.249897757   -0.2498978     0.252182525      0.252183061
+fb - ref at the turn    0.427, 0.476,  0.427, 0.476,  0.460, -0.608    0.460, -0.608
+(ps)                    -0.151         -0.151
+locked                  1              1              1                1
+======================  =============  =============  ===============  ===============
+
+The whole-IP runs visited the same codes at the same times, fb - ref at every update agreed within 0.000001 ps, and phase_error_ps moved by under 0.000001 ps.
+The thinned replay takes a further 36 CPU s off the total at tt, 1.6 GHz and 63 s at ss, 1.2 GHz, which the table below does not yet count.
+
 Runs
 ----
 
@@ -121,6 +146,6 @@ Not done
 --------
 
 - The other three cases (tt 1.2, ff 1.2 and ff 1.6 GHz) were not run with these changes, and neither was the bench from start to end with its own block and probe runs.
-- The line_start replay keeps its input at every time point of the settling run, and each point is a breakpoint after which ngspice takes steps of about 0.2 ps. With the input thinned to the points that a straight line misses by more than 0.1 mV (81 of 650 points at tt, 1.6 GHz) the replay took 40 CPU s against 118 s, but line nodes ended up to 53 mV from the reference run. With a 0.35 ps maximum step as well it took 82 s and every node ended within 4 mV. That run was not carried into a whole-IP run, so it is left out.
+- The thinned line_start replay was checked at tt, 1.6 GHz and ss, 1.2 GHz only. The run at ss, 1.6 GHz used the replay at every point.
 - The probe still runs 20 cycles. At tt, 1.6 GHz fb moved by 0.26 ps between cycles 12 and 19, and the probe's offset sets the planned start code, so a shorter probe can move the start by a code.
 - The bench stays well above 20 CPU minutes a case. The settling run needs two ignored updates, a walk of four or more codes, four reversals for the lock flag, up to two updates for the flag to pass the register clock synchroniser, and two more reads, about 15 updates (120 cycles). The whole-IP run needs three updates on 2,028 devices.
