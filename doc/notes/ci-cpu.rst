@@ -46,14 +46,63 @@ gate (loop, blocks)        12    7.0          83       13.1 to 17.5   13,394 to 
 replica (loop, blocks)     12    11.0         350      not printed    5,772 to 7,661
 =========================  ====  ===========  =======  =============  ===============
 
-Where a cut could come from
----------------------------
+Cuts
+----
 
-None of these is made yet; each needs the before-and-after check on the same corner against every figure the deck feeds (edges within 0.1 ps, rows within their printed digits).
+Each cut was checked on the same corner before and after, against every figure its deck feeds; the runs, figures and CPU seconds are in the note of each bench.
 
-- The loop bench's settling and whole-IP runs are 339 of the 1,025 minutes. The settling run walks from a start 4 or more fine steps away, ignores three updates and then needs the lock flag read at three updates (the loop bench's CPU note); the whole-IP run walks two to four updates before it turns. Starting both from the same phase error in picoseconds with no more ignored updates than the start needs, and ending the whole-IP run once the dither it must show has turned, are the largest candidates.
-- The detector deck (pd) runs 54 ns with 56,562 points at each of 12 loop and blocks cases for one flip point and its slope: 91 minutes. A bisection on the flip point needs a few short runs instead of the sweep.
-- The standby bench runs its exit deck twice, with and without standby, because the exit is read against the pins with the lock offset of a run without the event (design review D4): 162 minutes over 12 cases. Both runs could end at the fourth cycle after exit plus the cycles the duty figure reads.
-- The divider and gate decks simulate 53 and 13 to 17 ns for a ratio and two delays.
+=============  ==============================================================  ===============================  =====================================
+Bench          Cut                                                             CPU of a case, before to after   Figures
+=============  ==============================================================  ===============================  =====================================
+block decks    detector sweeps of 21 cycles on the same 0.2 ps grid, started   808.6 to 588.9 s for the seven   edges identical; the model's phase
+(blocks,       further in; divider from the fifth period; replica and gate     decks at tt, 795.3 to 596.3 s    error identical at tt and ss and at
+loop)          decks ending after their last edge (cpu-cut-block-decks)        at ss                            every wire 2 case, at ff 0.336624 to
+                                                                                                                0.35079 ps (explained in the note)
+dcc            adjuster deck from code 56 instead of a ramp over every code;   392 to 227 s at tt, 463 to 229   duty_cycles 660 / 635 / 662 before
+               comparator copies for decision time and kickback and the        at ss, 419 to 239 at ff          and after; both planted faults fail
+               pump's equaliser tail only on request (cpu-cut-duty-benches)
+tapchange      line on transistors up to t20, the rest of the selector         856 to 561 s for three cases     min_pulse_pct within 0.0003 points,
+               leaves tied; the code changes one period earlier where the      side by side                     every pulse within 0.014 ps
+               fill allows (cpu-cut-tapchange-bench)
+standby        exit and lock runs on a copy of the line cut after the          978 to 768 s at tt 1.6 GHz,      edges within 0.006 ps; the planted
+               selected taps; runs at wire 2 end after two judged edges        1,230 to 683 at tt 1.2 GHz       delay still fails standby_phase
+               (cpu-cut-standby-bench)                                         wire 2, 1,039 to 647 at ss
+loop           two ignored updates instead of three; the settling run ends     3,473 to about 2,870 s for       locked 1; phase_error_ps 0.2538 to
+               after a step up, so the whole-IP run turns at its third or      probe, settle, line_start and    0.2499 at tt 1.6 GHz and 0.2498 to
+               fourth update, and stops 2 ps after it; the line_start replay   whole at tt 1.6 GHz, 4,301 to    0.2522 at ss 1.2 GHz (one update
+               thinned to the points that a line misses by 0.1 mV, at a        about 3,040 at ss 1.2 GHz        earlier in the dither); step_agree_pct
+               0.35 ps step (cpu-cut-loop-bench)                                                                against the model's run of the same
+                                                                                                                new start
+=============  ==============================================================  ===============================  =====================================
 
-Even all of these together do not bring 1,025 minutes to 200 by any estimate made here: the loop and standby benches alone, halved, would still be 346 minutes. ci_cpu stays on signoff/pending with this run's figure.
+The duty and duty_mismatch benches did not change: their strobes are set by the logic's own phase, the duty is judged over every period from the first counter update on, and the step is already held under the co-simulation's 3 ps answer delay (cpu-cut-duty-benches).
+The line_taps and pi_steps decks did not change either, because a first-period tap table, within 0.025 ps of the present one, already moves the model's phase error in its sixth digit.
+A larger time step was tried on the exit deck of the standby bench and on line_taps, and moved edges by 2 to 4.5 ps, so every deck keeps the 1 ps step.
+
+The floor under the specification's runs
+----------------------------------------
+
+A BSIM-CMG transistor costs about 22 us of CPU per picosecond simulated at the 1 ps step (the architecture's measurement, one run alone on the machine; with every core busy the same runs take 1.3 to 2 times as long).
+Neither solver nor tolerance moves that much: KLU against the default solver gave 5% less on the 652-device probe and 5% more to 15% less on the 1,454-device line_taps deck, with the figures unchanged, and a relative tolerance of 3e-3 saved 6% of the Newton iterations (3.34 a time point at 1e-3), because 90% of the time goes into loading the devices.
+A larger step is no way out either: 2 ps moved the line's last tap by 4.5 ps, and 5 ps with trtol = 1 by 35 ps.
+
+The runs that the specification itself asks for then set a floor, with every deck cut to the cycles its figures need and no other bench counted:
+
+==================================  ===========  =====================================  =====  ===========
+Run                                 Devices      Simulated                              Runs   CPU minutes
+==================================  ===========  =====================================  =====  ===========
+loop, settling run                  652          14 updates of 8 cycles: two ignored,   6      117
+                                                 a walk of four, four reversals for
+                                                 the lock rule, two through the
+                                                 flag's synchroniser, two reads held
+loop, whole IP from the settled     2,028        ten reference cycles and the line's    6      37
+state                                            fill, 11.5 cycles
+standby, runs with and without      about 1,200  5 ns each                              24     53
+the event, on the cut line
+tapchange, sequence                 1,036        4.2 ns                                 12     19
+total of these four                                                                            226
+==================================  ===========  =====================================  =====  ===========
+
+The minutes take 70 and 93 ns for the settling run and 7.2 and 9.6 ns for the whole IP at 1.6 and 1.2 GHz.
+These four runs alone take more than the 200 minutes, before the block fits, the probes, the blocks, line, duty, dcc and power benches and the fault reruns.
+So 200 CPU minutes cannot be reached with the runs the specification names at this cost per device, and ci_cpu stays pending with the best figure of a CI run.

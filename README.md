@@ -111,11 +111,11 @@ signoff runs these command benches, each at tt, ss and ff unless its rows say ot
 
 ## The loop bench
 
-The closed loop is judged in two runs at each corner and frequency, because the whole IP takes over 30 minutes a corner to settle on transistors. The script bench/loop first measures the line, selectors and interpolator on transistors (bench/line_taps.sp and bench/pi_steps.sp, at 1.6 GHz for both frequencies, the same decks as the blocks bench's) and fits their behavioural stand-in (bench/verilog/line_beh.sv), with the duty adjuster itself as the interpolator's load and the stand-in's output edges as slow as the interpolator's. A probe run of 20 cycles with the codes held measures where the feedback edge sits at the detector over its last four cycles (checked against the four before within 1 ps), and the stand-in's own delay, which runs 2 to 3 ps behind its fit because of the bridges and the co-simulation; the fit of the settling run takes that lag out, and the lock point that the search would find, from cell 6 with the inversion read there, is computed from both (doc/notes/loop-stand-in-offset.rst). The probe names vdd in its presets, because a uic start with vdd at 0 V runs the duty adjuster early for its first 13 ns or so (doc/notes/dcc_adj-start-mode.rst); with vdd named, the feedback edge came within 0.1 ps of its 48-cycle place by cycle 20 at tt, ss and ff, 1.6 GHz (``LOOP_MODE=probe bash bench/loop CORNER 1.6e9``, schematic, wire = 1; that mode stops after the plan). The settling run then starts 4 or more fine steps from the planned lock point, on whichever side is nearer with a coarse boundary on the way, from the probe's end state, with the line, selectors, interpolator and divider behavioural and every other block on transistors, the gate loaded by a copy of the line's input stage and ref by a copy of the divider's first stage as in the IP, and vdd named in its presets. Its first three updates are ignored, as in the model's run of the same step. It stops at the end of the divider cycle in which the lock flag has been read high at three updates in a row (the logic raises a done signal, and the deck stops on the next end of a divider cycle, where a grid source puts a time point; doc/notes/loop-settle-stop.rst), and after 192 cycles at most, which a three-code dither from a start 8 codes away needs (22 updates).
+The closed loop is judged in two runs at each corner and frequency, because the whole IP takes over 30 minutes a corner to settle on transistors. The script bench/loop first measures the line, selectors and interpolator on transistors (bench/line_taps.sp and bench/pi_steps.sp, at 1.6 GHz for both frequencies, the same decks as the blocks bench's) and fits their behavioural stand-in (bench/verilog/line_beh.sv), with the duty adjuster itself as the interpolator's load and the stand-in's output edges as slow as the interpolator's. A probe run of 20 cycles with the codes held measures where the feedback edge sits at the detector over its last four cycles (checked against the four before within 1 ps), and the stand-in's own delay, which runs 2 to 3 ps behind its fit because of the bridges and the co-simulation; the fit of the settling run takes that lag out, and the lock point that the search would find, from cell 6 with the inversion read there, is computed from both (doc/notes/loop-stand-in-offset.rst). The probe names vdd in its presets, because a uic start with vdd at 0 V runs the duty adjuster early for its first 13 ns or so (doc/notes/dcc_adj-start-mode.rst); with vdd named, the feedback edge came within 0.1 ps of its 48-cycle place by cycle 20 at tt, ss and ff, 1.6 GHz (``LOOP_MODE=probe bash bench/loop CORNER 1.6e9``, schematic, wire = 1; that mode stops after the plan). The settling run then starts 4 or more fine steps from the planned lock point, on whichever side is nearer with a coarse boundary on the way, from the probe's end state, with the line, selectors, interpolator and divider behavioural and every other block on transistors, the gate loaded by a copy of the line's input stage and ref by a copy of the divider's first stage as in the IP, and vdd named in its presets. Its first two updates are ignored, as in the model's run of the same step: the second still reads the detector while the feedback moves after the jump from the probe's code, and the third reads it within 0.35 ps of its settled place (doc/notes/cpu-cut-loop-bench.rst). It stops at the end of the divider cycle in which the lock flag has been read high at three updates in a row or more and the last update stepped the code up, so that the whole-IP run starts on the upper code of the dither with a step down pending (the logic raises a done signal, and the deck stops on the next end of a divider cycle, where a grid source puts a time point; doc/notes/loop-settle-stop.rst), and after 192 cycles at most, which a three-code dither from a start 8 codes away needs (22 updates).
 
 The event model (model/) then runs the same phase step: the same start codes, ignored updates and divider count, its blocks from the receiver, replica, gate, detector, divider, line and interpolator decks of the same bench invocation, and fb - ref at the start code from the probe and the line fit. `step_agree_pct` (model_agree) compares the two responses by the two numbers that describe a bang-bang loop's answer to a phase step: its dead time, the time from the step to the first update that moves the code, and its slew, the codes moved from the start by the update before the first decision that points back (the turn), over the updates from the first move to it. Codes held after the turn, where the selectors at a coarse boundary cannot follow a dither, belong to the dither and not to the step response. It is the larger of the two relative differences of the model from the settling run, in percent. A model with twice the step size is 100% off in slew, and one update more latency moves the dead time by one update in three or four; the unit test in meas/test_loop.cpp checks both, in both orders. The lock point itself is not part of this figure: the model's static error is judged by model_phase_error.
 
-Last, the whole IP on transistors runs from the settled state until it has turned: the logic raises a done signal at the falling lclk edge after the first update, from the third on, whose direction differs from the one before, and the deck stops on it; without a turn it stops after ten updates (74 input cycles). At tt, 1.6 GHz it turns at its fourth update and stops after 28 cycles; at ss, 1.2 GHz it walks three codes below the settling run's last code first (doc/notes/loop-stand-in-offset.rst gives the size of the offset behind such walks). Every node of the core is preset from the end of the settling run, the line from a short run of the line alone with the settling run's input replayed, and the logic from its registers, so that the run starts in the settled state and acts on its own decisions. The figure `locked` is 1 when the settling run sets and holds the lock flag and the whole-IP run shows a divider count of 8, a correction of the right sign at every update, at least one reversal, and a pump differential that moves by no more than 8 mV. `phase_error_ps` is the mean output-to-pin error over the whole dither period that the run shows, or, where the run still steps toward its own lock point and turns only once, over the two codes of that turn, which bracket the lock point. The bench prints which (`whole_dither`).
+Last, the whole IP on transistors runs from the settled state until it has turned: the logic raises a done signal 2 ps after the first update, from the third on, whose direction differs from the one before, and the deck stops on it; without a turn it stops after ten updates (74 input cycles). At tt, 1.6 GHz it turned at its fourth update, where a coarse boundary holds the step down for one update, and at ss, 1.2 GHz at its third (doc/notes/cpu-cut-loop-bench.rst; doc/notes/loop-stand-in-offset.rst gives the size of the offset between the two runs' lock points). Every node of the core is preset from the end of the settling run, the line from a short run of the line alone with the settling run's input replayed, and the logic from its registers, so that the run starts in the settled state and acts on its own decisions. The figure `locked` is 1 when the settling run sets and holds the lock flag and the whole-IP run shows a divider count of 8, a correction of the right sign at every update, at least one reversal, and a pump differential that moves by no more than 8 mV. `phase_error_ps` is the mean output-to-pin error over the whole dither period that the run shows, or, where the run still steps toward its own lock point and turns only once, over the two codes of that turn, which bracket the lock point. The bench prints which (`whole_dither`).
 
 ## Layout of the repository
 
