@@ -270,8 +270,8 @@ These findings were read from the netlists, benches, measurement code and notes 
    * - D6
      - CI took 333 to 382 CPU minutes, over what a 2-core machine can run in 120 minutes.
      - medium
-     - Not fixed yet: the run is to be held to 200 CPU minutes without sharing. Without it the clean-clone CI run of c0346ae took 1,025.0 CPU minutes; where they go and the candidate cuts are in note CPU of a CI run.
-     - ci_cpu on signoff/pending.
+     - Not fixed: the decks of the loop, standby, tapchange, dcc and block benches are cut to the figures they feed, each checked before and after (note CPU of a CI run and the cpu-cut notes), and the run took 808.7 CPU minutes against 1,025.0. The runs that the specification names set a floor of about 226 minutes, so the 200 are out of reach with them.
+     - Clean-clone CI run of 68c525b: 808.7 CPU minutes, 6,632 s on 8 cores, every row met before still met; ci_cpu on signoff/pending.
    * - D7
      - The replica path lacked the real path's loads, and phase_error_wire2 was 5.38 ps at ss.
      - medium

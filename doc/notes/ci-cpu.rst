@@ -79,6 +79,29 @@ The duty and duty_mismatch benches did not change: their strobes are set by the 
 The line_taps and pi_steps decks did not change either, because a first-period tap table, within 0.025 ps of the present one, already moves the model's phase error in its sixth digit.
 A larger time step was tried on the exit deck of the standby bench and on line_taps, and moved edges by 2 to 4.5 ps, so every deck keeps the 1 ps step.
 
+The clean-clone CI run of commit 68c525b, with every cut above and nothing else on the machine, took 808.7 CPU minutes against 1,025.0, and 6,632 s of wall time on 8 cores against 8,393:
+
+=============  ====  ===========  =======
+Bench          Runs  CPU minutes  c0346ae
+=============  ====  ===========  =======
+loop           6     391.8        464.1
+standby        12    156.6        227.9
+blocks         6     57.6         78.0
+duty           3     45.8         47.3
+tapchange      12    40.3         65.1
+fault reruns   10    32.7         52.5
+duty_mismatch  1     30.5         28.5
+power          2     25.2         24.6
+line           6     15.9         15.8
+dcc            3     12.3         21.2
+logic          1     0.1          0.1
+=============  ====  ===========  =======
+
+Every row met in the run of c0346ae is met again at the same corners, frequencies and wire factors, and the planted faults fail 4 of 4.
+The loop bench's case at tt, 1.2 GHz took 4,542 CPU s, more than its 1.6 GHz case: its settling run ended on the upper code of a dither whose transistor lock point lies a code lower, so the whole-IP run walked one update further before it turned.
+
+Three attempts at 200 minutes are recorded here: the decks cut to their figures (above), the solver and its tolerances, and a larger time step (both below).
+
 The floor under the specification's runs
 ----------------------------------------
 

@@ -25,13 +25,13 @@ The duty adjuster times each output edge with a ramp cell of its own: both cells
 
 signoff judges every row in one configuration, signoff/strobe_dll.toml, through the command benches listed below, and the last line of `signoff run` gives the verdict. Only a `signoff run` whose last line is SIGNOFF PASS is signed off. Rows not met yet are listed in signoff/pending with their reasons and best figures, and CI prints that list. The last sign-off run with the repaired blocks and its figures are recorded in doc/runs/signoff_repaired.rst. Block figures and the runs that made them are in doc/blocks.rst, the loop records in doc/runs/, and each design failure met on the way has a note in doc/notes/. Every figure is a schematic figure with wire loads at their stated values unless it says wire = 2, or a model figure where it says so.
 
-Figures of the last clean-clone CI run (`bash .ci/run` with an empty HOME in a fresh clone of commit c0346ae, exit 0, SIGNOFF OPEN, 28 of 31 rows met, the three flow rows not built, faults 4 of 4, 8,393 s of wall time on 8 cores). Each cell gives tt / ss / ff; where a row runs at two frequencies, 1.2 GHz then 1.6 GHz. "model" marks a figure of the event model, whose blocks were measured on transistors in the same bench run; every other figure is from a transistor run.
+Figures of the last clean-clone CI run (`bash .ci/run` with an empty HOME in a fresh clone of commit 68c525b, exit 0, SIGNOFF OPEN, 28 of 31 rows met, the three flow rows not built, faults 4 of 4, 6,632 s of wall time on 8 cores). Each cell gives tt / ss / ff; where a row runs at two frequencies, 1.2 GHz then 1.6 GHz. "model" marks a figure of the event model, whose blocks were measured on transistors in the same bench run; every other figure is from a transistor run.
 
 | Row | Limit | Bench | tt / ss / ff | Met |
 |---|---|---|---|---|
 | lock, lock_tt | locked | loop | 1, 1 / 1, 1 / 1, 1 | yes |
-| phase_error | 6 ps or less | loop | 0.17, 0.25 / 0.25, 0.94 / 0.45, 0.59 ps | yes |
-| model_agree | 20% or less | loop | 0.21, 0.28 / 0.22, 0.22 / 0.21, 0.21% | yes |
+| phase_error | 6 ps or less | loop | 0.17, 0.25 / 0.25, 0.95 / 0.45, 0.59 ps | yes |
+| model_agree | 20% or less | loop | 0.32, 0.42 / 0.33, 0.29 / 0.31, 0.28% | yes |
 | line_range | 1 cell or more | line | 13.9 / 23.5 / 2.03 cells | yes |
 | line_range_wire2 | 1 cell or more | line, wire = 2 | 23.8 / 31.2 / 14.5 cells | yes |
 | lock_cycles | 1,024 or fewer | blocks (model) | 613 / 561 / 677 | yes |
@@ -40,7 +40,7 @@ Figures of the last clean-clone CI run (`bash .ci/run` with an empty HOME in a f
 | duty_cycles | 2,048 or fewer | dcc (model) | 660 / 635 / 662 | yes |
 | lol_cycles | 8 or fewer | blocks (model) | 7 / 7 / 7 | yes |
 | lol_false_alarms | 0 | blocks (model) | 0 / 0 / 0 | yes |
-| model_phase_error | 6 ps or less | blocks (model) | 0.97 / 0.78 / 0.34 ps | yes |
+| model_phase_error | 6 ps or less | blocks (model) | 0.97 / 0.78 / 0.35 ps | yes |
 | phase_error_wire2 | 6 ps or less | blocks, wire = 2 (model) | 0.53 / 0.80 / 0.82 ps | yes |
 | duty_low, duty_high | 48 to 52% | duty | 50.11-50.88 / 49.97-50.89 / 50.13-50.83% | yes |
 | duty_mismatch_low, duty_mismatch_high | 48 to 52% | duty_mismatch, tt, six seeds | 49.80-51.27% | yes |
@@ -58,24 +58,24 @@ Figures of the last clean-clone CI run (`bash .ci/run` with an empty HOME in a f
 
 That commit holds the level-shift duty adjuster with its run latch, the bias block rebuilt for matching, the replica path with the real path's loads, and the duty bench that starts three codes below its sweep's code and judges two counter updates; every duty case of the run converged. The standby bench reads each output edge after exit against the pins, with the lock offset from the same deck run without standby, and bounds the output against its always-on twin at 1 ps (2 ps at wire = 2); the twin gave 0.27 to 0.98 ps, the largest at ss. The adjuster's offsets and range are budgeted in doc/sizing.rst (Duty adjuster), its crossings are in doc/runs/crossings_dcc.rst, the duty bench over 24 further seeds in doc/runs/duty_mismatch_sweep.rst, and the standby bench with threshold offsets in doc/runs/standby_mismatch.rst.
 
-In that run every bench ran each deck it reads; no bench copied another's runs. The machine also ran two lower-priority simulations and a build for part of the run, so its CPU seconds are somewhat higher than on an idle machine. CPU minutes of the run against the plan's table, not met (signoff/pending, ci_cpu); on 2 cores the run would need at least 600 minutes of wall time:
+In that run every bench ran each deck it reads; no bench copied another's runs, and nothing else ran on the machine. Its decks are cut to the figures they feed (doc/notes/ci-cpu.rst, Cuts, and the cpu-cut notes of each bench), which took the run from 1,025.0 CPU minutes at commit c0346ae to 808.7. That is still over the 200 minutes that a 2-core machine allows in CI's 120 (signoff/pending, ci_cpu): on 2 cores the run would need at least 482 minutes of wall time. The runs that the specification itself names set a floor of about 226 minutes (doc/notes/ci-cpu.rst, The floor under the specification's runs).
 
-| Bench | Runs | CPU minutes | Plan |
-|---|---|---|---|
-| loop | 6 | 464.1 | 93 |
-| standby | 12 | 227.9 | 50 |
-| blocks | 6 | 78.0 | 18 |
-| tapchange | 12 | 65.1 | 26 |
-| duty | 3 | 47.3 | 24 |
-| duty_mismatch | 1 | 28.5 | 12 |
-| power | 2 | 24.6 | 6 |
-| dcc | 3 | 21.2 | 3 |
-| line | 6 | 15.8 | 9 |
-| logic | 1 | 0.1 | 10 |
-| fault reruns | 10 | 52.5 | 17 |
-| total | | 1,025.0 | about 270 |
+| Bench | Runs | CPU minutes | c0346ae | Plan |
+|---|---|---|---|---|
+| loop | 6 | 391.8 | 464.1 | 93 |
+| standby | 12 | 156.6 | 227.9 | 50 |
+| blocks | 6 | 57.6 | 78.0 | 18 |
+| duty | 3 | 45.8 | 47.3 | 24 |
+| tapchange | 12 | 40.3 | 65.1 | 26 |
+| fault reruns | 10 | 32.7 | 52.5 | 17 |
+| duty_mismatch | 1 | 30.5 | 28.5 | 12 |
+| power | 2 | 25.2 | 24.6 | 6 |
+| line | 6 | 15.9 | 15.8 | 9 |
+| dcc | 3 | 12.3 | 21.2 | 3 |
+| logic | 1 | 0.1 | 0.1 | 10 |
+| total | | 808.7 | 1,025.0 | about 270 |
 
-The loop bench's settling runs took 1,412 to 2,460 CPU s and its whole-IP runs 1,105 to 1,830 CPU s; each loop and blocks case runs the detector deck (about 460 CPU s, 54 ns, 56,562 time points); the standby bench's exit run and its run without standby took 315 to 518 CPU s each; the dcc bench took about 420 CPU s a corner, which the comparator and DAC faults rerun at three corners each. Where the CPU goes is in doc/notes/loop_bench-cpu-time.rst and the other benches' CPU notes.
+The loop bench's cases took 3,166 to 4,648 CPU s, its settling runs still the largest part; the standby bench's exit run and its run without standby now simulate a copy of the line cut after the selected taps; the dcc bench takes about 250 CPU s a corner, which the comparator and DAC faults rerun at three corners each. Where the CPU goes is in doc/notes/ci-cpu.rst and the benches' CPU notes.
 
 The settling deck loads ref with the divider's first stage as the IP does, and dll_ctrl keeps the free selector on the tap the code came from in tracking, so that a dither at a coarse boundary reverses at the next update (doc/notes/loop-settle-divider-load.rst and dll_ctrl-boundary-reversal.rst).
 
