@@ -118,7 +118,7 @@ adj_mid_error_ps also takes the mean input width over fewer cycles, which change
 Planted faults
 ^^^^^^^^^^^^^^
 
-Each fault was applied with ``patch -p1`` to a copy of the worktree outside /work/wt, and the dcc bench was run there at tt with DCC_JOBS=1.
+Each fault was applied with ``patch -p1`` to a copy of the tree outside the repository, and the dcc bench was run there at tt with DCC_JOBS=1.
 
 ========  ===========  =============  ===============  ============  =======
 Fault     duty_cycles  adj_dac_up_ps  adj_dac_down_ps  cmp_polarity  CPU (s)
