@@ -21,3 +21,5 @@ Without offsets the same bench gave a shift of 0.06 ps, output less twin 0.52 ps
 Each seed's run took 945 to 1,011 CPU s, of which the exit run and the run without standby took 326 to 383 s each.
 
 The record before this one was made with the bench that read the shift against the run's own last output edge and with the bias block as committed before its rebuild: 0.90, 0.92 and 0.93 ps and 48.16 to 50.32% on the same three seeds.
+
+With the exit run and the run without standby on the line cut after the selected taps (commit c34f381, the same command for seeds 1 and 2), the seeds gave the same codes (390, DAC 25 and 30), output less twin 1.158 and 0.850 ps, and for seed 2 a shift of 0.385 ps and duty 50.04 to 50.05%; seed 1 fails the twin bound as before. Each run took 631 to 651 CPU s. Seed 3 was not run with the cut line.
