@@ -103,7 +103,7 @@ if seed > 0
   let draw = sgauss(vector(100))
   let k = 0
   foreach dev npre_p npre_n naz_p naz_n nsa1 nsa2 nsa3 nsa4 nsa5 nsa6 nsa7 nsa8 nsa9 nsa10 nsa11
-+   ni1 ni2 ni3 ni4 nh1 nh2 nh3 nh4 nh5 nh6 nh7 nh8
++   ni1 ni2 ni3 ni4 nh1 nh2 nh3 nh4 nh5 nh6 nh7 nh8 nin_p nin_n nzero_p nzero_n naz_inv_p naz_inv_n
     foreach inst $copies
       set dev_name = n.{$inst}.{$dev}
       let fins = @{$dev_name}[nfin]

@@ -172,4 +172,4 @@ comparator offset (mV)                 0.22    0.59    0.03                     
 comparator delay at 1 mV (ps)          59.4    80.6    50.0
 =====================================  ======  ======  ======  ==========  =============  ==========
 
-The detector testbench drives ref and refb from the pins through a receiver, and fb and fbb through a second receiver from pins whose period differs by 0.2 ps, with the loads of dll_core and dll_top on all four, so its offset is the threshold the loop sees (note Detector threshold with fb loaded like ref). With doubled wire loads the offset is +0.86, +0.49 and +1.08 ps at tt, ss and ff, and the slow cold crossing is 0.15 ps outside the budget. The comparator is a preamplifier with resistor loads (gain 5.6 to 7.3) into the StrongARM latch through two 10 fF storage capacitors, whose latch sides are reset while cmp_az is high and the pump is equalised. Its offset includes what is left of a 20 mV input step applied at the start of a 10 ns auto-zero. With threshold offsets over seeds 1 to 8 at tt the residual offset has a sigma of 2.5 mV, down from 26 mV in the first cut. Leakage at the latch inputs at ss, 105 C moves the stored difference by 0.015 mV at the input over 20,000 cycles. The comparator was not run at the crossings after the change.
+The detector testbench drives ref and refb from the pins through a receiver, and fb and fbb through a second receiver from pins whose period differs by 0.2 ps, with the loads of dll_core and dll_top on all four, so its offset is the threshold the loop sees (note Detector threshold with fb loaded like ref). With doubled wire loads the offset is +0.86, +0.49 and +1.08 ps at tt, ss and ff, and the slow cold crossing is 0.15 ps outside the budget. The comparator is a preamplifier with resistor loads (gain 5.6 to 7.3) into the StrongARM latch through two 10 fF storage capacitors, whose latch sides are reset while cmp_az is high. While cmp_az is high, two switches also take the preamplifier inputs off vp and vn and two more hold both on the latch reference, so the zero is stored at zero input with the pump's charge kept. dll_ctrl raises cmp_az in sync, in standby and in the second and third lclk of every update, and strobes in the sixth, so the zero is at most about 25 ns old at a strobe. Leakage at the floating latch inputs forgets a stored zero within milliseconds: held 10 mV from zero for 5 ms without auto-zero, the latch-input difference went from 62.7 to 7.5 mV at tt, from 53.0 to -1.7 mV at ss and from 74.1 to 1.9 mV at ff (bench/dcc_cmp_hold.sp, no offsets), time constants of about 2.4, 1.5 and 1.4 ms, and row cmp_hold reads the sign after such a hold at every corner (note Comparator zero lost in tracking). In the event model, whose comparator holds its zero with the time constant of that run, the stored zero at a strobe stays within 0.00004 mV over 11.8 ms of the duty loop at tt, 1.6 GHz (row duty_hold, ``bash bench/dcc tt``). The offset figures that follow were made before the input switches were added: the offset includes what is left of a 20 mV input step applied at the start of a 10 ns auto-zero, and with threshold offsets over seeds 1 to 8 at tt the residual offset had a sigma of 2.5 mV, down from 26 mV in the first cut. With the switches the offset deck gives -0.03 mV at tt without offsets (bench/dcc_cmp.sp with characterise=1); the seeds were not run again. The comparator was not run at the crossings after the change.

@@ -287,3 +287,8 @@ These findings were read from the netlists, benches, measurement code and notes 
      - medium
      - Traced in the logs of make loop-crossings at commit a0f0d9a and in ngspice's source: the run paused at its done stop as at tt, and ngspice printed the pause with the message that the transient's operating point had left when its first Newton attempt failed and gmin stepping found it. No node is stiff at the stop and the stop meets no co-simulation event. Every bench now runs its decks through bench/ngrun, which takes that line as the pause only where a condition was met and the operating point took gmin or source stepping (note Whole-IP run: a pause printed as a convergence failure). The loop bench takes the crossings' headers from bench/prepare, and make loop-crossings runs it at ss -40 C 0.665 V 1.6 GHz and at ff 105 C 0.665 V 1.2 GHz.
      - Not recorded yet; on signoff/pending (loop_crossings).
+   * - D10
+     - Tracking kept only the sync auto-zero on floating nodes; after 5 ms the comparator read vp above vn as below.
+     - high
+     - Input switches store the zero at zero input; dll_ctrl auto-zeroes every update.
+     - Rows cmp_hold (dcc) and duty_hold (model).

@@ -96,11 +96,13 @@ struct Comparator {
     double offset = 0;          // V
     double hysteresis = 0;      // V
     int polarity = 1;           // +1 when cmp_high means vp above vn
+    double hold_tau = 0;        // s, time constant of the stored zero between auto-zeros, 0 where not given
 
     explicit Comparator(const Params& params);
     Comparator() = default;
 
     bool decide(double differential, bool previous) const;
+    double held_zero(double zero, double differential, double elapsed) const;
 };
 
 // sense-amplifier flop on fb, retimed on the ref falling edge and loaded before the lclk edge

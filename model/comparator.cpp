@@ -1,5 +1,7 @@
 #include "blocks.hpp"
 
+#include <cmath>
+
 namespace model {
 
 namespace {
@@ -29,8 +31,20 @@ int sign(const Params& params)
 Comparator::Comparator(const Params& params)
     : offset(params.get("cmp_offset_mv") * 1e-3),
       hysteresis(band(params)),
-      polarity(sign(params))
+      polarity(sign(params)),
+      hold_tau(params.has("cmp_hold_tau_us") ? params.get("cmp_hold_tau_us") * 1e-6 : 0)
 {
+    if (hold_tau < 0)
+        throw Error("cmp_hold_tau_us is negative");
+}
+
+// the zero stored at the last auto-zero, at zero input, moves toward the input held on the preamplifier
+// with the hold time constant: zero' = differential + (zero - differential) exp(-elapsed / tau)
+double Comparator::held_zero(double zero, double differential, double elapsed) const
+{
+    if (hold_tau <= 0)
+        return zero;
+    return differential + (zero - differential) * std::exp(-elapsed / hold_tau);
 }
 
 // a reversed comparator goes high below its threshold and holds high up to half the band above it

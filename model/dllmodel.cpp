@@ -89,6 +89,11 @@ int dcc(int argc, char** argv)
     model::DutyFigures figures = model::duty_figures(blocks);
     print("duty_cycles", figures.duty_cycles.value);
     std::printf("# worst duty case: %s\n", figures.duty_cycles.label.c_str());
+    print("duty_hold_ms", figures.hold_ms);
+    print("duty_hold_vdiff_mv", figures.hold_vdiff_mv);
+    print("duty_hold_vdiff_mean_mv", figures.hold_vdiff_mean_mv);
+    print("duty_hold_zero_mv", figures.hold_zero_mv);
+    print("duty_hold_last_bad_us", figures.hold_last_bad_us);
     return 0;
 }
 

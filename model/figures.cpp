@@ -248,6 +248,27 @@ DutyFigures duty_figures(const Blocks& blocks)
             label << "fin " << clock / 1e9 << " GHz, duty " << duty * 100 << "%";
             figures.duty_cycles.offer(double(duty_cycles(blocks, run)), label.str());
         }
+
+    // the loop at 1.6 GHz and 50% input for five time constants of the comparator's stored zero, so that a
+    // zero kept only by the sync auto-zero has gone; the pump output over the last 1,000 updates
+    constexpr long window_cycles = 1000 * 48;
+    Case run;
+    run.clock = 1.6e9;
+    run.seed = seed++;
+    run.reg_phase = seeded_reg_phase(run.seed, run.reg_period);
+    double T = 1 / run.clock;
+    long cycles = long(std::ceil(5 * blocks.comparator.hold_tau / T)) + window_cycles;
+    Simulation simulation(blocks, run);
+    simulation.run_until(double(cycles - window_cycles) * T);
+    simulation.clear_pump();
+    simulation.run_until(double(cycles) * T);
+    if (simulation.pump_count == 0)
+        throw Error("the long duty run has no output cycles in its last 1,000 updates");
+    figures.hold_ms = cycles * T * 1e3;
+    figures.hold_vdiff_mv = simulation.pump_peak * 1e3;
+    figures.hold_vdiff_mean_mv = simulation.pump_sum / double(simulation.pump_count) * 1e3;
+    figures.hold_zero_mv = simulation.zero_peak * 1e3;
+    figures.hold_last_bad_us = simulation.last_bad_duty * 1e6;
     return figures;
 }
 

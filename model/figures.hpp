@@ -42,6 +42,11 @@ struct PhaseFigures {
 
 struct DutyFigures {
     Worst duty_cycles;
+    double hold_ms = 0;             // length of the long run
+    double hold_vdiff_mv = 0;       // largest |vp - vn| over its last 1,000 updates
+    double hold_vdiff_mean_mv = 0;  // mean vp - vn over them
+    double hold_zero_mv = 0;        // largest abs(comparator's stored zero) at their strobes
+    double hold_last_bad_us = 0;    // end of its last output pulse outside 50 +- 2%
 };
 
 PhaseFigures phase_figures(const Blocks& blocks);

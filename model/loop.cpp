@@ -30,6 +30,8 @@ Blocks Blocks::duty(const Params& params)
     blocks.adjuster = Adjuster(params);
     blocks.pump = Pump(params);
     blocks.comparator = Comparator(params);
+    if (!params.has("cmp_hold_tau_us"))
+        throw Error("parameter cmp_hold_tau_us missing from the block figures");
     blocks.ideal_phase = true;
     return blocks;
 }
@@ -225,6 +227,9 @@ void Simulation::process(const Event& event)
             differential = 0;
         else
             differential = blocks.pump.clamp(differential + blocks.pump.step(duty_percent, setup.clock));
+        pump_peak = std::max(pump_peak, std::fabs(differential));
+        pump_sum += differential;
+        ++pump_count;
         break;
     }
 
@@ -295,9 +300,17 @@ void Simulation::apply(const Outputs& next, double time)
         gate_changed(time, true);
     if (outputs.pump_eq)
         differential = 0;
-    if (strobe && !outputs.cmp_az)
+    if (outputs.cmp_az) {
+        cmp_zero = 0;
+        cmp_zero_time = time;
+    }
+    if (strobe && !outputs.cmp_az) {
+        cmp_zero = blocks.comparator.held_zero(cmp_zero, differential, time - cmp_zero_time);
+        cmp_zero_time = time;
+        zero_peak = std::max(zero_peak, std::fabs(cmp_zero));
         cmp_high = blocks.ideal_duty ? outputs.dac < blocks.ideal_dac
-                                     : blocks.comparator.decide(differential, cmp_high);
+                                     : blocks.comparator.decide(differential - cmp_zero, cmp_high);
+    }
 }
 
 void Simulation::reg_edge(double time)

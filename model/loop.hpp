@@ -74,6 +74,11 @@ public:
     std::vector<long> phase_count;
     double last_bad_duty = 0;           // end of the last output pulse outside 50 +- 2%
     long output_pulses = 0;
+    double pump_peak = 0;               // largest |vp - vn| since the last clear_pump
+    double pump_sum = 0;                // vp - vn after each output cycle since then, summed and counted
+    long pump_count = 0;
+    double zero_peak = 0;               // largest abs(comparator's stored zero) at a strobe since then
+    void clear_pump() { pump_peak = 0; pump_sum = 0; pump_count = 0; zero_peak = 0; }
 
 private:
     enum class Kind { pin, ref_rise, ref_fall, refb_rise, refb_fall, line_in, selector, output_rise, output_fall,
@@ -124,6 +129,8 @@ private:
     // duty corrector
     double differential = 0;
     bool cmp_high = false;
+    double cmp_zero = 0;                // the comparator's stored zero, referred to its input
+    double cmp_zero_time = 0;
     double output_rise_time = -1;
 
     // register clock

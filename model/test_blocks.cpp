@@ -1,3 +1,4 @@
+#include <cmath>
 #include "blocks.hpp"
 #include "check.hpp"
 
@@ -154,6 +155,20 @@ void test_duty_blocks()
         odd.set("cmp_polarity", value);
         fails([&] { model::Comparator{odd}; }, "polarity " + std::to_string(value));
     }
+
+    // the stored zero between auto-zeros: one time constant takes it 63% of the way to the input held,
+    // from either side, and without a hold figure it stays
+    near(comparator.held_zero(2e-3, 10e-3, 1e-3), 2e-3, 1e-15, "no hold figure, the zero stays");
+    model::Params held = params;
+    held.set("cmp_hold_tau_us", 1000);
+    model::Comparator leaky(held);
+    near(leaky.held_zero(0, 10e-3, 1e-3), 10e-3 * (1 - std::exp(-1.0)), 1e-9, "one time constant toward +10 mV");
+    near(leaky.held_zero(0, -10e-3, 2e-3), -10e-3 * (1 - std::exp(-2.0)), 1e-9, "two toward -10 mV");
+    near(leaky.held_zero(4e-3, 4e-3, 5e-3), 4e-3, 1e-12, "at the input it stays");
+    near(leaky.held_zero(0, 10e-3, 30e-9), 10e-3 * 30e-6, 1e-9, "one update moves it by 3e-5 of the input");
+    model::Params negative = params;
+    negative.set("cmp_hold_tau_us", -1);
+    fails([&] { model::Comparator{negative}; }, "negative hold time constant");
 }
 
 void test_timing_blocks()

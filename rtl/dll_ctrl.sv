@@ -521,7 +521,8 @@ module dll_ctrl (
     // pump equaliser and comparator auto-zero
     // the S_STBY term keeps the pump equalised for two edges after a standby exit is seen
     wire equalise      = state_next == S_SYNC || state_next == S_STBY || state == S_STBY || !dcc_enabled;
-    wire equalise_next = equalise || cmp_az;
+    logic az_eq;
+    wire equalise_next = equalise || az_eq;
 
     // duty counter, strobe every sixth lclk
     logic [2:0] dcc_phase;
@@ -534,6 +535,7 @@ module dll_ctrl (
     always_ff @(posedge lclk or negedge lrst_n)
         if (!lrst_n) begin
             cmp_az     <= 1'b0;
+            az_eq      <= 1'b0;
             pump_eq    <= 1'b1;
             frozen     <= 1'b0;
             dcc_phase  <= 3'd0;
@@ -542,8 +544,11 @@ module dll_ctrl (
             sat_count  <= 2'd0;
             dcc_sat    <= 1'b0;
         end else begin
-            // cmp_az falls one lclk before pump_eq, while the comparator still sees the equalised pump
-            cmp_az  <= equalise;
+            // pump_eq falls one lclk after the sync or standby auto-zero. In tracking the comparator
+            // stores its zero again in the second and third lclk of every update, its inputs off the
+            // pump, because leakage at its latch inputs forgets a zero within milliseconds
+            az_eq   <= equalise;
+            cmp_az  <= equalise || (!pump_eq && (dcc_phase == 3'd0 || dcc_phase == 3'd1));
             pump_eq <= equalise_next;
             frozen  <= equalise_next && (state == S_STBY || (frozen && exit_count == 5'd0));
             cmp_clk <= 1'b0;

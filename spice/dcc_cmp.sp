@@ -1,8 +1,17 @@
 .subckt dcc_cmp vp vn clk az dec vdd vss
 
+* input switches: while az is high the preamplifier inputs leave the pump and sit together on lat_ref,
+* so the zero is stored at zero input before every strobe and the pump keeps its charge
+Nin_p pin_p az_n vp vss nmos_slvt l=20n nfin=1 $ about 1 fF of gate behind it, settled in 0.1 ns
+Nin_n pin_n az_n vn vss nmos_slvt l=20n nfin=1 $ the same on the other side, so their charge is common mode
+Nzero_p pin_p az lat_ref vss nmos_slvt l=20n nfin=1 $ both inputs on one node: no difference to store
+Nzero_n pin_n az lat_ref vss nmos_slvt l=20n nfin=1
+Naz_inv_p az_n az vdd vdd pmos_rvt l=20n nfin=1 $ local inverter, so both switch pairs move within 10 ps
+Naz_inv_n az_n az vss vss nmos_rvt l=20n nfin=1
+
 * preamplifier, gain 5 to 8
-Npre_p pre_n vp pre_tail vss nmos_slvt l=20n nfin=8 $ 3 sigma offset times the gain stays in the linear range
-Npre_n pre_p vn pre_tail vss nmos_slvt l=20n nfin=8
+Npre_p pre_n pin_p pre_tail vss nmos_slvt l=20n nfin=8 $ 3 sigma offset times the gain stays in the linear range
+Npre_n pre_p pin_n pre_tail vss nmos_slvt l=20n nfin=8
 Rpre_tail pre_tail vss {100k*rscale}
 Rpre_p vdd pre_p {200k*rscale}
 Rpre_n vdd pre_n {200k*rscale}
@@ -12,7 +21,8 @@ Rpre_n vdd pre_n {200k*rscale}
 Cpre_p pre_p vss {2f*cscale}
 Cpre_n pre_n vss {2f*cscale}
 
-* output offset storage, the latch inputs are reset to lat_ref while az is high
+* output offset storage, the latch inputs are reset to lat_ref while az is high. Leakage at the latch
+* inputs forgets the stored zero within milliseconds, so dll_ctrl stores it again before every strobe
 Cstore_p pre_p lat_p {10f*cscale}
 Cstore_n pre_n lat_n {10f*cscale}
 Naz_p lat_p az lat_ref vss nmos_slvt l=20n nfin=1
@@ -54,6 +64,9 @@ Nh8 dec_n dec vss vss nmos_rvt l=20n nfin=1
 
 Cw_vp vp vss {0.15f*wire}
 Cw_vn vn vss {0.15f*wire}
+Cw_pin_p pin_p vss {0.15f*wire}
+Cw_pin_n pin_n vss {0.15f*wire}
+Cw_az_n az_n vss {0.15f*wire}
 Cw_az az vss {0.15f*wire}
 Cw_pre_tail pre_tail vss {0.15f*wire}
 Cw_pre_p pre_p vss {0.15f*wire}

@@ -19,7 +19,7 @@ natstrobedll is the DQS clock DLL of a DRAM interface: a digital DLL for 1.2 to 
  bias (beta multiplier) --> rx, dcc_adj, dcc_pump, dcc_dac, dcc_cmp
 ```
 
-The duty adjuster times each output edge with a ramp cell of its own: both cells pull a capacitor down with the same fixed current from a start level that is a divider of vdd, and the falling cell's level moves with the DAC's binary-weighted resistor cells and the pump's transconductor, so the pulse width follows the difference of the two levels and the cells' common spread cancels. The pump swaps its loads and tails between its two sides every output cycle, so their mismatch averages out, and the comparator is auto-zeroed against the equalised pump during the sync step and in standby. In standby the output is gated low at the output buffer's input by ogate, whose two-flop synchroniser of stby runs on the clock it gates, while the line and the duty corrector keep running. The control logic is SystemVerilog (rtl/dll_ctrl.sv), run in ngspice through d_cosim and Icarus, and in the event model (model/) through Verilator.
+The duty adjuster times each output edge with a ramp cell of its own: both cells pull a capacitor down with the same fixed current from a start level that is a divider of vdd, and the falling cell's level moves with the DAC's binary-weighted resistor cells and the pump's transconductor, so the pulse width follows the difference of the two levels and the cells' common spread cancels. The pump swaps its loads and tails between its two sides every output cycle, so their mismatch averages out, and the comparator stores its zero with its inputs taken off the pump in every counter update, as well as during the sync step and in standby. In standby the output is gated low at the output buffer's input by ogate, whose two-flop synchroniser of stby runs on the clock it gates, while the line and the duty corrector keep running. The control logic is SystemVerilog (rtl/dll_ctrl.sv), run in ngspice through d_cosim and Icarus, and in the event model (model/) through Verilator.
 
 ## Results
 

@@ -11,7 +11,7 @@ dllmodel simulates the DLL as a sequence of clock edges around the Verilated con
 | line | line.cpp | delay = base + t(even) + (t(odd) - t(even)) x share(w), with t the tap table of the edge's direction, share(w) = (pi_w - pi_0) / cell for w legs on the odd selector, and base = out - t(32). The code in force is the one applied when the edge reaches the lower tap. |
 | adjuster and DAC | adjuster.cpp | width change = adj_mid_error_ps + obuf_width_shift_ps - (adj_analog_half_ps / 0.15 V) x vdiff + DAC term, with vdiff held at +-0.15 V. The DAC term is linear on each side of code 32, adj_dac_up_ps at code 0 and adj_dac_down_ps at code 63, as the adjuster's falling ramp starts from a level that is a divider of vdd set by the DAC's resistor cells. Only the falling edge moves. |
 | pump | pump.cpp | vdiff steps by pump_gain_mv_per_pct x (duty - 50% - pump_offset_pct) x 1.6 GHz / fin at each output falling edge, is held at 0 while pump_eq is asserted, and is limited to twice pump_cm_mv. |
-| comparator | comparator.cpp | on each rising edge of cmp_clk, unless cmp_az is asserted, cmp_high = vdiff > cmp_offset_mv +- half of cmp_resolution_mv (the last step of the deck's threshold search), so the previous decision is held within that band. With cmp_polarity -1, a comparator whose inputs are reversed, cmp_high is asserted below the threshold instead. |
+| comparator | comparator.cpp | on each rising edge of cmp_clk, unless cmp_az is asserted, cmp_high = vdiff - zero > cmp_offset_mv +- half of cmp_resolution_mv (the last step of the deck's threshold search), so the previous decision is held within that band. The stored zero is 0 at each lclk edge with cmp_az asserted and moves toward vdiff between auto-zeros: zero' = vdiff + (zero - vdiff) exp(-t / cmp_hold_tau_us), t since the last auto-zero or strobe. With cmp_polarity -1, a comparator whose inputs are reversed, cmp_high is asserted below the threshold instead. |
 | detector | detector.cpp | at each fb rising edge ref is sampled at fb minus pd_offset_ps. Within half a window of a ref edge the result is a seeded draw, and the window is the spread of pd_flip_rising_ps and pd_flip_falling_ps plus the 0.2 ps sweep step. The result is retimed on the ref falling edge and loaded pd_load_edges_before_lclk reference edges before lclk rises. |
 | divider | divider.cpp | counts ref rising edges from 0. lclk rises at count 0 and falls at count 4, lclk_delay_ps after the edge (the larger of the two printed). |
 | synchroniser | synchroniser.cpp | an lclk rising edge within 25 ps of a reg_clk rising edge is seen by that edge or not by a seeded draw (`--sync-window`, 50 ps by default). |
@@ -41,12 +41,13 @@ The program reads one or more files of `name = value` lines, in the units printe
 | pump_gain_mv_per_pct, pump_offset_pct, pump_cm_mv | bench/dcc_pump.sp (at its default 1.6 GHz) | mV, % | dcc |
 | cmp_offset_mv, cmp_resolution_mv (cmp_hysteresis_mv in the test set typed from the earlier ramp deck) | bench/dcc_cmp.sp | mV | dcc |
 | cmp_polarity, +1 where dec is high for vp above vn and -1 where it is reversed; any other value fails | bench/dcc_cmp.sp | | dcc |
+| cmp_hold_tau_us, 5 ms / ln(early / abs(late)) from the latch-input difference 10 ns and 5 ms into the hold without offsets; required by dcc | bench/dcc_cmp_hold.sp (bench/dcc) | us | dcc |
 
 ## Use
 
 | Command | Prints |
 |---|---|
-| `dllmodel dcc FILES...` | duty_cycles |
+| `dllmodel dcc FILES...` | duty_cycles, duty_hold_ms, duty_hold_vdiff_mv, duty_hold_vdiff_mean_mv, duty_hold_zero_mv, duty_hold_last_bad_us |
 | `dllmodel blocks FILES... [--sync-window S]` | lock_cycles, lock_misses, s1_lock_cycles, lol_reg_cycles, lol_false_alarms, phase_error_ps, dither_codes, rate_cycles_per_s |
 | `dllmodel step FILES... --start P --inv I --dac D --fin F --cycles N --phase S [--ignore N] [--logic-delay S] [--seed N]` | one line an update: time in ps, position, inv, dac, the decision used and the lock flag |
 
@@ -64,6 +65,9 @@ Lines starting with `#` name the worst case of each figure. For step, `--phase` 
 | lol_false_alarms | 1.2 to 1.6 GHz in 0.1 GHz steps, reg_clk 200 MHz +100 and -100 ppm, 100,000 cycles each after lock | falls of the lock flag |
 | rate_cycles_per_s | the false-alarm runs | input cycles a CPU second |
 | duty_cycles | 1.2, 1.4 and 1.6 GHz, 40, 50 and 60% input duty, 20,000 cycles | input cycles from reset to the end of the last output pulse outside 50 +- 2%, worst case |
+| duty_hold_ms, duty_hold_last_bad_us | 1.6 GHz, 50% input, five times cmp_hold_tau_us plus 1,000 updates | the run's length, and the time from reset to the end of its last output pulse outside 50 +- 2% |
+| duty_hold_vdiff_mv, duty_hold_vdiff_mean_mv | the same run | largest abs(vp - vn) and mean vp - vn after each output cycle of its last 1,000 updates |
+| duty_hold_zero_mv | the same run | largest abs(stored zero) of the comparator at the strobes of its last 1,000 updates |
 
 Every run draws from its own fixed seed, so the figures repeat exactly except the rate.
 
