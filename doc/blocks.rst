@@ -106,7 +106,7 @@ gate delay, rise / fall (ps)           27.9 / 27.8    37.9 / 37.6    20.9 / 20.9
 gate shortest pulse (% of period)      49.97          49.88          49.92          49.77          49.79
 =====================================  =============  =============  =============  =============  =============
 
-The replica mismatch is the delay from dqs to fb less that from the pins to ref, with both output buffers, both receivers and their loads as in dll_core, fb and fbb carrying copies of the loads on ref and refb and rep_dqs a copy of the pump's sense input. With every wire load doubled it is +0.66 ps at tt, +0.71 ps at ss and +0.50 ps at ff, against 2 ps, and at 1.2 GHz the tt, ss and ff figures are within 0.02 ps of those at 1.6 GHz. The pad network's capacitor is a MOS capacitor of 68 fins behind resistors half the earlier values, because a designed capacitor moved with rscale and cscale together and spread the figure by 3 ps from ff to ss (note Replica path loads). The network draws 45 uA at tt, 36 uA at ss and 59 uA at ff. With these figures and the detector's below, the blocks bench gives model_phase_error 0.97, 0.78 and 0.35 ps and phase_error_wire2 0.53, 0.80 and 0.82 ps at tt, ss and ff.
+The replica mismatch and every phase figure here are for one input clock: ckp and ckn each from 50 ohm, swinging 0.3 V peak to peak about 0.35 V with 40 ps edges. The pad network is matched to that clock, and slower edges or a smaller swing at the pins move the output later against the pins; the figures and the 6 ps limit are shown for that clock only. The replica mismatch is the delay from dqs to fb less that from the pins to ref, with both output buffers, both receivers and their loads as in dll_core, fb and fbb carrying copies of the loads on ref and refb and rep_dqs a copy of the pump's sense input. With every wire load doubled it is +0.66 ps at tt, +0.71 ps at ss and +0.50 ps at ff, against 2 ps, and at 1.2 GHz the tt, ss and ff figures are within 0.02 ps of those at 1.6 GHz. The pad network's capacitor is a MOS capacitor of 68 fins behind resistors half the earlier values, because a designed capacitor moved with rscale and cscale together and spread the figure by 3 ps from ff to ss (note Replica path loads). The network draws 45 uA at tt, 36 uA at ss and 59 uA at ff. With these figures and the detector's below, the blocks bench gives model_phase_error 0.97, 0.78 and 0.35 ps and phase_error_wire2 0.53, 0.80 and 0.82 ps at tt, ss and ff.
 
 Duty corrector and output buffer
 --------------------------------

@@ -1,6 +1,6 @@
 # natstrobedll
 
-natstrobedll is the DQS clock DLL of a DRAM interface: a digital DLL for 1.2 to 1.6 GHz input clocks, pre-layout on the ASAP7 predictive kit at 0.7 V. The output edge at its 50 fF load is aligned to the input clock at the pins, and its duty is held at 50% by a duty corrector on the hybrid second-order charge-pump scheme of "A 1.4 Gb/s DLL Using 2nd Order Charge-Pump Scheme with Low Phase/Duty Error for High-Speed DRAM Application" (ISSCC, paper 11.7, Fig. 11.7.2). A differential pump integrates the duty error, and a clocked comparator and a 6-bit counter drive a current DAC that pulls the pump's output back to zero.
+natstrobedll is the DQS clock DLL of a DRAM interface: a digital DLL for 1.2 to 1.6 GHz input clocks, pre-layout on the ASAP7 predictive kit at 0.7 V. The output edge at its 50 fF load is aligned to the input clock at the pins, and its duty is held at 50% by a duty corrector on the hybrid second-order charge-pump scheme of "A 1.4 Gb/s DLL Using 2nd Order Charge-Pump Scheme with Low Phase/Duty Error for High-Speed DRAM Application" (ISSCC, paper 11.7, Fig. 11.7.2). A differential pump integrates the duty error, and a clocked comparator and a 6-bit counter drive a current DAC that pulls the pump's output back to zero. Every phase figure in this repository, and the 6 ps limit as shown here, holds for one input clock: ckp and ckn each driven from 50 ohm, swinging 0.3 V peak to peak about 0.35 V with 40 ps edges. The replica path's pad network is matched to that clock's swing, common mode and edges, and the input receiver's delay depends on them while the replica receiver's does not, so slower edges or a smaller swing at the pins move the output later against the pins; the figures and the 6 ps limit are shown for that clock only.
 
 ```
  ckp/ckn --> rx --> gate/inv --> dline (64 NAND-pair cells, taps t0..t64)
@@ -19,7 +19,7 @@ natstrobedll is the DQS clock DLL of a DRAM interface: a digital DLL for 1.2 to 
  bias (beta multiplier) --> rx, dcc_adj, dcc_pump, dcc_dac, dcc_cmp
 ```
 
-The duty adjuster times each output edge with a ramp cell of its own: both cells pull a capacitor down with the same fixed current from a start level that is a divider of vdd, and the falling cell's level moves with the DAC's binary-weighted resistor cells and the pump's transconductor, so the pulse width follows the difference of the two levels and the cells' common spread cancels. The pump swaps its loads and tails between its two sides every output cycle, so their mismatch averages out, and the comparator stores its zero with its inputs taken off the pump in every counter update, as well as during the sync step and in standby. In standby the output is gated low at the output buffer's input by ogate, whose two-flop synchroniser of stby runs on the clock it gates, while the line and the duty corrector keep running. The control logic is SystemVerilog (rtl/dll_ctrl.sv), run in ngspice through d_cosim and Icarus, and in the event model (model/) through Verilator.
+The duty adjuster times each output edge with a ramp cell of its own: both cells pull a capacitor down with the same fixed current from a start level that is a divider of vdd, and the falling cell's level moves with the DAC's binary-weighted resistor cells and the pump's transconductor, so the pulse width follows the difference of the two levels and the cells' common spread cancels. The pump swaps its loads and tails between its two sides every output cycle, so their mismatch averages out, and the comparator stores its zero with its inputs taken off the pump in every counter update, as well as during the sync step and in standby. In standby the output is gated low at the output buffer's input by ogate, whose two-flop synchroniser of stby runs on the clock it gates, while the line and the duty corrector keep running. Standby holds the duty counter's code and equalises the pump, so the duty after exit is the DAC's alone: it holds 48 to 52% once the counter has settled after reset (the duty_cycles time, 662 cycles at worst in the model), and standby entered earlier leaves the duty at the DAC's code until the loop has run again. The control logic is SystemVerilog (rtl/dll_ctrl.sv), run in ngspice through d_cosim and Icarus, and in the event model (model/) through Verilator.
 
 ## Results
 
@@ -30,7 +30,7 @@ Figures of the last clean-clone CI run (`bash .ci/run` with an empty HOME in a f
 | Row | Limit | Bench | tt / ss / ff | Met |
 |---|---|---|---|---|
 | lock, lock_tt | locked | loop | 1, 1 / 1, 1 / 1, 1 | yes |
-| phase_error | 6 ps or less | loop | 0.17, 0.25 / 0.25, 0.95 / 0.45, 0.59 ps | yes |
+| phase_error | 6 ps or less | loop, for the input clock named above | 0.17, 0.25 / 0.25, 0.95 / 0.45, 0.59 ps | yes |
 | model_agree | 20% or less | loop | 0.32, 0.42 / 0.33, 0.29 / 0.31, 0.28% | yes |
 | line_range | 1 cell or more | line | 13.9 / 23.5 / 2.03 cells | yes |
 | line_range_wire2 | 1 cell or more | line, wire = 2 | 23.8 / 31.2 / 14.5 cells | yes |
