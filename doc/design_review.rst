@@ -271,7 +271,7 @@ These findings were read from the netlists, benches, measurement code and notes 
      - CI took 333 to 382 CPU minutes, over what a 2-core machine can run in 120 minutes.
      - medium
      - Not fixed: the decks of the loop, standby, tapchange, dcc and block benches are cut to the figures they feed, each checked before and after (note CPU of a CI run and the cpu-cut notes), and the run took 808.7 CPU minutes against 1,025.0. The runs that the specification names set a floor of about 226 minutes, so the 200 are out of reach with them.
-     - Clean-clone CI run of 68c525b: 808.7 CPU minutes, 6,632 s on 8 cores, every row met before still met; ci_cpu on signoff/pending.
+     - Clean-clone CI run of 68c525b: 808.7 CPU minutes, 6,632 s on 8 cores, every row met before still met; that of 6d4fc77 on a faster day: 515.2 minutes, 4,204 s. ci_cpu on signoff/pending.
    * - D7
      - The replica path lacked the real path's loads, and phase_error_wire2 was 5.38 ps at ss.
      - medium

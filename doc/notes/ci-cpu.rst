@@ -97,6 +97,8 @@ dcc            3     12.3         21.2
 logic          1     0.1          0.1
 =============  ====  ===========  =======
 
+The clean-clone CI run of commit 6d4fc77, a later session on the same machine with nothing else running, took 515.2 CPU minutes and 4,204 s of wall time. Its decks are those of 68c525b, with the comparator's hold runs added to the dcc bench (about 100 CPU s a corner, 200 s at ss). Every bench took 30 to 45% less CPU than in the run above, the blocks bench 30.8 against 57.6 minutes and the line bench 10.5 against 15.9 with unchanged decks and cells, so the machine ran faster that day. CPU figures of different sessions compare only on the same benches in the same run. On 2 cores that run would need at least 306 minutes.
+
 Every row met in the run of c0346ae is met again at the same corners, frequencies and wire factors, and the planted faults fail 4 of 4.
 The loop bench's case at tt, 1.2 GHz took 4,542 CPU s, more than its 1.6 GHz case: its settling run ended on the upper code of a dither whose transistor lock point lies a code lower, so the whole-IP run walked one update further before it turned.
 

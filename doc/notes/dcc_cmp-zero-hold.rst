@@ -15,7 +15,8 @@ At 5 mV every decision of both copies had the wrong sign at tt (4 of 4), and 2 o
 
 Fix, in the circuit and the logic:
 
-- The preamplifier inputs reach vp and vn through two switches, and while az is high two more put both inputs on lat_ref. The zero is stored at zero input without equalising the pump, so it can be stored in tracking. Each input switch is one fin, with about 1 fF behind it, and the pair moves together, so what they inject into the pump is common mode.
+- The preamplifier inputs reach vp and vn through two switches, and while az is high two more put both inputs on lat_ref. The zero is stored at zero input without equalising the pump, so it can be stored in tracking. Each input switch is one fin, with about 1 fF of gate behind it.
+- The switches add no offset term of their own: while az is high both preamplifier gates sit on one node, so the switches' threshold offsets make no difference at the gates, and afterwards they carry no DC current into the gates. What remains is their channel charge at each edge of az, which lands on vp and vn once per update; the pump integrates it as a small current, and the charge of the pair is common mode except for their mismatch. This was not simulated on its own; the duty, duty_mismatch, standby, loop and power benches run with the switches in place.
 - dll_ctrl raises cmp_az in the second and third lclk of every update (10 ns at 1.6 GHz, as the sync auto-zero), leaves two lclk for the preamplifier to settle (0.7 ns time constant), and strobes in the sixth. The stored zero is at most about 25 ns old at each strobe. The sync and standby auto-zeroes and the pump equaliser are unchanged; pump_eq now follows a register of its own for the sync auto-zero.
 
 After the fix the same runs gave no wrong decision at tt, ss and ff, each without offsets and with seed 1 (6 of 6 cases, 4 decisions each), and the hold itself still droops as before (7.5 mV at tt, -1.7 mV at ss and 1.9 mV at ff from 53 to 74 mV). Row cmp_hold (dcc bench) judges this at every corner without offsets and at ss also with seed 1, and the event model now holds the stored zero between auto-zeros with the time constant from the two latch-input figures.

@@ -25,7 +25,7 @@ The duty adjuster times each output edge with a ramp cell of its own: both cells
 
 signoff judges every row in one configuration, signoff/strobe_dll.toml, through the command benches listed below, and the last line of `signoff run` gives the verdict. Only a `signoff run` whose last line is SIGNOFF PASS is signed off. Rows not met yet are listed in signoff/pending with their reasons and best figures, and CI prints that list. The last sign-off run with the repaired blocks and its figures are recorded in doc/runs/signoff_repaired.rst. Block figures and the runs that made them are in doc/blocks.rst, the loop records in doc/runs/, and each design failure met on the way has a note in doc/notes/. Every figure is a schematic figure with wire loads at their stated values unless it says wire = 2, or a model figure where it says so.
 
-Figures of the last clean-clone CI run (`bash .ci/run` with an empty HOME in a fresh clone of commit 68c525b, exit 0, SIGNOFF OPEN, 28 of 31 rows met, the three flow rows not built, faults 4 of 4, 6,632 s of wall time on 8 cores). Each cell gives tt / ss / ff; where a row runs at two frequencies, 1.2 GHz then 1.6 GHz. "model" marks a figure of the event model, whose blocks were measured on transistors in the same bench run; every other figure is from a transistor run.
+Figures of the last clean-clone CI run (`bash .ci/run` with an empty HOME in a fresh clone of commit 6d4fc77, exit 0, SIGNOFF OPEN, 31 of 34 rows met, the three flow rows not built, faults 4 of 4, 4,204 s of wall time on 8 cores). Each cell gives tt / ss / ff; where a row runs at two frequencies, 1.2 GHz then 1.6 GHz. "model" marks a figure of the event model, whose blocks were measured on transistors in the same bench run; every other figure is from a transistor run.
 
 | Row | Limit | Bench | tt / ss / ff | Met |
 |---|---|---|---|---|
@@ -38,19 +38,22 @@ Figures of the last clean-clone CI run (`bash .ci/run` with an empty HOME in a f
 | lock_cycles_wire2 | 1,024 or fewer | blocks, wire = 2 (model) | 540 / 454 / 552 | yes |
 | s1_lock (own row) | 1,024 or fewer | blocks (model) | 499 / 474 / 591 | yes |
 | duty_cycles | 2,048 or fewer | dcc (model) | 660 / 635 / 662 | yes |
+| cmp_hold (own row) | 0 | dcc, 5 ms hold, without offsets and at ss also seed 1 | 0 / 0 / 0 wrong decisions | yes |
+| duty_hold (own row) | 0.031 mV or less | dcc (model), five hold time constants | 0.000037 / 0.000076 / 0.000095 mV | yes |
+| duty_hold_duty (own row) | 1.28 us or less | dcc (model), the same run | 0.046 / 0.046 / 0.045 us | yes |
 | lol_cycles | 8 or fewer | blocks (model) | 7 / 7 / 7 | yes |
 | lol_false_alarms | 0 | blocks (model) | 0 / 0 / 0 | yes |
 | model_phase_error | 6 ps or less | blocks (model) | 0.97 / 0.78 / 0.35 ps | yes |
 | phase_error_wire2 | 6 ps or less | blocks, wire = 2 (model) | 0.53 / 0.80 / 0.82 ps | yes |
-| duty_low, duty_high | 48 to 52% | duty | 50.11-50.88 / 49.97-50.89 / 50.13-50.83% | yes |
-| duty_mismatch_low, duty_mismatch_high | 48 to 52% | duty_mismatch, tt, six seeds | 49.80-51.27% | yes |
-| standby_phase | 6 ps or less | standby | 0.07, 0.06 / 0.39, 0.40 / 0.00, 0.05 ps | yes |
+| duty_low, duty_high | 48 to 52% | duty | 50.11-50.88 / 49.97-50.89 / 50.12-50.88% | yes |
+| duty_mismatch_low, duty_mismatch_high | 48 to 52% | duty_mismatch, tt, six seeds | 49.89-51.31% | yes |
+| standby_phase | 6 ps or less | standby | 0.07, 0.06 / 0.39, 0.39 / 0.03, 0.05 ps | yes |
 | standby_phase_wire2 | 6 ps or less | standby, wire = 2 | 0.17, 0.16 / 0.07, 0.15 / 0.20, 0.23 ps | yes |
-| standby_duty_low, standby_duty_high | 48 to 52% | standby | 48.35-51.46% over the six runs | yes |
+| standby_duty_low, standby_duty_high | 48 to 52% | standby | 48.39-51.47% over the six runs | yes |
 | tap_pulse | 45% or more | tapchange | 49.3, 49.0 / 49.0, 48.7 / 49.4, 49.1% | yes |
 | tap_pulse_wire2 | 45% or more | tapchange, wire = 2 | 47.8, 48.4 / 48.3, 45.4 / 48.5, 48.0% | yes |
-| power | 3 mW or less | power, tt, 1.6 GHz | 0.681 mW | yes |
-| power_wire2 | 3 mW or less | power, wire = 2 | 0.771 mW | yes |
+| power | 3 mW or less | power, tt, 1.6 GHz | 0.683 mW | yes |
+| power_wire2 | 3 mW or less | power, wire = 2 | 0.773 mW | yes |
 | logic_bench | 0 failures | logic | 0 | yes |
 | logic_reset | 0 unknown | logic | 0 | yes |
 | flow_setup, flow_hold, flow_route | | flow | not built | no, pending |
@@ -58,24 +61,24 @@ Figures of the last clean-clone CI run (`bash .ci/run` with an empty HOME in a f
 
 That commit holds the level-shift duty adjuster with its run latch, the bias block rebuilt for matching, the replica path with the real path's loads, and the duty bench that starts three codes below its sweep's code and judges two counter updates; every duty case of the run converged. The standby bench reads each output edge after exit against the pins, with the lock offset from the same deck run without standby, and bounds the output against its always-on twin at 1 ps (2 ps at wire = 2); the twin gave 0.27 to 0.98 ps, the largest at ss. The adjuster's offsets and range are budgeted in doc/sizing.rst (Duty adjuster), its crossings are in doc/runs/crossings_dcc.rst, the duty bench over 24 further seeds in doc/runs/duty_mismatch_sweep.rst, and the standby bench with threshold offsets in doc/runs/standby_mismatch.rst.
 
-In that run every bench ran each deck it reads; no bench copied another's runs, and nothing else ran on the machine. Its decks are cut to the figures they feed (doc/notes/ci-cpu.rst, Cuts, and the cpu-cut notes of each bench), which took the run from 1,025.0 CPU minutes at commit c0346ae to 808.7. That is still over the 200 minutes that a 2-core machine allows in CI's 120 (signoff/pending, ci_cpu): on 2 cores the run would need at least 482 minutes of wall time. The runs that the specification itself names set a floor of about 226 minutes (doc/notes/ci-cpu.rst, The floor under the specification's runs).
+In that run every bench ran each deck it reads; no bench copied another's runs, and nothing else ran on the machine. It took 515.2 CPU minutes, against 808.7 in the clean-clone run of 68c525b on this machine in an earlier session. Every bench took 30 to 45% less, the blocks and line benches too, whose decks and cells did not change, so most of the difference is the machine's speed on the day and not the design's; the dcc bench's comparator hold runs added about 100 CPU s a corner (200 s at ss). The decks are cut to the figures they feed (doc/notes/ci-cpu.rst, Cuts, and the cpu-cut notes of each bench). 515.2 minutes is still over the 200 that a 2-core machine allows in CI's 120 (signoff/pending, ci_cpu): on 2 cores the run would need at least 306 minutes of wall time. The runs that the specification itself names set a floor of about 226 minutes at the earlier session's speed (doc/notes/ci-cpu.rst, The floor under the specification's runs).
 
-| Bench | Runs | CPU minutes | c0346ae | Plan |
+| Bench | Runs | CPU minutes | 68c525b | Plan |
 |---|---|---|---|---|
-| loop | 6 | 391.8 | 464.1 | 93 |
-| standby | 12 | 156.6 | 227.9 | 50 |
-| blocks | 6 | 57.6 | 78.0 | 18 |
-| duty | 3 | 45.8 | 47.3 | 24 |
-| tapchange | 12 | 40.3 | 65.1 | 26 |
-| fault reruns | 10 | 32.7 | 52.5 | 17 |
-| duty_mismatch | 1 | 30.5 | 28.5 | 12 |
-| power | 2 | 25.2 | 24.6 | 6 |
-| line | 6 | 15.9 | 15.8 | 9 |
-| dcc | 3 | 12.3 | 21.2 | 3 |
+| loop | 6 | 249.9 | 391.8 | 93 |
+| standby | 12 | 96.0 | 156.6 | 50 |
+| duty | 3 | 32.6 | 45.8 | 24 |
+| blocks | 6 | 30.8 | 57.6 | 18 |
+| fault reruns | 10 | 26.0 | 32.7 | 17 |
+| tapchange | 12 | 24.1 | 40.3 | 26 |
+| duty_mismatch | 1 | 17.6 | 30.5 | 12 |
+| power | 2 | 15.5 | 25.2 | 6 |
+| dcc | 3 | 12.1 | 12.3 | 3 |
+| line | 6 | 10.5 | 15.9 | 9 |
 | logic | 1 | 0.1 | 0.1 | 10 |
-| total | | 808.7 | 1,025.0 | about 270 |
+| total | | 515.2 | 808.7 | about 270 |
 
-The loop bench's cases took 3,166 to 4,648 CPU s, its settling runs still the largest part; the standby bench's exit run and its run without standby now simulate a copy of the line cut after the selected taps; the dcc bench takes about 250 CPU s a corner, which the comparator and DAC faults rerun at three corners each. Where the CPU goes is in doc/notes/ci-cpu.rst and the benches' CPU notes.
+The loop bench's cases took 2,079 to 2,906 CPU s, its settling runs still the largest part; the standby bench's exit run and its run without standby now simulate a copy of the line cut after the selected taps; the dcc bench takes 214 to 297 CPU s a corner, which the comparator and DAC faults rerun at three corners each. Where the CPU goes is in doc/notes/ci-cpu.rst and the benches' CPU notes.
 
 The settling deck loads ref with the divider's first stage as the IP does, and dll_ctrl keeps the free selector on the tap the code came from in tracking, so that a dither at a coarse boundary reverses at the next update (doc/notes/loop-settle-divider-load.rst and dll_ctrl-boundary-reversal.rst).
 
@@ -102,7 +105,7 @@ signoff runs these command benches, each at tt, ss and ff unless its rows say ot
 | line | line_range, line_range_wire2 | the line, selectors and interpolator from tap 6 to tap 58 through the even selector |
 | tapchange | tap_pulse, tap_pulse_wire2 | the line and interpolator on transistors with the selector sequence of the logic, both directions |
 | blocks | lock_cycles, lol_cycles, lol_false_alarms, model_phase_error, s1_lock and the wire = 2 rows | receiver, replica, gate, detector, divider, line and interpolator decks, then the event model |
-| dcc | duty_cycles | adjuster, pump, comparator (offset and polarity) and output buffer decks, then the event model's duty runs from reset |
+| dcc | duty_cycles, cmp_hold, duty_hold, duty_hold_duty | adjuster, pump, comparator (offset and polarity, and its zero after a 5 ms hold in bench/dcc_cmp_hold.sp) and output buffer decks, then the event model's duty runs from reset and its long run with the comparator's hold |
 | duty | duty_low, duty_high | bias, adjuster, DAC, pump, comparator and both output buffers on transistors, with the logic's counter in d_cosim, started three codes below the code of a DAC sweep and run for two counter updates (1.2 and 1.6 GHz, 40 and 60% input). A case whose counter steps away from the sweep's code, whose last step does not move the pump differential against its decision, or whose sweep lost a pulse fails both rows |
 | duty_mismatch | duty_mismatch_low, duty_mismatch_high | the duty bench at tt over six fixed seeds of threshold offsets |
 | standby | standby_phase, standby_duty_low, standby_duty_high | line, interpolator, duty corrector, ogate, bias and obuf on transistors with the logic in d_cosim, stby counted from the port |
