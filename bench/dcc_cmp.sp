@@ -1,13 +1,13 @@
-dcc_cmp polarity and offset after auto-zero, decision time, kickback and hold
+dcc_cmp polarity and offset after auto-zero, decision time and kickback
 * defaults, overridden by values given to the header
 * the search spans +-8 mV, about three sigma of the auto-zeroed offset under mismatch, and a wider
 * one takes sar_step=16m nstrobe=10
 * characterise=1 adds the decision-time and kickback copies, which the dcc bench does not read
-.param seed=0 hold=0 nstrobe=8 sar_step=4m characterise=0
+.param seed=0 nstrobe=8 sar_step=4m characterise=0
 .include header.sp
 .include cells.sp
 .param vcm=0.34 t_az=12n t_release={t_az+5n} tstrobe=5n
-.param t_first={hold > 0 ? 1 : t_release+1n}
+.param t_first={t_release+1n}
 
 Vdd vdd 0 {vdd}
 Vss vss 0 0
@@ -88,7 +88,7 @@ Nn5 dec_kick_load dec_kick vss vss nmos_rvt l=20n nfin=2
 .ic v(vp_kick)={vcm+0.5m} v(vn_kick)={vcm-0.5m}
 .endif
 .options method=trap
-.csparam seed={seed} hold={hold} t_az={t_az} t_first={t_first} tstrobe={tstrobe} nstrobe={nstrobe}
+.csparam seed={seed} t_az={t_az} t_first={t_first} tstrobe={tstrobe} nstrobe={nstrobe}
 .csparam sar_step={sar_step}
 .csparam cscale={cscale} characterise={characterise}
 
@@ -113,25 +113,6 @@ if seed > 0
     let k = k + 1
   end
   echo "mismatch on $&k devices, seed $&seed"
-end
-
-* hold: no strobe. the stored offset droops only by the leakage into the
-* latch inputs, read at the end of a short run and scaled to 20,000 cycles
-if hold > 0
-  let tstop = t_az + 20n
-  tran 1p $&tstop
-  let leak_p = @n.xsar.naz_p[ideff] + @n.xsar.nsa2[igtot]
-  let leak_n = @n.xsar.naz_n[ideff] + @n.xsar.nsa3[igtot]
-  let c_store = 10f*cscale
-  let cmp_leak_p_pa = leak_p*1e12
-  let cmp_leak_n_pa = leak_n*1e12
-  let cmp_droop_diff_mv = (leak_p - leak_n)*17u/c_store*1e3
-  let cmp_droop_cm_mv = (leak_p + leak_n)/2*17u/c_store*1e3
-  echo "cmp_leak_p_pa = $&cmp_leak_p_pa"
-  echo "cmp_leak_n_pa = $&cmp_leak_n_pa"
-  echo "cmp_droop_diff_mv = $&cmp_droop_diff_mv"
-  echo "cmp_droop_cm_mv = $&cmp_droop_cm_mv"
-  quit
 end
 
 * the run ends once the last step is in and the last decision has been read
