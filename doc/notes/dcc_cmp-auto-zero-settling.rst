@@ -16,3 +16,4 @@ An auto-zero shorter than 10 ns, or a larger filter, will bring the error back.
 With threshold offsets on every device, the residual offset over seeds 1 to 8 at tt has a sigma of 2.5 mV, against 26 mV for the comparator without auto-zero.
 The latch inputs float between auto-zero periods.
 At ss and 105 C they leak 0.40 to 0.45 pA, which over 20,000 cycles moves their common mode by 0.66 mV and their difference by 0.08 mV (0.015 mV at the input).
+That figure holds for 20,000 cycles only; over the milliseconds the DLL tracks, the stored zero is lost (note Comparator zero lost in tracking).
